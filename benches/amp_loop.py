@@ -1,0 +1,294 @@
+#!/usr/bin/env python3
+"""amp_loop: loop gain of wur_amp by a Tian probe at the OTA output, listen and preset modes.
+
+Command bench (cell wur_amp). From the project root, with SIGNOFF_HEADER (models, options,
+temperature, params vdd and dvdd), SIGNOFF_NETLIST (the cells' .subckt netlists) and SIGNOFF_DIR.
+The wur_amp .subckt is copied from SIGNOFF_NETLIST and every terminal of the feedback devices
+(FEEDBACK below) on the OTA output net VCTRL is moved to a new port TIAN_FB; the deck joins
+VCTRL (driver side a) to TIAN_FB (feedback side b) through the probe. The amplifier is biased by
+wur_bias and loaded by wur_osc when the netlist has them; otherwise by the stand-ins marked below.
+Preset mode runs first; the listen mode's operating point is searched from the preset one (.nodeset).
+Per mode one ngspice run does three AC sweeps: voltage injection, current injection, and the closed
+loop (probe at 0 V, a current injected at VDET) for the gain VCTRL/VDET.
+Prints: pm_deg (worse mode), pm_listen_deg, pm_preset_deg, ugf_hz (listen), loop_gain_db (listen,
+at 1 kHz), a0_db (OTA open-loop gain at 1 kHz, listen), gain_db (closed loop, at its peak),
+lp_hz, hp_hz, cpu_s, and the netlist it simulated. Exits non-zero on any failure.
+"""
+import os
+import re
+import resource
+import subprocess
+import sys
+
+sys.path.insert(0, os.getcwd())
+import numpy as np  # noqa: E402
+
+from wur import MeasureError  # noqa: E402
+from wur.loopgain import band_edges, gain_at, phase_margin, tian_loop_gain, worst  # noqa: E402
+from wur.raw import read_raw  # noqa: E402
+
+CELL = "wur_amp"
+OUT_NET = "VCTRL"                                   # OTA output net inside wur_amp
+FEEDBACK = ["CFB", "MPR1", "MPR2", "MSW", "MDM", "MSWEN"]   # C_fb, pseudo-resistor, switch, dummy, off switch
+MUST_MOVE = ["CFB", "MPR2", "MSW"]                  # each of these must have a terminal on OUT_NET
+# DC aid: the virtual ground VX and the + input VP are held only by pseudo-resistors carrying fA to pA;
+# below ngspice's abstol (1 pA) their operating point is undefined and the solver lands in a latched
+# state at cold corners. 1 TOhm from VX to the feedback side and from VP to VREF (part of the feedback
+# and bias networks, so the loop stays broken at one point) defines it; it adds 1 pS, below the
+# pseudo-resistor's ~60 pS at tt, and puts a floor of ~0.7 Hz under the high-pass at cold corners.
+DC_AID = [("RDCAID1", "VX", "TIAN_FB"), ("RDCAID2", "VP", "VREF")]
+R_AID = "1e12"
+PORTS = {"wur_amp": 8, "wur_bias": 9, "wur_det": 7, "wur_osc": 10}
+SWEEP = "dec 20 0.01 1e10"
+
+
+def die(msg):
+    print("amp_loop: error: " + msg, file=sys.stderr)
+    sys.exit(1)
+
+
+def logical_lines(text):
+    out = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def subckts(text):
+    """{name (lower case): (port list, body lines)} of every .subckt in text."""
+    res, cur = {}, None
+    for line in logical_lines(text):
+        tok = line.split()
+        if not tok:
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            ports = [t for t in tok[2:] if "=" not in t]
+            cur = (tok[1].lower(), ports, [])
+        elif key == ".ends" and cur:
+            res[cur[0]] = (cur[1], cur[2])
+            cur = None
+        elif cur:
+            cur[2].append(line)
+    return res
+
+
+def instance_nodes(tok):
+    """Indices of the node tokens of one instance line (X, M, C, R, D, V, I, L)."""
+    kind = tok[0][0].lower()
+    if kind == "x":
+        last = len(tok)
+        for i, t in enumerate(tok[1:], 1):
+            if "=" in t:
+                last = i
+                break
+        return list(range(1, last - 1))          # the token before the parameters is the subckt name
+    if kind in "crlvid":
+        return [1, 2]
+    if kind == "m":
+        return [1, 2, 3, 4]
+    raise MeasureError("instance %s: unknown kind" % tok[0])
+
+
+def break_loop(ports, body):
+    """wur_amp copy with the feedback devices' terminals on OUT_NET moved onto TIAN_FB."""
+    if OUT_NET.lower() not in [p.lower() for p in ports]:
+        die("net %s is not a port of %s" % (OUT_NET, CELL))
+    found, moved, new = set(), {}, []
+    for line in body:
+        tok = line.split()
+        if not tok or tok[0].startswith("*") or tok[0].startswith("."):
+            new.append(line)
+            continue
+        name = tok[0].upper()
+        base = name[1:] if name.startswith("X") else name
+        hit = [d for d in FEEDBACK if base == d or name == d]
+        if hit:
+            found.add(hit[0])
+            for i in instance_nodes(tok):
+                if tok[i].lower() == OUT_NET.lower():
+                    tok[i] = "TIAN_FB"
+                    moved[hit[0]] = moved.get(hit[0], 0) + 1
+            line = " ".join(tok)
+        new.append(line)
+    missing = [d for d in FEEDBACK if d not in found]
+    if missing:
+        die("feedback device(s) %s not found in %s" % (" ".join(missing), CELL))
+    unmoved = [d for d in MUST_MOVE if d not in moved]
+    if unmoved:
+        die("feedback device(s) %s have no terminal on %s" % (" ".join(unmoved), OUT_NET))
+    nets = set()
+    for line in new:
+        tok = line.split()
+        if tok and tok[0][:1].upper() in "XMCRLVID":
+            nets.update(tok[i].upper() for i in instance_nodes(tok))
+    aid = []
+    for name, a, b in DC_AID:
+        for n in (a, b):
+            if n.upper() not in nets and n.upper() not in [p.upper() for p in ports] + ["TIAN_FB"]:
+                die("net %s (for the DC aid) not found in %s" % (n, CELL))
+        aid.append("%s %s %s %s" % (name, a, b, R_AID))
+    return [".subckt wur_amp_tian " + " ".join(ports) + " TIAN_FB"] + new + aid + [".ends wur_amp_tian"], moved
+
+
+def deck(mode, cells, hdr, amp_file, net_file, stdcell, d, nodeset=""):
+    preset = "{dvdd}" if mode == "preset" else "0"
+    lines = ["* amp_loop %s mode: Tian probe at the OTA output of wur_amp" % mode,
+             ".include %s" % hdr, ".include %s" % net_file, ".include %s" % amp_file]
+    if stdcell:
+        lines.append(".include %s" % stdcell)
+    lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
+              "* EN and PRESET from kit buffers on DVDD, fed by the outside world",
+              "ven en_in 0 {dvdd}", "xben en en_in dvdd 0 sg13g2_buf_1",
+              "vpre pre_in 0 %s" % preset, "xbpre preset pre_in dvdd 0 sg13g2_buf_1",
+              "xinv enb en dvdd 0 sg13g2_inv_1"]
+    if "wur_bias" in cells:
+        lines.append("xbias avdd 0 en enb idet1 idet2 iamp iosc vref wur_bias")
+    else:
+        lines += ["* ---- TEMPORARY BIAS STAND-IN (until wur_bias exists): 250 nA sunk from IAMP,",
+                  "* ---- VREF from a diode-connected NMOS (guessed starving-device size) fed 250 nA",
+                  "iamp_tmp iamp 0 250n", "iref_tmp avdd vref 250n",
+                  "xmref_tmp vref vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1",
+                  "iosc_tmp avdd iosc 250n", "xmosc_tmp iosc iosc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1",
+                  "* ---- end of stand-in"]
+    if "wur_det" in cells and "wur_bias" in cells:
+        lines += ["* detector drives VDET; its RF input sits at the source's 50 ohm through the coil",
+                  "rrf rfin 0 50", "xdet avdd 0 rfin vdet idet1 idet2 en wur_det"]
+    else:
+        if "wur_bias" in cells:
+            lines += ["xmd1_tmp idet1 idet1 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
+                      "xmd2_tmp idet2 idet2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1"]
+        lines += ["* ---- VDET STAND-IN (until wur_det is in the netlist): detector's DC level and",
+                  "* ---- output impedance (1/gm ~ 32 kOhm with 0.49 pF)",
+                  "vdet_tmp vdet_s 0 0.63", "rdet_tmp vdet_s vdet 32k", "cdet_tmp vdet 0 0.49p",
+                  "* ---- end of stand-in"]
+    if "wur_osc" in cells:
+        lines += ["xosc avdd 0 vctrl iosc en tap4 tap3 tap2 tap1 tap0 wur_osc"]
+    else:
+        lines += ["* ---- LOAD STAND-IN (until wur_osc exists): the oscillator's VCTRL gate, 100 fF",
+                  "cload_tmp vctrl 0 100f", "* ---- end of stand-in"]
+        if "wur_bias" in cells:
+            lines += ["xmosc_tmp iosc iosc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1"]
+    lines += ["xamp avdd 0 vdet vctrl vref iamp preset en tfb wur_amp_tian",
+              "* Tian probe: series source from the OTA output (a = vctrl) to the feedback side (b = tfb),",
+              "* shunt current into b; AC magnitudes switched between the runs",
+              "vprobe tfb vctrl dc 0 ac 1", "iprobe 0 tfb dc 0 ac 0", "idet_ac 0 vdet dc 0 ac 0",
+              nodeset,
+              ".control", "set num_threads=1", "op", "write %s/%s_op.raw all" % (d, mode),
+              "ac %s" % SWEEP, "write %s/%s_v.raw v(vctrl) v(tfb) v(xamp.vx)" % (d, mode),
+              "alter @vprobe[acmag]=0", "alter @iprobe[acmag]=1",
+              "ac %s" % SWEEP, "write %s/%s_i.raw i(vprobe)" % (d, mode),
+              "alter @iprobe[acmag]=0", "alter @idet_ac[acmag]=1",
+              "ac %s" % SWEEP, "write %s/%s_c.raw v(vctrl) v(vdet)" % (d, mode),
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
+    for k, v in env.items():
+        if not v:
+            die("%s is not set" % k)
+    hdr, net, d = (os.path.abspath(env[k]) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    os.makedirs(d, exist_ok=True)
+    try:
+        text = open(net).read()
+    except OSError as e:
+        die("netlist can't be read: %s" % e)
+    cells = subckts(text)
+    if CELL not in cells:
+        die("%s is not in %s" % (CELL, net))
+    for c, n in PORTS.items():
+        if c in cells and len(cells[c][0]) != n:
+            die("%s has %d ports, the interface has %d" % (c, len(cells[c][0]), n))
+    ports, body = cells[CELL]
+    amp_lines, moved = break_loop(ports, body)
+    amp_file = os.path.join(d, "wur_amp_tian.spice")
+    with open(amp_file, "w") as f:
+        f.write("* wur_amp copied from the netlist, loop opened at %s for the Tian probe\n" % OUT_NET)
+        f.write("\n".join(amp_lines) + "\n")
+    stdcell = None
+    if "sg13g2_buf_1" not in cells:
+        stdcell = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        if not os.path.isfile(stdcell):
+            die("kit stdcell netlist not found: %s" % stdcell)
+    # the kit's .spiceinit loads the PSP and r3_cmc models (OSDI); put it in the run folder if missing
+    if not os.path.isfile(os.path.join(d, ".spiceinit")):
+        init = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+        if not os.path.isfile(init):
+            die("kit .spiceinit not found: %s" % init)
+        with open(init) as src, open(os.path.join(d, ".spiceinit"), "w") as dst:
+            dst.write(src.read())
+    os.environ["PDK"] = "ihp-sg13g2"           # the .spiceinit finds the models through $PDK
+    ndev = sum(1 for l in amp_lines if l[:1].upper() in "XM" and "sg13_lv_" in l.lower())
+    res = {}
+    nodeset = ""
+    for mode in ("preset", "listen"):
+        path = os.path.join(d, "amp_loop_%s.sp" % mode)
+        with open(path, "w") as f:
+            f.write(deck(mode, cells, hdr, amp_file, net, stdcell, d, nodeset))
+        log = os.path.join(d, "amp_loop_%s.log" % mode)
+        with open(log, "w") as lf:
+            rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT, cwd=d)
+        logtext = open(log).read()
+        if rc != 0 or re.search(r"^\s*error", logtext, re.I | re.M):
+            die("ngspice failed in %s mode (exit %d), see %s" % (mode, rc, log))
+        try:
+            rv = read_raw(os.path.join(d, "%s_v.raw" % mode))
+            ri = read_raw(os.path.join(d, "%s_i.raw" % mode))
+            rc_ = read_raw(os.path.join(d, "%s_c.raw" % mode))
+            f = np.real(rv["frequency"])
+            va, vb, vx = rv["v(vctrl)"], rv["v(tfb)"], rv["v(xamp.vx)"]
+            ia = ri["i(vprobe)"]
+            t = tian_loop_gain(va, vb, ia, 1 - ia)
+            pm, ugf = phase_margin(f, t)
+            res[mode] = dict(pm=pm, ugf=ugf, t1k=gain_at(f, t, 1e3), a0=gain_at(f, va / vx, 1e3),
+                             h=(f, rc_["v(vctrl)"] / rc_["v(vdet)"]))
+        except (MeasureError, KeyError) as e:
+            die("%s mode: %s" % (mode, e))
+        if mode == "preset":
+            # listen mode starts where preset leaves it (as on the chip): its operating point is searched
+            # from the preset one, since VX and VP are held only by pA and the solver alone can latch
+            try:
+                op = read_raw(os.path.join(d, "preset_op.raw"))
+            except MeasureError as e:
+                die("preset operating point: %s" % e)
+            vals = []
+            for k, v in op.items():
+                if k.startswith("i(") or "#" in k or k in ("frequency", "time", "v-sweep"):
+                    continue
+                node = k[2:-1] if k.startswith("v(") else k
+                vals.append("v(%s)=%.6g" % (node, float(np.real(v[0]))))
+            if not vals:
+                die("preset operating point holds no node voltages")
+            nodeset = ".nodeset " + " ".join(vals)
+    try:
+        f, h = res["listen"]["h"]
+        g_db, hp, lp = band_edges(f, h)
+        pm_w = worst(res["listen"]["pm"], res["preset"]["pm"])
+    except MeasureError as e:
+        die(str(e))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print("simulated: schematic transistors of %s from %s (%d MOS in the amplifier), loop opened at %s, moved: %s"
+          % (CELL, os.path.relpath(net), ndev, OUT_NET, " ".join("%s(%d)" % kv for kv in sorted(moved.items()))))
+    print("dc_aid: %s ohm from %s" % (R_AID, ", ".join("%s-%s" % (a, b) for _, a, b in DC_AID)))
+    print("stand_ins: %s" % (", ".join(s for s, c in (("bias", "wur_bias"), ("vdet", "wur_det"), ("load 100 fF", "wur_osc"))
+                                       if c not in cells) or "none"))
+    print("pm_listen_deg = %.2f" % res["listen"]["pm"])
+    print("pm_preset_deg = %.2f" % res["preset"]["pm"])
+    print("pm_deg = %.2f" % pm_w)
+    print("ugf_hz = %.4g" % res["listen"]["ugf"])
+    print("ugf_preset_hz = %.4g" % res["preset"]["ugf"])
+    print("loop_gain_db = %.2f" % res["listen"]["t1k"])
+    print("a0_db = %.2f" % res["listen"]["a0"])
+    print("gain_db = %.2f" % g_db)
+    print("lp_hz = %.4g" % lp)
+    print("hp_hz = %.4g" % hp)
+    print("cpu_s = %.2f" % (cpu.ru_utime + cpu.ru_stime))
+
+
+if __name__ == "__main__":
+    main()

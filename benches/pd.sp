@@ -1,0 +1,30 @@
+* pd: amble-wake whole receiver enabled for 50 us, then powered down: the power-down pin falls at 5 us
+* and rises at 55 us; the run ends at 95 us. Figure (wur/post.py): idd_na, the mean AVDD current over the
+* last 20 us. The current comes from a transient, not an operating point, so no latch is left
+* metastable. Simulated: the four leaf cells as transistors (see the "simulated:" line), the kit's
+* stdcells at the domain crossings; the logic is RTL in Icarus and holds PRESET while PD is high.
+
+.include $ROOT/benches/receiver.inc
+.include $ROOT/benches/logic.inc
+
+* supplies steady from t = 0
+.param vdd_start = {vdd}
+.param dvdd_start = {dvdd}
+
+* ---- RF input: no carrier; the antenna's 50 ohm stays at the coil ----
+rsrc 0 ant 50
+
+* ---- the MCU's power-down pin, 50 ohm, 2-ns edges ----
+vpd pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.002u 0 55u 0 55.002u {dvdd})
+rpd pd_src pd_pin 50
+
+.save v(avdd) i(vavdd) v(tap0)
+
+.control
+set num_threads=1
+tran 50n 95u
+rusage totaltime
+let i_avdd = -i(vavdd)
+write pd.raw v(avdd) i_avdd v(tap0)
+.endc
+.end

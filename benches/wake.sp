@@ -1,0 +1,28 @@
+* wake: amble-wake whole receiver powering up and waking with the carrier off, logic in Icarus (d_cosim).
+* AVDD and DVDD ramp from 0 over 2 us with the power-down pin high (it follows DVDD, as an MCU pin held
+* high does: the port contract), the pin falls at 5 us; the logic holds PRESET for 40 reference cycles
+* and raises READY at 100. The run ends 107 us after the fall. Run by benches/wake.py with
+* benches/listen.sp, the same receiver started at its listening operating point.
+.include $ROOT/benches/receiver.inc
+.include $ROOT/benches/logic.inc
+
+* supplies ramp up from 0 with the power-down pin high
+.param vdd_start = 0
+.param dvdd_start = 0
+
+* ---- RF input: no carrier; the antenna's 50 ohm stays at the coil ----
+rsrc 0 ant 50
+
+* ---- the MCU's power-down pin: high with DVDD, falls at 5 us; 50 ohm, 2-ns edges ----
+vpd pd_src 0 pwl(0 0 2u {dvdd} 5u {dvdd} 5.002u 0)
+rpd pd_src pd_pin 50
+
+.save v(tap0) v(avdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset)
+
+.control
+set num_threads=1
+tran 50n 112u
+rusage totaltime
+write wake.raw v(tap0) v(avdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset)
+.endc
+.end

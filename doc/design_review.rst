@@ -1,0 +1,114 @@
+Design review of the plan
+=========================
+
+The plan ("Amble-wake architecture") was reviewed before design work by reviewers who had no part in
+it; the findings and their fixes are in "Amble-wake design review of the plan". A second review of the
+plan and the specification, again by reading only (nothing simulated), added cases S1 to S4. This
+table keeps, for each finding, the failing case, its severity, the fix (or the reason for none), and
+the test or run that covers it now, or that none does yet and what will. "Covered" names a run that
+exists in this project; rows whose cover is not built yet stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 36
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The chain's sign: a carrier raises VDET, the inverting amplifier lowers VCTRL, the NMOS
+       starving device slows the ring (50 -> 25 counts at tt, -50 dBm); a logic that waits for a
+       rise decides no chip at any corner.
+     - serious
+     - Sign stated in the plan (fewer edges on "on"); the logic takes "on" as the direction of the
+       first departure from idle and never assumes it; oscillator current held between 0.25x and 4x.
+     - rx at tt (rows chips_tt, chips): the whole receiver with carrier-on chips slower; the logic's
+       Icarus bench has streams with counts falling and rising on carrier chips (tests/rtl).
+       The amplifier-plus-oscillator run stepping VDET by +1 mV is not built yet (pending).
+   * - R2
+     - The -60 dBm budget closed only at tt: 83 uV at fast_hot, integer counts, a 200-Hz
+       high-pass sag, and a detector law that counted stage 1 twice.
+     - serious
+     - Corrected law dV = (1 + kappa) kappa^2 Vg^2 / (4 U_T); >= 3.7 mV at each gate with pad and
+       detuning; bits by comparing a bit's two chip counts; counts at 1/10 period; high-pass <= 100 Hz.
+     - Not covered yet: the per bench (row packet_miss) needs the model and the bits (pending). The
+       counts at 1/10 period are in the RTL and its bench; the detector's step at -50 and -60 dBm was
+       run on the block (doc/design_notes.md).
+   * - R3
+     - osc_settle in whole counts can't resolve 2%: 25 or 26 edges a window at 2.5 MHz.
+     - serious
+     - Frequency from a line fit of edge times against edge index in each window.
+     - wake at every corner (row osc_settle); tests/test_wave.py reads 25.5 periods a window at
+       random phase within 0.1%.
+   * - R4
+     - A sliding 32-chip match aliased addresses (0x1234's frame wakes 0xC48D and 0x891A).
+     - serious
+     - History cleared at each preamble; the 16 bits after the preamble compared once.
+     - Not built yet: the address match is later work (pending: logic bits and address).
+   * - R5
+     - One rx run served two netlists: power needs the schematic, osc_shift the extracted core.
+     - serious
+     - Power from the wake bench; once drawn, every bench runs the extracted core and the schematic
+       figure is kept from ``signoff sim --schematic``.
+     - wake at tt (row power). The drawn core is not built yet (pending).
+   * - R6
+     - A -20 dBm packet deafens the receiver for milliseconds (seconds when cold).
+     - serious
+     - The logic re-presets the amplifier after each packet and at a floor or ceiling; detector RF
+       caps sized for <= 100 us recovery.
+     - Not built yet: rx_strong and the re-preset are later work (pending). See S1 for the rule
+       the re-preset must keep.
+   * - R7
+     - The CPU budget did not add up; two rx runs a corner would pass CI's 120 minutes on 2 cores.
+     - serious
+     - Power moved to wake; rx once a corner plus 3 mismatch samples; rx timed at fast_hot first;
+       each bench prints its CPU time.
+     - Each bench prints cpu_s; rx's CPU time at fast_hot and the CI wall time are in README.
+   * - R8
+     - Open-loop gain not budgeted against a closed-loop gain of 20.
+     - serious if the kit's Early voltage falls short
+     - A0 >= 45 dB at fast_hot.
+     - amp_loop at every corner prints loop_gain_db and gain_db.
+   * - R9
+     - No pad capacitance was simulated: the kit's bondpad subcircuit is empty.
+     - serious for the sensitivity budget
+     - A pad at RFIN in every RF bench.
+     - rx, wake and pd carry spice/wur_rfpad.spice (the kit's ESD diodes and an estimated pad metal
+       capacitance) at RFIN; README gives its capacitance.
+   * - S1
+     - Floor recovery pulses PRESET inside every strong packet: at -40 dBm a carrier-on chip pair
+       (bits 0,1) sits at the f0/4 floor for a whole chip count, the logic re-presets with the carrier
+       on and loses the packet; no row sends a strong packet that must wake.
+     - serious (for the re-preset as planned)
+     - Rule for the re-preset when it is built: only after at least four consecutive chips at floor
+       or ceiling (Manchester never holds a level for more than two); a row that requires WAKE from
+       a -20 dBm packet.
+     - Not built yet: the re-preset, WAKE and rx_strong are later work; the rule and the case stand
+       in ``signoff/pending``.
+   * - S2
+     - osc_settle compared two unsettled frequencies: with a >= 1.6-ms high-pass, a 4-mV preset
+       error is still 8% at 400 us, so a 9.6% error reads as 1.5%.
+     - serious
+     - The settled frequency from the listening operating point (PD and PRESET low, pseudo-resistors
+       settled), not from 400 us into the same run.
+     - wake at every corner (row osc_settle): its second deck (benches/listen.sp) starts the same
+       receiver at its listening operating point and gives the settled frequency; the figure
+       vctrl_wake_minus_listen_mv shows how far VCTRL still is from it 107 us after enable.
+   * - S3
+     - At -50 dBm and above the preamble search can lock one chip early with the sign inverted
+       (sums ending at k read off,on,off,on with a larger raw difference).
+     - serious
+     - "On" is the direction of the first departure; the alignments k to k+10 are searched and any
+       whose first chip is not on is rejected.
+     - The logic's Icarus bench: strong shifts at all ten arrival phases (tests/rtl); rx at tt.
+   * - S4
+     - Power-up with PD already low gives the logic no reset: WAKE and READY may start high and
+       PRESET may never be applied.
+     - serious
+     - Port contract: PD must be high until AVDD, DVDD and CLK_REF are valid (README); a power-on
+       reset is not built.
+     - wake ramps AVDD and DVDD from 0 with PD high (the contract's sequence) and shows the bias
+       start and the wake-up; the Icarus reset test covers the logic's reset from all-X. A power-on
+       reset is not built (``signoff/pending``: power-on-reset).

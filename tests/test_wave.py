@@ -1,0 +1,153 @@
+"""Measurements of the whole-receiver benches on signals with known answers."""
+import numpy as np
+import pytest
+
+from wur import MeasureError
+from wur.wave import (chip_frequencies, chips_ok, crossings, decode_chips, error_pct,
+                      line_fit_frequency, mean_between, settle_time, shift_pct)
+
+
+def square(f, t, phase=0.0, vdd=1.2):
+    return np.where(np.sin(2 * np.pi * f * t + phase) >= 0, vdd, 0.0)
+
+
+def test_crossings_rising_and_falling_of_a_sine():
+    t = np.linspace(0, 1e-6, 20001)
+    v = 0.6 + 0.6 * np.sin(2 * np.pi * 5e6 * t)
+    up = crossings(t, v, 0.6, rising=True)
+    down = crossings(t, v, 0.6, rising=False)
+    # the sine rises through mid-supply at k/f and falls at (k + 1/2)/f; t = 0 itself is not a crossing
+    assert np.allclose(up, np.arange(1, 5) / 5e6, atol=1e-12)
+    assert np.allclose(down, (np.arange(5) + 0.5) / 5e6, atol=1e-12)
+
+
+def test_line_fit_resolves_a_fraction_of_a_period_r3():
+    # 25.5 periods in a 10-us window at a random phase: whole-edge counting reads 25 or 26 (up to
+    # 3.9% off); the line fit of edge times against index must read within 0.1% (design review R3).
+    rng = np.random.default_rng(3)
+    f = 2.55e6
+    for _ in range(20):
+        t0 = rng.uniform(0, 1 / f)
+        edges = t0 + np.arange(0, 60) / f
+        got = line_fit_frequency(edges, 5e-6, 15e-6)
+        assert error_pct(got, f) < 0.1
+
+
+def test_line_fit_catches_half_and_double_frequency():
+    edges = np.arange(100) / 5e6
+    assert line_fit_frequency(edges, 0, 10e-6) == pytest.approx(5e6, rel=1e-9)
+    assert line_fit_frequency(edges[::2], 0, 10e-6) == pytest.approx(2.5e6, rel=1e-9)
+
+
+def test_line_fit_fails_with_too_few_edges_or_an_empty_window():
+    with pytest.raises(MeasureError):
+        line_fit_frequency(np.arange(3) / 1e6, 0, 10e-6)
+    with pytest.raises(MeasureError):
+        line_fit_frequency(np.arange(100) / 1e6, 5e-6, 5e-6)
+
+
+def test_error_pct_is_a_magnitude_and_rejects_zero_reference():
+    assert error_pct(1.02, 1.0) == pytest.approx(2.0)
+    assert error_pct(0.98, 1.0) == pytest.approx(2.0)
+    assert error_pct(1.0, 2.0) == pytest.approx(50.0)   # not 100: the reference is the divisor
+    with pytest.raises(MeasureError):
+        error_pct(1.0, 0.0)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_settle_time_of_an_exponential_from_either_side(sign):
+    tau = 2e-6
+    t = np.linspace(0, 100e-6, 200001)
+    start = 5e-6
+    y = np.where(t < start, 0.0, 1.0 + sign * 0.5 * np.exp(-(t - start) / tau))
+    y[t < start] = 1.0 + sign * 0.5
+    # within 1% of 1.0 when 0.5 exp(-x/tau) = 0.01: x = tau ln 50
+    assert settle_time(t, y, start, 60e-6, 0.01) == pytest.approx(tau * np.log(50), rel=1e-3)
+
+
+def test_settle_time_fails_when_never_settled_or_windows_wrong():
+    t = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError):
+        settle_time(t, 1 + t / 1e-6, 5e-6, 60e-6)   # still ramping at the end
+    with pytest.raises(MeasureError):
+        settle_time(t, np.ones_like(t), 80e-6, 60e-6)
+    with pytest.raises(MeasureError):
+        settle_time(t[:5], np.ones(4), 0, 1e-6)
+
+
+def strobes(bits, period=10e-6, t0=100e-6, vdd=1.2):
+    t = np.linspace(0, t0 + period * (len(bits) + 2), 400001)
+    chip = np.zeros_like(t)
+    stb = np.zeros_like(t)
+    for i, b in enumerate(bits):
+        a = t0 + i * period
+        on = (t >= a) & (t < a + 1e-6)
+        stb[on] = vdd
+        chip[(t >= a) & (t < a + period)] = vdd * b
+    return t, chip, stb
+
+
+def test_decode_chips_reads_the_pattern_in_order():
+    bits = [1, 0, 1, 0, 1, 0, 0, 1]
+    t, chip, stb = strobes(bits)
+    assert decode_chips(t, chip, stb, 0.6) == bits
+    # strobes before t_from are not counted
+    assert decode_chips(t, chip, stb, 0.6, t_from=125e-6) == bits[3:]
+
+
+def test_decode_fails_on_a_strobe_that_never_ends():
+    t, chip, stb = strobes([1, 0])
+    stb[-10:] = 1.2
+    stb[t > 109e-6] = 1.2
+    with pytest.raises(MeasureError):
+        decode_chips(t, chip, stb, 0.6)
+
+
+def test_chips_ok_counts_matches_and_punishes_surplus_and_inversion():
+    exp = [1, 0, 1, 0, 1, 0, 0, 1]
+    assert chips_ok(exp, exp) == 8
+    assert chips_ok([1 - b for b in exp], exp) == 0          # inverted sign
+    assert chips_ok(exp[1:], exp) == 1                        # one chip lost: the rest shift
+    assert chips_ok(exp[:7], exp) == 7                        # the last one missing
+    assert chips_ok(exp + [1, 1], exp) == 6                   # two spurious strobes
+    with pytest.raises(MeasureError):
+        chips_ok(exp, [])
+
+
+def test_chip_frequencies_and_shift_with_fewer_edges_on_carrier_chips():
+    # off chips at 5 MHz, on chips at 3.5 MHz (30% fewer edges): the design's sign
+    pattern = [1, 0, 1, 0, 1, 0, 0, 1]
+    starts = [100e-6 + 10e-6 * i for i in range(8)]
+    edges = []
+    t = 0.0
+    while t < 190e-6:
+        k = int((t - 100e-6) // 10e-6)
+        on = 0 <= k < 8 and pattern[k] == 1
+        t += 1 / (3.5e6 if on else 5e6)
+        edges.append(t)
+    f = chip_frequencies(np.array(edges), starts, 10e-6, 3.5e-6, 6e-6)
+    assert np.allclose(f[[0, 2, 4, 7]], 3.5e6, rtol=1e-6)
+    assert np.allclose(f[[1, 3, 5, 6]], 5e6, rtol=1e-6)
+    assert shift_pct(f, [p == 1 for p in pattern]) == pytest.approx(30.0, rel=1e-6)
+    # the other sign reads as a magnitude too, against the off frequency
+    assert shift_pct(f, [p == 0 for p in pattern]) == pytest.approx(100 * 1.5 / 3.5, rel=1e-6)
+    with pytest.raises(MeasureError):
+        shift_pct(f, [True] * 8)
+    with pytest.raises(MeasureError):
+        chip_frequencies(np.array(edges), starts, 10e-6, 5e-6, 6e-6)
+
+
+def test_mean_between_a_ramp_and_bad_windows():
+    t = np.linspace(0, 10, 1001)
+    assert mean_between(t, t, 2, 4) == pytest.approx(3.0)
+    assert mean_between(t, 2 * t, 2, 4) == pytest.approx(6.0)
+    with pytest.raises(MeasureError):
+        mean_between(t, t, 4, 2)
+    with pytest.raises(MeasureError):
+        mean_between(t, t, 5, 11)
+    with pytest.raises(MeasureError):
+        mean_between(t, t[:-1], 2, 4)
+    bad = t.copy()
+    bad[5] = np.nan
+    with pytest.raises(MeasureError):
+        mean_between(t, bad, 2, 4)

@@ -1,0 +1,154 @@
+"""Figures of the whole-receiver benches, computed from what a deck wrote in $SIGNOFF_DIR.
+
+Run by signoff after each deck (`post = "python3 -m wur.post BENCH"`); prints "name = number" lines
+and a line saying what was simulated. Any figure that can't be measured ends the script with an
+error, so the run fails instead of reporting a number that wasn't measured.
+"""
+from __future__ import annotations
+
+import os
+import re
+import sys
+
+import numpy as np
+
+from . import MeasureError
+from .packet import CHIP_S, CHIPS, PD_FALL_S, chip_starts
+from .raw import read_raw, vector
+from .wave import (chip_frequencies, chips_ok, crossings, decode_chips, error_pct,
+                   line_fit_frequency, mean_between, settle_time, shift_pct)
+
+CELLS = ("wur_bias", "wur_det", "wur_amp", "wur_osc")
+
+
+def cpu_seconds(log_text: str) -> float:
+    """Sum of ngspice's 'Total analysis time (seconds) = X' lines (one per analysis)."""
+    vals = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
+    if not vals:
+        raise MeasureError("the log has no 'Total analysis time' line (rusage totaltime)")
+    return float(sum(float(v) for v in vals))
+
+
+def _subckt_body(text: str, cell: str) -> list[str] | None:
+    m = re.search(rf"^\.subckt\s+{cell}\b.*?$(.*?)^\.ends", text, re.S | re.M | re.I)
+    if not m:
+        return None
+    lines = [ln.strip() for ln in m.group(1).splitlines()]
+    return [ln for ln in lines if ln and not ln.startswith("*")]
+
+
+def netlist_kind(cells_text: str, schematic_dir: str) -> dict[str, str]:
+    """What each leaf cell is in the simulated netlist: 'schematic' where its devices equal the xschem
+    netlist in schematic_dir, else 'not the schematic (extracted)'; raises if a cell is missing."""
+    kinds = {}
+    for cell in CELLS:
+        body = _subckt_body(cells_text, cell)
+        if body is None:
+            raise MeasureError(f"cell {cell} is not in the simulated netlist")
+        try:
+            ref = _subckt_body(open(os.path.join(schematic_dir, f"{cell}.spice")).read(), cell)
+        except OSError:
+            ref = None
+        kinds[cell] = "schematic" if ref == body else "not the schematic (extracted)"
+    return kinds
+
+
+def report_source(cells_text: str) -> None:
+    """Print what the run simulated, from the cells' netlist that signoff gave it."""
+    kinds = netlist_kind(cells_text, os.path.join("build", "xschem"))
+    print("simulated: transistors; " + ", ".join(f"{c} {k}" for c, k in kinds.items()))
+
+
+def _report_source(d: str) -> None:
+    path = os.path.join(d, "cells.spice")
+    try:
+        text = open(path).read()
+    except OSError as e:
+        raise MeasureError(f"can't read the simulated cells {path}: {e}") from e
+    report_source(text)
+
+
+def _tap_edges(vecs, tap="v(tap0)", vdd_name="v(avdd)"):
+    t = vector(vecs, "time")
+    v = vector(vecs, tap)
+    vdd = float(np.median(vector(vecs, vdd_name)))
+    return crossings(t, v, vdd / 2, rising=True)
+
+
+def post_rx(d: str) -> None:
+    vecs = read_raw(os.path.join(d, "rx.raw"))
+    t = vector(vecs, "time")
+    dvdd = float(np.median(vector(vecs, "v(dvdd)")))
+    decided = decode_chips(t, vector(vecs, "v(chip)"), vector(vecs, "v(chip_stb)"), dvdd / 2,
+                           t_from=chip_starts()[0])
+    print("chips_decided = " + str(len(decided)))
+    print("chips_seen = " + "".join(str(b) for b in decided))
+    print(f"chips_ok = {chips_ok(decided, CHIPS)}")
+    edges = _tap_edges(vecs)
+    # each chip's frequency from its last 6 us, after the detector and amplifier have moved
+    freqs = chip_frequencies(edges, chip_starts(), CHIP_S, skip=3.5e-6, keep=6e-6)
+    for i, f in enumerate(freqs):
+        print(f"chip{i}_mhz = {f / 1e6:.5f}")
+    print(f"shift_pct = {shift_pct(freqs, [c == 1 for c in CHIPS]):.4f}")
+
+
+def wake_figures(wake, listen) -> None:
+    """Figures of the wake bench from its two runs (see benches/wake.py).
+
+    bias_settle_us: the beta multiplier's current, read as the voltage on its rppd (net VR), within 1%
+    of its final value (the mean over the wake run's last 10 us), counted from the power-down pin's fall.
+    osc_error_pct: TAP0's frequency over 95-105 us after the fall (line fit of edge times against edge
+    index) against the settled listening frequency, from the listen run over its last 15 us.
+    power_uw: mean AVDD power of the listen run over its last 15 us (listening, carrier off).
+    """
+    t = vector(wake, "time")
+    vr = vector(wake, "v(xafe.xbias.vr)")
+    print(f"bias_settle_us = {settle_time(t, vr, PD_FALL_S, t[-1] - 10e-6, 0.01) * 1e6:.4f}")
+    f100 = line_fit_frequency(_tap_edges(wake), PD_FALL_S + 95e-6, PD_FALL_S + 105e-6)
+    tl = vector(listen, "time")
+    f_listen = line_fit_frequency(_tap_edges(listen), tl[-1] - 15e-6, tl[-1])
+    print(f"f100_mhz = {f100 / 1e6:.5f}")
+    print(f"f_listen_mhz = {f_listen / 1e6:.5f}")
+    print(f"osc_error_pct = {error_pct(f100, f_listen):.4f}")
+    vr_listen = mean_between(tl, vector(listen, "v(xafe.xbias.vr)"), tl[-1] - 15e-6, tl[-1])
+    vr_wake = mean_between(t, vr, t[-1] - 10e-6, t[-1])
+    # the two runs must be the same circuit and the same mismatch draw: their reference agrees
+    print(f"vr_listen_over_wake = {vr_listen / vr_wake:.5f}")
+    vctrl_w = mean_between(t, vector(wake, "v(xafe.vctrl)"), t[-1] - 10e-6, t[-1])
+    vctrl_l = mean_between(tl, vector(listen, "v(xafe.vctrl)"), tl[-1] - 15e-6, tl[-1])
+    print(f"vctrl_wake_minus_listen_mv = {(vctrl_w - vctrl_l) * 1e3:.4f}")
+    p = mean_between(tl, vector(listen, "p_avdd"), tl[-1] - 15e-6, tl[-1])
+    print(f"power_uw = {p * 1e6:.4f}")
+
+
+def post_pd(d: str) -> None:
+    vecs = read_raw(os.path.join(d, "pd.raw"))
+    t = vector(vecs, "time")
+    i = vector(vecs, "i_avdd")
+    print(f"idd_na = {mean_between(t, i, t[-1] - 20e-6, t[-1]) * 1e9:.4f}")
+
+
+POSTS = {"rx": post_rx, "pd": post_pd}
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 1 or argv[0] not in POSTS:
+        print(f"usage: python3 -m wur.post {{{','.join(POSTS)}}}", file=sys.stderr)
+        return 2
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d or not os.path.isdir(d):
+        print("SIGNOFF_DIR is not set to a folder", file=sys.stderr)
+        return 2
+    try:
+        _report_source(d)
+        POSTS[argv[0]](d)
+        log = open(os.path.join(d, "run.log")).read()
+        print(f"cpu_s = {cpu_seconds(log):.2f}")
+    except (MeasureError, OSError) as e:
+        print(f"{argv[0]}: measurement failed: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

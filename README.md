@@ -1,0 +1,87 @@
+# amble-wake
+
+An always-on on-off-keying wake-up receiver macro for an 868.3 MHz sensor-node microcontroller on
+IHP SG13G2 (the open kit `ihp-sg13g2`). It listens for a 50 kbit/s Manchester-coded wake-up packet
+and wakes the MCU, on at most 24 uW of analog power at 1.2 V. Amplitude becomes time: the detected,
+amplified envelope steers the frequency of a current-starved ring oscillator, and logic counts the
+ring's edges per chip instead of slicing a small analog level. There is no mixer and no local
+oscillator.
+
+```
+ 50 ohm  coil    RF pad  | analog front end, spice/wur_afe.spice (AVDD)                 |
+ source--(Q=15)--(ESD)---+-RFIN-[wur_det]-VDET-[wur_amp]-VCTRL-[wur_osc]-TAP[4:0]--------+--> stdcell
+                         |  two stacked self-     C_in/C_fb = 20      5-stage current-   |    buffers
+                         |  mixing NMOS followers  current-mirror OTA  starved ring       |    (DVDD)
+                         |        ^ IDET1,2          ^ IAMP, VREF        ^ IOSC           |       |
+                         |        +--------[wur_bias] beta multiplier on rppd-+           |       v
+                         +------------------------------------------------------------+  wur_logic
+  PD (1 = off) -> stdcell buffer -> every block and the logic     CLK_REF 1 MHz -> logic  (RTL)
+  PRESET <- logic (through a stdcell buffer)                     CHIP, CHIP_STB, READY, WAKE <-
+```
+
+A carrier raises VDET, the inverting amplifier lowers VCTRL, and VCTRL drives the ring's NMOS
+starving device, so **a carrier lowers the oscillator frequency**: fewer edges on an "on" chip. The
+logic takes "on" as the direction of the first departure from its idle count and never assumes it.
+
+## Status
+
+This is a first cut of the whole receiver at the typical corner: the four leaf cells as xschem
+schematics on the kit's devices, the front end and crossing cells in hand-written SPICE, the
+detection logic in SystemVerilog (preset and ready timing, edge counting, preamble search, chip
+decisions; Manchester bits, the address match and WAKE are not built yet), and a bench for every
+transistor row of the specification. Nothing is drawn yet; there is no model yet. Every row not met,
+and every part of the specification not built, stands in `signoff/pending`, which CI prints.
+
+RESULTS_TABLE
+
+## Use
+
+    make sim CORNER=tt      # the whole receiver at one corner (bench rx): chips_ok, shift_pct
+    make test               # pytest, then `signoff run` on every configuration in signoff/, then
+                            # the open rows of signoff/pending (this is what CI runs: .ci/run)
+
+Other targets: `make netlist` (xschem schematics to SPICE in build/xschem), `make schematics` (the
+schematics from their generators in tools/schem), `make rtl` (the logic for d_cosim),
+`make rtl_test` (the logic's Icarus benches), `make rtl_synth` (Yosys), `make corners` (every bench
+at every corner). `make model`, `make layout`, `make drc`, `make lvs`, `make pex` and `make datasheet`
+are not built yet and fail saying so; `make mc SEED=7` likewise.
+
+The project needs the `signoff` command, the sign-off tool of this kind of machine, with ngspice 45
+(d_cosim with Icarus), Icarus Verilog, xschem and Yosys, and the kit under `$PDK_ROOT/ihp-sg13g2`.
+The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending`; it is not a sign-off.
+
+## Port contract
+
+- AVDD and DVDD 1.08 to 1.32 V (DVDD equal to AVDD), 0 to 85 C.
+- PD (1 = off) must be high while AVDD, DVDD and CLK_REF come up, and until all three are valid:
+  PD high is the logic's only reset (there is no power-on reset; design review S4). The wake bench
+  ramps both supplies from 0 with PD high and shows the bias starting.
+- After PD falls, the logic holds PRESET for 40 CLK_REF cycles and raises READY at 100: decisions
+  are valid from READY on.
+- CHIP (1 = carrier on) is valid while CHIP_STB is high for one CLK_REF cycle; the four preamble chips
+  are strobed once the preamble's phase is known, on every other cycle, then each data chip about
+  12 us after it ends. WAKE is driven 0 (the address match is not built yet).
+
+## RF pad
+
+RFIN carries a light RF ESD of the kit's 2 kV ESD diodes (diodevss_2kv to AVSS, diodevdd_2kv to
+AVDD) and an estimated 32 fF of bond-pad metal capacitance (a 60 um x 60 um pad in the top metals)
+plus 5 fF of route: spice/wur_rfpad.spice. Its capacitance at 868.3 MHz is 91.7 fF at tt, 90.9 fF at
+slow_cold and 93.7 fF at fast_hot (block runs of the pad alone, schematic). The kit's analog pad cell
+(about 0.3 pF) was not used: it would cost about a third of the L-match gain. The kit's antenna diodes
+were not used either: their models carry 6.3 kOhm in series at this size, no discharge path, and
+load RFIN with a 6.5 kOhm parallel loss. The coil (spice/coil.spice) is 227 nH with 82.6 ohm in series
+(Q = 15 at 868.3 MHz), in series resonance with RFIN's 147 fF.
+
+## Files
+
+    xschem/       leaf cells: wur_bias, wur_det, wur_amp, wur_osc (generated by tools/schem)
+    spice/        wur_afe (the front end), wur_xing (stdcell crossings), coil, wur_rfpad
+    rtl/          wur_logic.sv, wur_logic_cosim.sv (one input and one output vector for d_cosim)
+    benches/      rx.sp, wake.sp + listen.sp (run by wake.py), pd.sp, amp_loop.py; receiver.inc
+                  and logic.inc hold the whole receiver and the logic as every bench drives them
+    wur/          measurements (Python, numpy): raw files, edges, line-fit frequency, chips, loop gain
+    tests/        pytest cases of the measurements; tests/rtl: the logic's Icarus benches
+    signoff/      wur.toml, the locked wur.limits.toml, pending
+    doc/          design_review.rst (the review table), design_notes.md (failures, causes, fixes)

@@ -1,0 +1,289 @@
+# Amble-wake design notes
+
+Each design failure met so far, with its cause and its fix (or "open" where none is in yet). Figures
+are ngspice runs of the schematic netlists (xschem) with the kit's models unless a note says
+otherwise; corners as in the specification (tt; slow_cold = ss, res_wcs, cap_wcs, 1.08 V, 0 C;
+fast_hot = ff, res_bcs, cap_bcs, 1.32 V, 85 C). Block runs named here are design aids outside the
+project's benches; the benches' own figures are in README.
+
+## Whole receiver and benches
+
+1. **The benches' CPU time is far over the plan's budget.** Seen: 15 us of the whole receiver (pd
+   deck, tt, gear, reltol 1e-4, 2-ns maximum step) took 291 s of CPU; with the oscillator running,
+   about 900 to 2000 accepted time points a microsecond, 4.5 Newton iterations each, 1.5 to 2 ms an
+   iteration (ngspice's "rusage all": 91% of the time in device loading, about 190 PSP transistors).
+   Cause: the current-starved ring and its tap and crossing buffers give about 30 transitions a
+   5-MHz period, each resolved by the solver's iteration-count step control (the kit's PSP models,
+   loaded through OSDI, add no truncation-error estimate, so "trtol" does not move these steps);
+   every point evaluates every transistor. Partly fixed: trapezoidal integration at reltol 1e-3 and
+   no forced maximum step halve it (7-us pd runs: 54 s against 133 s with gear at reltol 1e-3, 220 s
+   at 1e-4). Open: the whole-receiver benches still need about 8 to 12 s of CPU a microsecond while
+   the ring runs; see README for each bench's CPU time.
+2. **Automatic time steps skipped the carrier.** Seen: coil + pad + wur_det with a -50 dBm carrier for
+   2 us (tt), trapezoidal at reltol 1e-3 with no maximum step: 309 time points, detector step 66 uV
+   against 1.88 mV; gear at reltol 1e-3 likewise (0.39 mV). Cause: the step grew past the carrier's
+   period and the truncation estimate saw an aliased, smooth waveform. Fix: trtol = 1 (the carrier's
+   charge on the linear capacitors then holds the step near T/17): 1.879 mV against 1.864 mV (gear,
+   reltol 1e-4, T/40) and 1.939 mV (trapezoidal, reltol 1e-4, T/40). A forced maximum step of T/15
+   with gear read 1.559 mV (16% low: gear damps the carrier) and could not be used anyway: it holds
+   over the whole run, about two million points for rx. Breakpoint markers (pulse sources at T/12)
+   forced tiny steps after each corner and read 24% high; a 1-V copy of the carrier on a separate
+   capacitor gave 7 points a period and read 35% low; neither is used.
+3. **The carrier costs most of rx.** With trtol = 1 the carrier takes about 17 points a period, so the
+   40 us of carrier in rx (35,000 periods) is about 600,000 points of the whole receiver. Open: rx
+   takes longer than its 45-minute limit; see README and signoff/pending.
+4. **A command bench's netlist held one cell.** Seen: wake as a command bench with cell = "wur_bias"
+   failed with "unknown subckt ... wur_det". Cause: signoff writes only the cells that `cell` names
+   into SIGNOFF_NETLIST. Fix: `cell` lists every leaf cell the bench instantiates.
+5. **d_cosim with scalar address pull-ups.** Seen: "Scalar connection expected, [ found" at the
+   address bits. Cause: d_pullup and d_pulldown take one scalar output. Fix: one pull-up and one
+   pull-down node, wired to the logic's address inputs bit by bit.
+6. **The settled frequency of osc_settle.** The plan compared the frequency 100 us after enable with
+   the one 400 us after enable in the same run; with a high-pass of at most 100 Hz (time constant
+   at least 1.6 ms) both still carry the preset error, so a large error would read small (design
+   review S2). Fix: the wake bench runs a second deck, the same receiver started at its listening
+   operating point (PD and PRESET low, the pseudo-resistors' DC solution), and judges the frequency
+   100 us after enable against that one; it also takes the listening power from that run. The wake
+   run itself now ends 107 us after enable, which also cuts its CPU time by almost four.
+
+## Bias and oscillator (wur_bias, wur_osc)
+
+Each entry is a design failure met while sizing the two cells, with its cause and its fix. Figures are
+schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one thread).
+
+### wur_bias
+
+1. **IAMP read 1.5x its reference.** The first IAMP sink was a plain NMOS copy of the beta multiplier's
+   diode M1 (weak inversion, 4u/2u): 515 nA against 339 nA at tt, its drain at 0.72 V against M1's 0.17 V.
+   Cause: this kit's lv NMOS gains 25 to 40% of current from 0.2 V to 0.7 V of drain in weak inversion
+   (drain-induced barrier lowering), even at L = 4u to 8u. A strong-inversion diode (0.5u/8u) alone still
+   read 1.2x. Fix: a half copy of the PMOS reference (2u/8u) into two stacked diodes (MNI, MNIC) and a
+   cascoded sink (MA, MAC), which holds MA's drain at MNI's: 256 nA against 251.5 nA at tt.
+2. **The beta multiplier ran 36% high with R from U_T ln 8.** 215 kOhm gave 339 nA: VR was 72 mV, not 54 mV,
+   because M2's drain sits at AVDD - |Vgs(MPB)| while M1's is at its own Vgs (same drain effect as note 1),
+   and M1 is in moderate inversion. Fix: RB = 290 kOhm (10 x 0.5u x 55.5u), 251.5 nA at tt. The reference
+   is PTAT over the rppd and follows the corners: 196 nA at slow_cold, 351 nA at fast_hot.
+3. **Narrow PMOS copies read high.** Half and three-quarter copies made by narrowing W (1u/4u, 1.5u/4u against
+   the 2u/4u reference) read 7% and 4.5% high. Fix: ratios by L at the reference's width (2u/8u for the half
+   copy) or a trimmed width (MR 1.43u/8u for the VREF replica's 93.75 nA).
+4. **Power-down leakage of the wide M2.** Pulling PG to AVDD in power-down puts AVDD on M2's drain; M2
+   (W/L = 32, lv NMOS at Vgs = 0) would leak on the order of 100 nA at fast_hot (an lv NMOS of W/L = 0.5
+   leaks 8.4 nA at ff, 85 C, 1.32 V; a PMOS of the same size 0.11 nA). Fix: the series PMOS MSB between PG
+   and M2, off in power-down; every other branch has an off PMOS or two stacked off NMOS (MAS under MAC,
+   the NAND footers and MNCF in the oscillator).
+
+### wur_osc
+
+5. **A series ceiling at MCTL's source costs a fifth of the gain.** A weak-inversion NMOS limiter in series
+   with MCTL, sized for 4x, sits in triode at rest with I/(I_sat - I) = 0.25 of source degeneration: the
+   gain falls by 1/1.25. Fix: the ceiling is a PMOS (MPM) in series under the diode MPD, with its gate from a
+   replica stack (MPC1, MPC2) at 1/8 of the current: it does not touch MCTL's source.
+6. **MCTL's drain voltage differs from its replica's.** With MCTL's drain near 0.9 V and the replica diode in
+   wur_bias at VREF (0.19 V), the note-1 effect would give MCTL 25 to 40% more than its replica at VCTRL =
+   VREF, and f0 would move with it. Fix: the cascode MCC, biased from the stacked IOSC diode (MNIO1, MNIO2),
+   holds MCTL's drain (CTLD) at 0.18 V at tt: at VCTRL = VREF, MPD carries 116.6 nA (floor 23.4 nA + MCTL
+   93.2 nA against the replica's 93.75 nA).
+
+7. **The ceiling read 2.6x, not 4x.** The replica sink MNCS at 1/4 of the IOSC diode's W/L (2u/2u) carried
+   44 nA instead of 62.5 nA, and the control leg saturated at 2.56x its rest current. Fix: MNCS 2.7u/2u (3.2u
+   gave 4.6x and f = 5 f0): 3.69x rest current and f = 3.95 f0 at tt with VCTRL = AVDD.
+
+8. **The floor read 0.20, not 0.25.** MFL at 1/8 of the IOSC diode's W/L (1u/2u against 2 x 4u/2u) carried
+   23.4 nA, not 31.25 nA (narrow width): f at VCTRL = 0 was 0.203 f0 at tt. Fix: W = 1.34u.
+
+9. **First ring ran at 3 MHz on 2 uA.** Starving devices of 2u/0.5u (x4) shared their drain charge into the
+   ring nodes (about 20 fF a node in effect), and the tap buffers (NAND 0.3u/1u, inverter 0.5u/0.13u) drew
+   136 + 54 nA a tap in crowbar current on the slow ring edges. Fix: the control leg at 125 nA, starving PMOS
+   at short L (6 x 1u/0.37u, 2.2 x the control diode), the NMOS-side bias leg at 62.5 nA with a 4x mirror,
+   tap NAND inputs at 0.15u (PMOS L = 2u, NMOS L = 1u; the NAND's gate area was a large share of the node
+   load) and tap inverters at 0.3u|0.15u/0.5u: f0 = 5.05 MHz on 1.42 uA at tt (1.68 uA with IOSC).
+
+10. **Power-down current of the oscillator: 42 nA at fast_hot.** Causes, found by listing every device's
+   current with EN low at fast_hot: always-off dummy NMOS (0.3u/0.13u, drain on a ring node held high)
+   leaked 19 nA each; lv NMOS gates at 1.32 V leak about 5 nA/um2 into the channel at fast_hot (the
+   local EN inverter drove 0.3u/0.5u pull-downs and the tap NANDs' 0.15u/2u inputs sit at a high ring node);
+   stacks of off NMOS under a node held at AVDD (the ceiling replica under VCP, the NAND pull-downs of the two
+   taps whose ring node is high) carry 2.8 to 3.1 nA each;
+   the one ring stage whose input and output are both low leaks through its 6 x 1u/0.27u PMOS starving
+   device (3.5 nA). Fixes: dummies with source and drain on the node (42 -> 33 nA), small gates on the
+   power-down switches and a stacked pull-down in the EN inverter (-> 32 nA). Narrowing the ceiling replica's
+   cascode and shortening the NAND inputs did not move the stacked leaks (2.8 and 3.1 nA), so those are set by
+   the stacks' bottom devices. Not yet at the 15 nA aimed at for bias and oscillator together.
+
+11. **Simulation time.** bias + oscillator + five buf_1 loads take 15 to 17 s of one core per microsecond of
+   transient (about 1800 time points a microsecond at 5 MHz, about 140 PSP devices): a 20 us run takes
+   5 to 5.7 minutes. Not fixed in this cut.
+
+## Detector, pad and amplifier (wur_det, spice/wur_rfpad.spice, wur_amp)
+
+Schematic simulations in ngspice with the kit's models; corners as in the specification
+(tt; slow_cold = ss, res_wcs, cap_wcs, 1.08 V, 0 C; fast_hot = ff, res_bcs, cap_bcs, 1.32 V, 85 C).
+
+### 1. RF ESD of antenna diodes was lossy and no ESD path
+- Seen: with dantenna and dpantenna (29 um x 1.2 um each) on RFIN, the node showed a 6.5 kOhm parallel
+  loss at 868.3 MHz (tt), a node Q of about 4 against the coil's 15.
+- Cause: the antenna-diode models carry rs = 2.2e5 Ohm um^2 / area, 6.3 kOhm at 35 um^2, in series
+  with their 33 fF; the same resistance makes them useless as a discharge path.
+- Fix: the kit's 2 kV HBM ESD diodes (diodevss_2kv to AVSS, diodevdd_2kv to AVDD; series R 6 to 8 Ohm)
+  with the same capacitance: RFIN's parallel loss rose to 69.5 kOhm (the detector's bias resistors),
+  pad capacitance 92 fF at tt (spice/wur_rfpad.spice).
+
+### 2. Series pseudo-resistor latched the amplifier
+- Seen: in listen mode VCTRL sat at 0 V with VX at 0.52 V (tt); open-loop gain read -62 dB.
+- Cause: two PMOS back to back with gate, source and well on the middle node: in each direction one
+  device is a diode and the other is off at Vgs = 0, passing only its off current (fA). The input
+  pair's gate tunnelling current (10 pA for 20u x 2u) could not flow out of VX.
+- Fix: an antiparallel pair (gate and well of each on the opposite terminal), exponential in both
+  directions.
+
+### 3. Input-pair gate leakage set the high-pass and offset VCTRL
+- Seen: VCTRL rested 60 to 90 mV below VREF and the high-pass was 830 Hz (tt, 20u x 2u pair,
+  C_fb 38 fF); the NMOS mirror output then left saturation.
+- Cause: the thin-oxide PMOS leaks ~0.25 pA/um^2 of gate at |Vgs| ~0.4 V (tt), ~7x at fast_hot. The
+  leakage flows through the pseudo-resistor: its drop offsets VCTRL and its small-signal conductance
+  (I_leak / (n U_T)) sets the high-pass, f = I_leak / (2 pi n U_T C_fb).
+- Fix: the + input VP is fed from VREF through a matched pseudo-resistor with C_in + C_fb to AVSS and
+  a matched preset switch: the two drops cancel (VCTRL = VREF within 1 mV at tt) and so do the two
+  switches' charges (preset release: -0.19 mV at tt). Pair reduced to 4u x 1.5u, C_fb raised to
+  218 fF (one 12 x 12 um unit; C_in 20 units): high-pass 91 Hz at tt, 28 Hz at slow_cold.
+- Open: 578 Hz at fast_hot (leakage ~7x). Needs a smaller pair, a larger C_fb or leakage
+  compensation.
+
+### 4. A plain NMOS mirror gave 28 to 35 dB of open-loop gain
+- Seen: A0 = 27.9 dB at tt with an 8u/1u pair and a 4u/2u NMOS mirror; 43 dB with an NMOS cascode.
+- Cause: the kit's NMOS (halo) has an Early voltage of only 1.5 to 3 V near Vds = 0.25 V at any L
+  (4u/2u: 1.4 V; 2u/10u: 3.1 V), and the output rests at VCTRL = VREF, 0.15 to 0.45 V; with the NMOS
+  side cascoded, the pair's own output resistance (V_A ~12 V at L 1.5u) was the limit.
+- Fix: low-voltage NMOS cascode on both mirror sides (16u/1u, VCAS from a 1u/8u diode on a 250 nA
+  branch) and PMOS cascodes on the pair's drains with their gates on AVSS: A0 = 51.0 dB at tt,
+  53.2 dB at slow_cold; closed-loop gain 18.8 (25.5 dB) at tt.
+- Open: at fast_hot the temporary VREF is 0.154 V; VCTRL rests there and the NMOS cascode has no
+  headroom: A0 = 25.6 dB. With a 0.33 V VREF (a longer replica) A0 is 42.9 dB. The amplifier wants
+  VREF of at least ~0.33 V at every corner and at most ~0.45 V at slow_cold (tail headroom): a
+  choice of the oscillator's replica device, to be agreed.
+
+### 5. The listen-mode operating point was not unique in ngspice
+- Seen: cold corners landed in a latched state (VCTRL 0.5 mV); at tt the loop crossing moved between
+  0.39 and 10 MHz depending on the state found.
+- Cause: VX and VP are held by fA to pA, below ngspice's current tolerance (1 pA); gmin stepping fails.
+- Fix (benches/amp_loop.py): preset mode runs first and the listen operating point is searched from
+  it (.nodeset of every node), as on the chip; 1 TOhm from VX to the feedback side and from VP to VREF
+  defines the point at cold corners (1 pS against ~60 pS of pseudo-resistor at tt).
+
+### 6. Power-down current of 380 nA at fast_hot
+- Seen: pad + wur_det + wur_amp drew 380 nA from AVDD with EN low (fast_hot).
+- Cause: the detector followers (8u/0.5u, low threshold) leak ~180 nA each at Vgs = 0; NMOS in the
+  local inverters at L = 0.5u leak 5.6 nA each (halo: L = 0.13u leaks 0.5 nA, less than longer L).
+- Fix: a PMOS drain header (2u/0.5u) on the followers, opened by EN; static NMOS at L = 0.13u, static
+  PMOS at L = 0.5u: 4.5 nA at fast_hot, 0.17 nA at tt.
+- Second failure from this fix: behind the header the follower drains rode on the RF; the -50 dBm
+  step fell from 1.56 to 1.23 mV (tt) and the match detuned (RFIN 28.2 -> 25.4 mV pp). Fix: a 490 fF
+  cap_cmim (CD) from the drains to AVSS; step back to 1.53 mV.
+
+### 7. Detector noise over the chip budget (partly fixed, open)
+- Seen: .noise at VDET (tt, coil + pad + wur_det, RF off, 1 kHz to 50 kHz): 23.3 uV rms against 15 uV
+  for the whole chain; 300 nV/rtHz at 1 kHz, 70 nV/rtHz floor.
+- Cause (ngspice's per-device totals): flicker of the sink mirrors' diodes (2u x 2u, copied 4x into
+  the sinks), then the followers' flicker (8u x 0.5u), the sinks, then R1/R2.
+- Fix: mirrors at 4u x 4u (diode) and 4 x 4u x 4u (sinks): 20.1 uV. Followers at 16u x 1u gave
+  17.8 uV but detuned the match and cut the gate swing (6.8 -> ~4.6 V/V at 227 nH), a net loss, so
+  they stay 8u x 0.5u.
+- Also seen: the 1:4 sinks ran 40% high (1.4 uA, DIBL between the diode's Vds ~0.3 V and the
+  sinks' 0.6 to 0.9 V); the longer mirrors reduce it.
+
+### 8. Amplifier noise is over the chip budget (open)
+- Seen: .noise of wur_amp in listen mode (tt, 1 kHz to 50 kHz): 0.70 mV rms at VCTRL, 37 uV rms
+  referred to VDET, against 15 uV for the whole chain.
+- Cause: flicker noise of the small input pair (4u x 1.5u, kept small for gate leakage) and of the
+  NMOS mirror (550 nV/rtHz at 1 kHz), and a white floor of ~100 nV/rtHz because the weak-inversion
+  NMOS mirror has more gm than the moderately inverted pair.
+- Fix (to do): more tail current (budget allows ~6 uA), a lower-gm mirror, and larger input devices,
+  which needs the gate-leakage problem (3) solved first.
+
+### 9. CPU time of the RF transient
+- Seen: 40 us of carrier through coil + pad + wur_det (tt, gear, reltol 1e-4, max step 76.8 ps =
+  T/15) took 609 s of CPU on one thread, about 1.2 ms a step for 520 000 steps.
+- Consequence: the whole-receiver rx bench (<= 15 min) cannot afford this front end at T/15 on top of
+  the oscillator and logic; a coarser step (T/10) or the model for the carrier-on stretch is needed.
+
+## Detection logic (rtl/wur_logic.sv)
+
+
+1. **Tap counters stayed X in simulation, the logic deaf with defined outputs.** Cause: the tap
+   counters were reset by an edge of PD; a bench whose PD is 1 from time zero (an initialised
+   variable, no edge) and whose taps are low never reset them, so every count was X, each
+   departure test was X and fell to the `else` branch, and no packet was ever found while
+   PRESET, READY and CHIP stayed defined. Found by a noise run of 20 packets that returned no
+   strobe at all. Fix: the tap counters are cleared by the synchronised reset, which also asserts
+   on the first reference edge while PD is high; the reset test gained a second instance with PD
+   high from time zero and requires both instances to decode a packet (`reset_decode_errors`).
+2. **Four preamble strobes on consecutive cycles read as one.** Cause: CHIP_STB stayed high for
+   four cycles, one pulse to any reader that counts rising edges (the ngspice smoke test counts
+   crossings). Fix: the preamble strobes come on every other cycle and data chips are decided 9
+   cycles (was 5) after their window ends, so every strobe is a separate one-cycle pulse.
+3. **Every reset-test sample flagged unknown.** Cause: Icarus 13 returns 1 from `$isunknown` on a
+   concatenation that contains a net, whatever its value. Fix: the outputs are copied into a
+   variable and tested with `(^v) === 1'bx`.
+4. **PD-abort stream: second packet decoded wrong.** Cause: the stream's first packet kept sending
+   all its chips after PD fell again, so its carrier overlapped the second packet; the bench also
+   gave strobes to the first window that contained them. Fix: the aborted packet has 10 chips, and
+   a strobe belongs to the latest packet that has begun.
+5. **Bench packet table overflowed silently past 16 packets.** Fix: tables of 32, and a stream that
+   overflows any table is a failure.
+6. **One unknown in the reset test from a race.** Cause: a sample in the same time step as PD
+   rising. Fix: sampling starts 1 ns after PD rises (in the synchronised-reset path it starts after
+   the first reference edge).
+7. **Icarus warned about constant selects in an `always_comb` process** (the Gray-to-binary loop
+   assigned single bits). Fix: binary = XOR of the Gray word shifted by 0 .. 6.
+
+The generic gate netlist from `yosys synth` (simulated with Yosys' simcells.v) passed the reset
+test (no unknown, both instances decode) and six of the streams (reset_timing, fall_tt, rise_tt,
+strong_fall_phases, frac_fall, pd_abort: 778 checks, no failure), in one run outside the make
+targets.
+
+The first-chip rule compares the first chip with its own alignment's threshold, T(p)/4. A
+preamble whose first chip carries less than a third of the third chip's shift therefore fails it
+at the true alignment and is lost; the front end's high-pass (<= 100 Hz) makes that unlikely.
+
+Speed: an automatic function call in the tap-domain flops cost 9 us of Icarus time per tap edge;
+inlined, 4.6 us. The stream bench (about 41 ms of simulated time, 2 million edges) runs in about
+30 s of CPU.
+
+### What the bench catches (changed copies of the design, run on the whole stream list)
+
+| change | failures | streams that fail |
+|---|---|---|
+| "on" always taken as fewer edges | 245 | every stream whose carrier raises the count |
+| "on" always taken as more edges | 528 | every falling stream, including the strong shift at all ten phases (the alignment one chip early, off, on, off, on, wins) |
+| PRESET released on edge 39 | 18 | every stream |
+| idle mean frozen after READY | 36 | fast_drift (0.1 count a cycle) |
+| unsigned on-off difference | 0 | none |
+| first-chip-on rule removed | 0 | none |
+| tap counters reset by PD edges (failure 1) | reset test: 1 decode error | |
+
+The last two rules are kept as the plan states them, but no directed stream isolates them: with the
+difference signed by the departure's direction, the alignment one chip early has a negative
+difference and loses anyway. A stream that needs the first-chip rule is still to be found.
+
+### Estimates from runs not kept as tests
+
+White frequency noise of 1.14% rms a reference cycle (about 1.8 counts rms on a 500-count chip,
+the noise that the budget allows at -60 dBm) with a 12-count shift, fixed seed, one run each: 20 of
+20 preambles found with the count falling on carrier chips and 20 of 20 with it rising; 2 chip
+errors in 720 chips (threshold decisions; the bit decision by chip pairs is still to come); 10 ms
+of idle at that noise gave 2 false departures, both rejected by the search, and no strobe. The
+noise is white from cycle to cycle, not the front end's spectrum: an estimate only.
+
+### Open problems
+
+- Bits, address, WAKE and the re-preset are not built.
+- The idle mean follows a drift of up to 0.19 counts a cycle (MARGIN / 32). The oscillator still
+  settling after READY faster than that would start a false search of about 41 cycles, and a
+  packet arriving during it is lost. Its drift rate between 100 and 125 us has to be read from the
+  wake bench once the oscillator exists.
+- Chip decisions against a fixed threshold fail once the baseline drifts by half the on-off shift
+  within a packet; the planned bit decision by chip pairs removes that.
+- The timing flow needs the taps declared as clocks (32 MHz, both edges) and the crossings into
+  `sy1` as asynchronous; none of this has been run through the stock flow yet.
+- The design holds about 1040 flops (a 30-deep delay line of chip counts is half of them); they
+  are all reset. Their power on DVDD has not been estimated.
