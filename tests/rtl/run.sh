@@ -9,7 +9,8 @@ root=$(cd "$here/../.." && pwd)
 out=${1:-$root/build/rtl}
 mkdir -p "$out"
 # the list names streams; the bench gets their paths
-sed -e '/^#/d' -e '/^$/d' -e "s|^\(.*\)$|$here/streams/\1.stream|" "$here/streams.list" > "$out/streams.paths"
+cases="$root/tests/cases"
+sed -e '/^#/d' -e '/^$/d' -e "s|^\(.*\)$|$cases/logic_streams/\1.stream|" "$cases/logic_streams.list" > "$out/streams.paths"
 
 iverilog -g2012 -o "$out/tb_wur_logic.vvp" "$root/rtl/wur_logic.sv" "$here/tb_wur_logic.sv"
 iverilog -g2012 -o "$out/tb_wur_logic_reset.vvp" "$root/rtl/wur_logic.sv" "$here/tb_wur_logic_reset.sv"
