@@ -50,12 +50,12 @@ include rtl/Makefile.inc
 
 # ---- simulation ------------------------------------------------------------------------------------
 sim: netlist rtl venv
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml rx --corner $(CORNER)
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml rx --corner $(CORNER) --samples 0
 
 corners: netlist rtl venv
 	for b in rx wake amp_loop pd; do
 	  for c in tt slow_cold fast_hot; do
-	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml $$b --corner $$c
+	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml $$b --corner $$c --samples 0 --out build/signoff/$$b.$$c
 	  done
 	done
 

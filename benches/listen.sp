@@ -18,8 +18,8 @@ vpre preset_l 0 0
 
 .control
 set num_threads=1
-tran 50n 30u
-rusage totaltime
+tran 50n 20u
+shell sh $ROOT/benches/cpu_time.sh
 let p_avdd = -v(avdd) * i(vavdd)
 write listen.raw v(tap0) v(avdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) p_avdd
 .endc

@@ -23,7 +23,7 @@ rpd pd_src pd_pin 50
 .control
 set num_threads=1
 tran 50n 95u
-rusage totaltime
+shell sh $ROOT/benches/cpu_time.sh
 let i_avdd = -i(vavdd)
 write pd.raw v(avdd) i_avdd v(tap0)
 .endc

@@ -39,7 +39,7 @@ rpd pd_src pd_pin 50
 .control
 set num_threads=1
 tran 50n 225u
-rusage totaltime
+shell sh $ROOT/benches/cpu_time.sh
 write rx.raw v(tap0) v(chip) v(chip_stb) v(ready) v(preset) v(avdd) v(dvdd) v(xafe.vdet) v(xafe.vctrl)
 .endc
 .end

@@ -6,12 +6,13 @@ listening state. Runs two decks in $SIGNOFF_DIR through the signoff header and c
 Prints bias_settle_us, f100_mhz, f_listen_mhz, osc_error_pct, power_uw, cpu_s and what it simulated.
 """
 import os
+import resource
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from wur import MeasureError  # noqa: E402
-from wur.post import report_source, cpu_seconds, wake_figures  # noqa: E402
+from wur.post import report_source, wake_figures  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
 from wur.spicerun import ROOT, env_path, run, write_deck  # noqa: E402
 
@@ -19,13 +20,13 @@ from wur.spicerun import ROOT, env_path, run, write_deck  # noqa: E402
 def main() -> int:
     try:
         d = env_path("SIGNOFF_DIR")
-        logs = ""
         for name in ("wake", "listen"):
             body = open(os.path.join(ROOT, "benches", f"{name}.sp")).read()
-            logs += run(write_deck(name, body, d), d)
+            run(write_deck(name, body, d), d)
         report_source(open(env_path("SIGNOFF_NETLIST")).read())
         wake_figures(read_raw(os.path.join(d, "wake.raw")), read_raw(os.path.join(d, "listen.raw")))
-        print(f"cpu_s = {cpu_seconds(logs):.2f}")
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        print(f"cpu_s = {used.ru_utime + used.ru_stime:.2f}")
     except (MeasureError, OSError) as e:
         print(f"wake: measurement failed: {e}", file=sys.stderr)
         return 1

@@ -22,7 +22,7 @@ rpd pd_src pd_pin 50
 .control
 set num_threads=1
 tran 50n 112u
-rusage totaltime
+shell sh $ROOT/benches/cpu_time.sh
 write wake.raw v(tap0) v(avdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset)
 .endc
 .end

@@ -1,20 +1,13 @@
-"""Bench post-processing: CPU time from the log, what a run simulated, the wake figures, includes."""
+"""Bench post-processing: what a run simulated, the wake figures, includes."""
 import pytest
 
 from wur import MeasureError
 import numpy as np
 
-from wur.post import cpu_seconds, netlist_kind, wake_figures
+from wur.post import netlist_kind, wake_figures
 from wur.spicerun import expand_includes
 
 SCH = "** sch_path: x\n.subckt {c} A B\nXM1 A B 0 0 sg13_lv_nmos w=1u l=1u\n.ends\n"
-
-
-def test_cpu_seconds_adds_every_analysis():
-    log = "x\nTotal analysis time (seconds) = 1.5\ny\nTotal analysis time (seconds) = 2.25\n"
-    assert cpu_seconds(log) == pytest.approx(3.75)
-    with pytest.raises(MeasureError):
-        cpu_seconds("no timing here")
 
 
 def test_netlist_kind_tells_schematic_from_other(tmp_path):

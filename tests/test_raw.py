@@ -63,3 +63,13 @@ def test_missing_vector_is_named(tmp_path):
     write_binary(p, ["time", "v(a)"], [np.zeros(2), np.ones(2)])
     with pytest.raises(MeasureError, match="v\\(b\\)"):
         vector(read_raw(str(p)), "v(b)")
+
+
+def test_a_let_vector_is_found_by_its_bare_name_once(tmp_path):
+    p = tmp_path / "l.raw"
+    write_binary(p, ["time", "i(i_avdd)"], [np.zeros(2), np.full(2, 5e-9)])
+    assert list(vector(read_raw(str(p)), "i_avdd")) == [5e-9, 5e-9]
+    both = tmp_path / "b.raw"
+    write_binary(both, ["time", "v(x)", "i(x)"], [np.zeros(2), np.ones(2), np.zeros(2)])
+    with pytest.raises(MeasureError):
+        vector(read_raw(str(both)), "x")     # ambiguous: a voltage and a current of that name

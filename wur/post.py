@@ -1,5 +1,7 @@
 """Figures of the whole-receiver benches, computed from what a deck wrote in $SIGNOFF_DIR.
 
+The deck itself prints its CPU time (cpu_s).
+
 Run by signoff after each deck (`post = "python3 -m wur.post BENCH"`); prints "name = number" lines
 and a line saying what was simulated. Any figure that can't be measured ends the script with an
 error, so the run fails instead of reporting a number that wasn't measured.
@@ -19,14 +21,6 @@ from .wave import (chip_frequencies, chips_ok, crossings, decode_chips, error_pc
                    line_fit_frequency, mean_between, settle_time, shift_pct)
 
 CELLS = ("wur_bias", "wur_det", "wur_amp", "wur_osc")
-
-
-def cpu_seconds(log_text: str) -> float:
-    """Sum of ngspice's 'Total analysis time (seconds) = X' lines (one per analysis)."""
-    vals = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log_text)
-    if not vals:
-        raise MeasureError("the log has no 'Total analysis time' line (rusage totaltime)")
-    return float(sum(float(v) for v in vals))
 
 
 def _subckt_body(text: str, cell: str) -> list[str] | None:
@@ -142,8 +136,6 @@ def main(argv: list[str]) -> int:
     try:
         _report_source(d)
         POSTS[argv[0]](d)
-        log = open(os.path.join(d, "run.log")).read()
-        print(f"cpu_s = {cpu_seconds(log):.2f}")
     except (MeasureError, OSError) as e:
         print(f"{argv[0]}: measurement failed: {e}", file=sys.stderr)
         return 1

@@ -101,8 +101,16 @@ def _read_plot(data: bytes, pos: int, path: str):
 
 
 def vector(vecs: dict[str, np.ndarray], name: str) -> np.ndarray:
-    """One vector by name, or MeasureError naming what is there."""
+    """One vector by name, or MeasureError naming what is there.
+
+    A vector made with `let` keeps its type, so ngspice may write `let i_avdd = -i(vavdd)` as
+    "i(i_avdd)": a bare name also finds v(name) or i(name), if exactly one of them is there.
+    """
     key = name.lower()
+    if key not in vecs and "(" not in key:
+        found = [k for k in (f"v({key})", f"i({key})") if k in vecs]
+        if len(found) == 1:
+            key = found[0]
     if key not in vecs:
         raise MeasureError(f"vector {name!r} is missing; the file has {sorted(vecs)}")
     return np.real(vecs[key])

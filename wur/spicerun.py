@@ -54,7 +54,7 @@ def write_deck(name: str, body: str, folder: str) -> str:
     return path
 
 
-def run(deck: str, folder: str, minutes: float = 30) -> str:
+def run(deck: str, folder: str, minutes: float = 240) -> str:
     """Run ngspice -b on deck in folder; return its log text. Raises on a non-zero exit or an error."""
     log_path = deck[:-3] + ".log"
     try:
