@@ -93,9 +93,9 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - serious
      - The settled frequency from the listening operating point (PD and PRESET low, pseudo-resistors
        settled), not from 400 us into the same run.
-     - wake at every corner (row osc_settle): its second deck (benches/listen.sp) starts the same
-       receiver at its listening operating point and gives the settled frequency; the figure
-       vctrl_wake_minus_listen_mv shows how far VCTRL still is from it 107 us after enable.
+     - Not covered yet: the listening operating point could not be reached in ngspice for the
+       whole receiver (doc/design_notes.md); row osc_settle stands in ``signoff/pending``. The wake
+       bench prints f100_mhz, and its VCTRL after the preset release is in the design notes.
    * - S3
      - At -50 dBm and above the preamble search can lock one chip early with the sign inverted
        (sums ending at k read off,on,off,on with a larger raw difference).

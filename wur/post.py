@@ -47,19 +47,15 @@ def netlist_kind(cells_text: str, schematic_dir: str) -> dict[str, str]:
     return kinds
 
 
-def report_source(cells_text: str) -> None:
-    """Print what the run simulated, from the cells' netlist that signoff gave it."""
-    kinds = netlist_kind(cells_text, os.path.join("build", "xschem"))
-    print("simulated: transistors; " + ", ".join(f"{c} {k}" for c, k in kinds.items()))
-
-
 def _report_source(d: str) -> None:
+    """Print what the run simulated, from the cells' netlist that signoff gave it."""
     path = os.path.join(d, "cells.spice")
     try:
         text = open(path).read()
     except OSError as e:
         raise MeasureError(f"can't read the simulated cells {path}: {e}") from e
-    report_source(text)
+    kinds = netlist_kind(text, os.path.join("build", "xschem"))
+    print("simulated: transistors; " + ", ".join(f"{c} {k}" for c, k in kinds.items()))
 
 
 def _tap_edges(vecs, tap="v(tap0)", vdd_name="v(avdd)"):
@@ -86,33 +82,28 @@ def post_rx(d: str) -> None:
     print(f"shift_pct = {shift_pct(freqs, [c == 1 for c in CHIPS]):.4f}")
 
 
-def wake_figures(wake, listen) -> None:
-    """Figures of the wake bench from its two runs (see benches/wake.py).
+def wake_figures(wake) -> None:
+    """Figures of the wake bench (benches/wake.sp).
 
     bias_settle_us: the beta multiplier's current, read as the voltage on its rppd (net VR), within 1%
-    of its final value (the mean over the wake run's last 10 us), counted from the power-down pin's fall.
-    osc_error_pct: TAP0's frequency over 95-105 us after the fall (line fit of edge times against edge
-    index) against the settled listening frequency, from the listen run over its last 15 us.
-    power_uw: mean AVDD power of the listen run over its last 15 us (listening, carrier off).
+    of its final value (the mean over the run's last 10 us), counted from the power-down pin's fall.
+    f100_mhz: TAP0's frequency over 95-105 us after the fall, by a line fit of edge time against edge
+    index. osc_error_pct needs the settled frequency, which no bench gives yet, so it is not printed.
+    power_uw: mean AVDD power over 100-107 us after the fall (listening, carrier off, PRESET released).
     """
     t = vector(wake, "time")
     vr = vector(wake, "v(xafe.xbias.vr)")
     print(f"bias_settle_us = {settle_time(t, vr, PD_FALL_S, t[-1] - 10e-6, 0.01) * 1e6:.4f}")
     f100 = line_fit_frequency(_tap_edges(wake), PD_FALL_S + 95e-6, PD_FALL_S + 105e-6)
-    tl = vector(listen, "time")
-    f_listen = line_fit_frequency(_tap_edges(listen), tl[-1] - 15e-6, tl[-1])
     print(f"f100_mhz = {f100 / 1e6:.5f}")
-    print(f"f_listen_mhz = {f_listen / 1e6:.5f}")
-    print(f"osc_error_pct = {error_pct(f100, f_listen):.4f}")
-    vr_listen = mean_between(tl, vector(listen, "v(xafe.xbias.vr)"), tl[-1] - 15e-6, tl[-1])
-    vr_wake = mean_between(t, vr, t[-1] - 10e-6, t[-1])
-    # the two runs must be the same circuit and the same mismatch draw: their reference agrees
-    print(f"vr_listen_over_wake = {vr_listen / vr_wake:.5f}")
-    vctrl_w = mean_between(t, vector(wake, "v(xafe.vctrl)"), t[-1] - 10e-6, t[-1])
-    vctrl_l = mean_between(tl, vector(listen, "v(xafe.vctrl)"), tl[-1] - 15e-6, tl[-1])
-    print(f"vctrl_wake_minus_listen_mv = {(vctrl_w - vctrl_l) * 1e3:.4f}")
-    p = mean_between(tl, vector(listen, "p_avdd"), tl[-1] - 15e-6, tl[-1])
+    print("osc_error_pct: not measured: the settled frequency needs the listening operating point, "
+          "which ngspice does not reach for the whole receiver (doc/design_notes.md)")
+    p = mean_between(t, vector(wake, "p_avdd"), PD_FALL_S + 100e-6, PD_FALL_S + 107e-6)
     print(f"power_uw = {p * 1e6:.4f}")
+
+
+def post_wake(d: str) -> None:
+    wake_figures(read_raw(os.path.join(d, "wake.raw")))
 
 
 def post_pd(d: str) -> None:
@@ -122,7 +113,7 @@ def post_pd(d: str) -> None:
     print(f"idd_na = {mean_between(t, i, t[-1] - 20e-6, t[-1]) * 1e9:.4f}")
 
 
-POSTS = {"rx": post_rx, "pd": post_pd}
+POSTS = {"rx": post_rx, "wake": post_wake, "pd": post_pd}
 
 
 def main(argv: list[str]) -> int:

@@ -32,7 +32,21 @@ decisions; Manchester bits, the address match and WAKE are not built yet), and a
 transistor row of the specification. Nothing is drawn yet; there is no model yet. Every row not met,
 and every part of the specification not built, stands in `signoff/pending`, which CI prints.
 
-RESULTS_TABLE
+## Results
+
+Every figure below is from ngspice on the **schematic** netlists (xschem) of the four leaf cells, with
+the kit's stdcells at the crossings, the coil and the RF pad; nothing is drawn or extracted yet, and
+there is no model yet. "signoff sim" runs are single runs of one bench while designing; the CI run is
+`make test` on a clean clone (its `signoff run` at every corner and mismatch sample).
+
+| row (limit) | bench | corner | figure | source, run |
+|---|---|---|---|---|
+RESULT_ROWS
+
+Stretch rows (printed, gating nothing): power-down current 20 nA: PD_STRETCH; -65 dBm sensitivity:
+no model yet.
+
+CPU time (one thread, this machine): CPU_LINES
 
 ## Use
 

@@ -38,13 +38,20 @@ project's benches; the benches' own figures are in README.
 5. **d_cosim with scalar address pull-ups.** Seen: "Scalar connection expected, [ found" at the
    address bits. Cause: d_pullup and d_pulldown take one scalar output. Fix: one pull-up and one
    pull-down node, wired to the logic's address inputs bit by bit.
-6. **The settled frequency of osc_settle.** The plan compared the frequency 100 us after enable with
-   the one 400 us after enable in the same run; with a high-pass of at most 100 Hz (time constant
+6. **The settled frequency of osc_settle (open).** The plan compared the frequency 100 us after enable
+   with the one 400 us after enable in the same run; with a high-pass of at most 100 Hz (time constant
    at least 1.6 ms) both still carry the preset error, so a large error would read small (design
-   review S2). Fix: the wake bench runs a second deck, the same receiver started at its listening
-   operating point (PD and PRESET low, the pseudo-resistors' DC solution), and judges the frequency
-   100 us after enable against that one; it also takes the listening power from that run. The wake
-   run itself now ends 107 us after enable, which also cuts its CPU time by almost four.
+   review S2). Tried: a second deck starting the same receiver at its listening operating point (PD
+   and PRESET low, the pseudo-resistors' DC solution) to give the settled frequency. Seen: at tt and
+   slow_cold ngspice's operating point failed (gmin and source stepping failed, "timestep too small"
+   in its transient fallback), and it fails with PRESET high too: the enabled ring has no operating
+   point that Newton's method finds, and the amplifier's inputs are held by pA. A 410-us run would
+   cost about 100 CPU-minutes. So osc_error_pct is not measured yet (signoff/pending); the wake bench
+   prints the frequency 100 us after enable (f100_mhz). Evidence from the wake runs (signoff sim,
+   schematic, 112 us): VCTRL - VREF after the preset release is -0.18 mV at tt, -0.05 mV at slow_cold
+   and -0.41 mV at fast_hot from 50 to 110 us (no drift seen over that time), about 0.4%, 0.1% and 0.7%
+   of frequency at the ring's gain: an estimate, not the row's figure. The wake run itself now ends
+   107 us after enable (it took 1723 s of CPU at tt under load).
 
 ## Bias and oscillator (wur_bias, wur_osc)
 
