@@ -65,7 +65,10 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - serious
      - Power moved to wake; rx once a corner plus 3 mismatch samples; rx timed at fast_hot first;
        each bench prints its CPU time.
-     - Each bench prints cpu_s; rx's CPU time at fast_hot and the CI wall time are in README.
+     - Each bench prints cpu_s (README has them and the CI wall time). The budget does not close on
+       this design: rx at fast_hot did not finish inside its 45 minutes in the CI run, and rx at tt
+       needed the CPU time that README gives in a run outside CI; rows on rx stand in
+       ``signoff/pending`` (doc/design_notes.md, whole receiver 1-3).
    * - R8
      - Open-loop gain not budgeted against a closed-loop gain of 20.
      - serious if the kit's Early voltage falls short

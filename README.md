@@ -37,16 +37,39 @@ and every part of the specification not built, stands in `signoff/pending`, whic
 Every figure below is from ngspice on the **schematic** netlists (xschem) of the four leaf cells, with
 the kit's stdcells at the crossings, the coil and the RF pad; nothing is drawn or extracted yet, and
 there is no model yet. "signoff sim" runs are single runs of one bench while designing; the CI run is
-`make test` on a clean clone (its `signoff run` at every corner and mismatch sample).
+`make test` (.ci/run) on a clean clone of commit a4d6af2 with an empty HOME (its `signoff run` at every
+corner and mismatch sample).
 
 | row (limit) | bench | corner | figure | source, run |
 |---|---|---|---|---|
-RESULT_ROWS
+| analog supply power (<= 24 uW) | wake | tt | 9.98 uW (budget 19.2 uW); slow_cold 6.49, fast_hot 16.66 uW | schematic; CI run |
+| power-down current (<= 100 nA) | pd | fast_hot | 53.7 nA (budget 50 nA: missed) | schematic; `signoff sim pd --corner fast_hot` and CI run |
+| oscillator frequency 100 us after enable (within 2% of settled) | wake | every corner | not measured: no settled reference yet (design notes); f100 = 5.033 (tt), 5.702 (slow_cold), 5.102 (fast_hot) MHz | schematic; CI run |
+| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 0.90, 1.32, 0.76 us | schematic; CI run |
+| reference start-up, 5 mismatch samples (<= 20 us) | wake | tt | 0.894 to 0.919 us | schematic; CI run |
+| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 108.4, 110.7, 112.0 deg | schematic; `signoff sim amp_loop` and CI run |
+| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 42.0, 54.1, 14.5 dB | schematic; `signoff sim amp_loop` |
+| amplifier closed-loop gain (budget 20 +-3 = 24.6 to 27.2 dB) | amp_loop | tt, slow_cold, fast_hot | 24.65, 25.66, 12.07 dB | schematic; `signoff sim amp_loop` |
+| chips correct at -50 dBm (8 of 8) | rx | tt | 8 of 8 (chips read 10101001) | schematic; ngspice on the rx deck that `signoff sim rx --corner tt` wrote, run to its end outside CI (the cells and deck of commit a4d6af2 but for the line that prints CPU time) |
+| chips correct at -50 dBm (8 of 8) | rx | slow_cold, fast_hot, 3 mismatch samples | not measured: rx stops at its 45-minute limit | CI run |
+| frequency shift, carrier on against off (>= 20%) | rx | tt | 35.6% (5.036 MHz off, 3.244 MHz on) | schematic (the row asks for the extracted core); ngspice on the rx deck that `signoff sim rx --corner tt` wrote, run to its end outside CI (the cells and deck of commit a4d6af2 but for the line that prints CPU time) |
+| packet miss rate at -60 dBm (<= 1%) | per | tt | no bench: the model is not built | - |
+| model agreement (<= 10%) | agree | tt | no bench: the model is not built | - |
+| logic bench failures (0) and reset unknowns (0) | logic | - | 0 of 2957 checks; 0 unknowns | Icarus RTL; `signoff sim logic` and CI run |
+| flow violations and slack | flow | - | no flow script yet | - |
 
-Stretch rows (printed, gating nothing): power-down current 20 nA: PD_STRETCH; -65 dBm sensitivity:
+Stretch rows (printed, gating nothing): power-down current 20 nA: 53.7 nA at fast_hot, missed; -65 dBm sensitivity:
 no model yet.
 
-CPU time (one thread, this machine): CPU_LINES
+CPU time (one thread, this machine, each bench's cpu_s): wake 1870 s at tt, 1746 s at slow_cold,
+1986 s at fast_hot (112 us of the whole receiver); pd 1072 s at fast_hot (95 us); amp_loop 4 to 7 s;
+logic about 35 s; rx 7058 s at tt (225 us, run outside CI, 2 h 4 min of wall time on a loaded
+machine); rx at every corner stops at its 45-minute limit in CI. The plan's budget was 15 minutes
+for rx and 3 for wake (design review R7):
+the whole receiver costs about 8 to 12 s of CPU a simulated microsecond with the ring running and
+about 100 s a microsecond of carrier (doc/design_notes.md). The CI run took 5032 s of wall time on
+8 cores and ended SIGNOFF OPEN (7 of 17 rows met; every other row stands in signoff/pending); on a
+2-core machine it would take about four times as long, past CI's 120 minutes.
 
 ## Use
 
