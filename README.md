@@ -47,7 +47,7 @@ corner and mismatch sample).
 | oscillator frequency 100 us after enable (within 2% of settled) | wake | every corner | not measured: no settled reference yet (design notes); f100 = 5.033 (tt), 5.702 (slow_cold), 5.102 (fast_hot) MHz | schematic; CI run |
 | reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 0.90, 1.32, 0.76 us | schematic; CI run |
 | reference start-up, 5 mismatch samples (<= 20 us) | wake | tt | 0.894 to 0.919 us | schematic; CI run |
-| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 108.4, 110.7, 112.0 deg | schematic; `signoff sim amp_loop` and CI run |
+| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 108.4, 110.7, 112.0 deg | schematic; `signoff sim amp_loop` and CI run (the bench adds 1 TOhm at the amplifier's two pA-held inputs to define its operating point; doc/design_notes.md) |
 | amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 42.0, 54.1, 14.5 dB | schematic; `signoff sim amp_loop` |
 | amplifier closed-loop gain (budget 20 +-3 = 24.6 to 27.2 dB) | amp_loop | tt, slow_cold, fast_hot | 24.65, 25.66, 12.07 dB | schematic; `signoff sim amp_loop` |
 | chips correct at -50 dBm (8 of 8) | rx | tt | 8 of 8 (chips read 10101001) | schematic; ngspice on the rx deck that `signoff sim rx --corner tt` wrote, run to its end outside CI (the cells and deck of commit a4d6af2 but for the line that prints CPU time) |
