@@ -18,7 +18,7 @@ PY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all schematics netlist rtl sim corners mc test pytest signoff pending venv clean \
+.PHONY: all netlist rtl sim corners mc test pytest signoff pending venv clean \
         model layout drc lvs pex datasheet
 
 all: netlist rtl
@@ -30,12 +30,7 @@ $(VENV)/.done: requirements.txt
 	$(PY) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# ---- leaf cells: generators -> xschem schematics (committed) -> SPICE subcircuits in build/xschem --
-# The schematics are written by tools/schem/gen_CELL.py, which holds each device's size and reason.
-schematics:
-	for c in $(CELLS); do python3 tools/schem/gen_$${c#wur_}.py xschem/$$c.sch; done
-
-
+# ---- leaf cells: the xschem schematics (the source, drawn by hand) -> SPICE subcircuits in build/xschem --
 netlist: $(CELLS:%=build/xschem/%.spice)
 build/xschem/%.spice: xschem/%.sch
 	mkdir -p build/xschem build/xschem-home/.xschem
@@ -53,7 +48,7 @@ sim: netlist rtl venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml rx --corner $(CORNER) --samples 0
 
 corners: netlist rtl venv
-	for b in rx wake amp_loop pd; do
+	for b in rx wake start amp_loop pd; do
 	  for c in tt slow_cold fast_hot; do
 	    PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml $$b --corner $$c --samples 0 --out build/signoff/$$b.$$c
 	  done

@@ -24,6 +24,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
+from wur.netlist import logical_lines, put_kit_spiceinit  # noqa: E402
 from wur.loopgain import band_edges, gain_at, phase_margin, tian_loop_gain, worst  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
 
@@ -38,23 +39,13 @@ MUST_MOVE = ["CFB", "MPR2", "MSW"]                  # each of these must have a 
 # pseudo-resistor's ~60 pS at tt, and puts a floor of ~0.7 Hz under the high-pass at cold corners.
 DC_AID = [("RDCAID1", "VX", "TIAN_FB"), ("RDCAID2", "VP", "VREF")]
 R_AID = "1e12"
-PORTS = {"wur_amp": 8, "wur_bias": 9, "wur_det": 7, "wur_osc": 10}
+PORTS = {"wur_amp": 9, "wur_bias": 9, "wur_det": 8, "wur_osc": 11}
 SWEEP = "dec 20 0.01 1e10"
 
 
 def die(msg):
     print("amp_loop: error: " + msg, file=sys.stderr)
     sys.exit(1)
-
-
-def logical_lines(text):
-    out = []
-    for line in text.splitlines():
-        if line.startswith("+") and out:
-            out[-1] += " " + line[1:]
-        else:
-            out.append(line)
-    return out
 
 
 def subckts(text):
@@ -156,7 +147,7 @@ def deck(mode, cells, hdr, amp_file, net_file, stdcell, d, nodeset=""):
                   "* ---- end of stand-in"]
     if "wur_det" in cells and "wur_bias" in cells:
         lines += ["* detector drives VDET; its RF input sits at the source's 50 ohm through the coil",
-                  "rrf rfin 0 50", "xdet avdd 0 rfin vdet idet1 idet2 en wur_det"]
+                  "rrf rfin 0 50", "xdet avdd 0 rfin vdet idet1 idet2 en enb wur_det"]
     else:
         if "wur_bias" in cells:
             lines += ["xmd1_tmp idet1 idet1 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
@@ -166,13 +157,13 @@ def deck(mode, cells, hdr, amp_file, net_file, stdcell, d, nodeset=""):
                   "vdet_tmp vdet_s 0 0.63", "rdet_tmp vdet_s vdet 32k", "cdet_tmp vdet 0 0.49p",
                   "* ---- end of stand-in"]
     if "wur_osc" in cells:
-        lines += ["xosc avdd 0 vctrl iosc en tap4 tap3 tap2 tap1 tap0 wur_osc"]
+        lines += ["xosc avdd 0 vctrl iosc en enb tap4 tap3 tap2 tap1 tap0 wur_osc"]
     else:
         lines += ["* ---- LOAD STAND-IN (until wur_osc exists): the oscillator's VCTRL gate, 100 fF",
                   "cload_tmp vctrl 0 100f", "* ---- end of stand-in"]
         if "wur_bias" in cells:
             lines += ["xmosc_tmp iosc iosc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1"]
-    lines += ["xamp avdd 0 vdet vctrl vref iamp preset en tfb wur_amp_tian",
+    lines += ["xamp avdd 0 vdet vctrl vref iamp preset en enb tfb wur_amp_tian",
               "* Tian probe: series source from the OTA output (a = vctrl) to the feedback side (b = tfb),",
               "* shunt current into b; AC magnitudes switched between the runs",
               "vprobe tfb vctrl dc 0 ac 1", "iprobe 0 tfb dc 0 ac 0", "idet_ac 0 vdet dc 0 ac 0",
@@ -215,14 +206,10 @@ def main():
         stdcell = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
         if not os.path.isfile(stdcell):
             die("kit stdcell netlist not found: %s" % stdcell)
-    # the kit's .spiceinit loads the PSP and r3_cmc models (OSDI); put it in the run folder if missing
-    if not os.path.isfile(os.path.join(d, ".spiceinit")):
-        init = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-        if not os.path.isfile(init):
-            die("kit .spiceinit not found: %s" % init)
-        with open(init) as src, open(os.path.join(d, ".spiceinit"), "w") as dst:
-            dst.write(src.read())
-    os.environ["PDK"] = "ihp-sg13g2"           # the .spiceinit finds the models through $PDK
+    try:
+        put_kit_spiceinit(d)
+    except MeasureError as e:
+        die(str(e))
     ndev = sum(1 for l in amp_lines if l[:1].upper() in "XM" and "sg13_lv_" in l.lower())
     res = {}
     nodeset = ""

@@ -1,12 +1,13 @@
 * logic.inc: the detection logic as the whole-receiver benches run it: the 1-MHz reference with 2-ns
-* edges behind 50 ohm, and the RTL in Icarus through d_cosim, reading the crossing cells' outputs
-* through bridges at DVDD/2 and driving preset_l (to the PRESET buffer), chip, chip_stb, ready, wake.
+* edges behind 50 ohm, and the RTL in Icarus through d_cosim, reading PD (the crossing buffer's output)
+* and the five taps through bridges at DVDD/2 and driving preset_l (to the PRESET buffer), chip,
+* chip_stb, ready, wake.
 
 vclk clk_src 0 pulse(0 {dvdd} 0.5u 2n 2n 498n 1u)
 rclk clk_src clk_pin 50
 cclk clk_pin 0 5f
 
-aadc [clk_pin pd tapd4 tapd3 tapd2 tapd1 tapd0] [d_clk d_pd d_t4 d_t3 d_t2 d_t1 d_t0] adcb
+aadc [clk_pin pd tap4 tap3 tap2 tap1 tap0] [d_clk d_pd d_t4 d_t3 d_t2 d_t1 d_t0] adcb
 .model adcb adc_bridge in_low = {0.5 * dvdd} in_high = {0.5 * dvdd} rise_delay = 10p fall_delay = 10p
 * node address 0x1234 (bits and the address match are not built yet; it is not read)
 ahi d_one pu

@@ -4,7 +4,8 @@
 * source where no logic acts), the parameters vdd_start and dvdd_start (the supplies at t = 0; they
 * reach vdd and dvdd at 2 us) and the analysis.
 *   supplies AVDD and DVDD, each through 1 ohm; off-chip coil and RF pad at RFIN; wur_afe (the four
-*   leaf cells); wur_xing (kit stdcells at the domain crossings).
+*   leaf cells); wur_xing (kit stdcells at the domain crossings, the taps' first stdcell as its input
+*   capacitance).
 
 .include $ROOT/spice/coil.spice
 .include $ROOT/spice/wur_rfpad.spice
@@ -19,5 +20,5 @@ rdvdd dvdd_s dvdd 1
 xcoil ant rfin wur_coil
 xpad rfin avdd 0 wur_rfpad
 xafe avdd 0 rfin pd preset tap4 tap3 tap2 tap1 tap0 wur_afe
-xxing dvdd 0 pd_pin preset_l tap4 tap3 tap2 tap1 tap0 pd preset tapd4 tapd3 tapd2 tapd1 tapd0 wur_xing
+xxing dvdd 0 pd_pin preset_l tap4 tap3 tap2 tap1 tap0 pd preset wur_xing
 

@@ -1,24 +1,20 @@
-* rx: amble-wake whole receiver at transistor level with the detection logic in Icarus (d_cosim).
-* Power-down pin falls at 5 us; carrier off until a packet at -50 dBm: four preamble chips 1010 then
-* four data chips 1001, 10 us each, the first at 125.37 us (off the 1-us reference grid). The logic
-* learns the on-sign, phase and threshold from the preamble and strobes all eight chips.
-* Figures (wur/post.py): chips_ok (chips decided right, of 8), shift_pct (oscillator frequency change
-* between carrier-on and carrier-off chips, from line fits of TAP0's edges), cpu_s.
-* Simulated: the four leaf cells as transistors (see the "simulated:" line), the kit's stdcells at the
-* domain crossings as transistors, the off-chip coil and the RF pad; the logic is RTL in Icarus.
+* rx: the whole amble-wake receiver on transistors, logic in Icarus, decides a -50 dBm packet's 4 + 4 chips.
+* PD falls at 5 us, READY rises about 100 us later, and the packet's first chip starts 1.9 us after READY,
+* off the 1-us reference grid. Figures (wur/post.py): chips_ok, shift_pct, cpu_s.
 
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/logic.inc
 
-* supplies steady from t = 0
-.param vdd_start = {vdd}
-.param dvdd_start = {dvdd}
+* supplies ramp up from 0 with the power-down pin high (an operating point with the supplies already up
+* failed at slow_cold: "timestep too small" in the pad's ESD diode)
+.param vdd_start = 0
+.param dvdd_start = 0
 
 .param prf_dbm = -50
 * open-circuit peak of a 50-ohm source delivering prf_dbm into a matched load
 .param arf = {2 * sqrt(2 * 50 * pwr(10, (prf_dbm - 30) / 10))}
 .param fc = 868.3e6
-.param t0 = 125.37u
+.param t0 = 106.37u
 .param tc = 10u
 .param tr = 50n
 
@@ -30,15 +26,15 @@ venv env 0 pwl(0 0 {t0} 0 {t0+tr} 1 {t0+tc} 1 {t0+tc+tr} 0
 brf rfsrc 0 v = {arf} * v(env) * sin(2 * pi * fc * time)
 rsrc rfsrc ant 50
 
-* ---- the MCU's power-down pin, 50 ohm, 2-ns edges ----
-vpd pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.002u 0)
+* ---- the MCU's power-down pin: high with DVDD, falls at 5 us; 50 ohm, 2-ns edges ----
+vpd pd_src 0 pwl(0 0 2u {dvdd} 5u {dvdd} 5.002u 0)
 rpd pd_src pd_pin 50
 
 .save v(tap0) v(chip) v(chip_stb) v(ready) v(preset) v(avdd) v(dvdd) v(xafe.vdet) v(xafe.vctrl)
 
 .control
 set num_threads=1
-tran 50n 225u
+tran 50n 202u
 shell sh $ROOT/benches/cpu_time.sh
 write rx.raw v(tap0) v(chip) v(chip_stb) v(ready) v(preset) v(avdd) v(dvdd) v(xafe.vdet) v(xafe.vctrl)
 .endc

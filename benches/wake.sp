@@ -1,11 +1,11 @@
 * wake: amble-wake whole receiver powering up and waking with the carrier off, logic in Icarus (d_cosim).
-* AVDD and DVDD ramp from 0 over 2 us with the power-down pin high (it follows DVDD, as an MCU pin held
-* high does: the port contract), the pin falls at 5 us; the logic holds PRESET for 40 reference cycles
-* and raises READY at 100. The run ends 107 us after the fall. Figures (wur/post.py): bias_settle_us,
-* f100_mhz, power_uw (mean AVDD power 100-107 us after the fall), cpu_s; osc_error_pct is not
-* measured yet (it needs the settled frequency; doc/design_notes.md). Simulated: the four leaf cells
-* as transistors (see the "simulated:" line), the kit's stdcells at the crossings, the coil and the
-* RF pad; the logic is RTL in Icarus.
+* The wake run of benches/wake.py, which puts the kit header and the leaf cells in front of this deck
+* and reads wake.raw. AVDD and DVDD ramp from 0 over 2 us with the power-down pin high (it follows
+* DVDD, as an MCU pin held high does: the port contract), the pin falls at 5 us; the logic holds
+* PRESET for 40 reference cycles and raises READY at 100. The run ends 107 us after the fall.
+* Read from it (benches/wake.py): bias_settle_us, f100_mhz, the VCTRL levels during and after preset
+* and at 100 us, power_uw. Simulated: the four leaf cells as transistors, the kit's stdcells at the
+* crossings, the coil and the RF pad; the logic is RTL in Icarus.
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/logic.inc
 
@@ -20,13 +20,14 @@ rsrc 0 ant 50
 vpd pd_src 0 pwl(0 0 2u {dvdd} 5u {dvdd} 5.002u 0)
 rpd pd_src pd_pin 50
 
-.save v(tap0) v(avdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset) i(vavdd)
+.save v(tap0) v(avdd) v(dvdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset) i(vavdd)
 
 .control
 set num_threads=1
+* 50 ns print step: also ngspice's largest time step here, as in the listen run of benches/wake.py
 tran 50n 112u
-shell sh $ROOT/benches/cpu_time.sh
 let p_avdd = -v(avdd) * i(vavdd)
-write wake.raw v(tap0) v(avdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset) p_avdd
+write wake.raw v(tap0) v(avdd) v(dvdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset) p_avdd
+quit
 .endc
 .end

@@ -3,7 +3,9 @@ Design review of the plan
 
 The plan ("Amble-wake architecture") was reviewed before design work by reviewers who had no part in
 it; the findings and their fixes are in "Amble-wake design review of the plan". A second review of the
-plan and the specification, again by reading only (nothing simulated), added cases S1 to S4. This
+plan and the specification, again by reading only (nothing simulated), added cases S1 to S4. A review
+of the first cut (R10 to R15) and a review of the revised plan (R16 to R20) follow in the same
+document ("Review of the first cut", "Review of the revised plan"). This
 table keeps, for each finding, the failing case, its severity, the fix (or the reason for none), and
 the test or run that covers it now, or that none does yet and what will. "Covered" names a run that
 exists in this project; rows whose cover is not built yet stand in ``signoff/pending``.
@@ -78,8 +80,8 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - No pad capacitance was simulated: the kit's bondpad subcircuit is empty.
      - serious for the sensitivity budget
      - A pad at RFIN in every RF bench.
-     - rx, wake and pd carry spice/wur_rfpad.spice (the kit's ESD diodes and an estimated pad metal
-       capacitance) at RFIN; README gives its capacitance.
+     - rx, wake, start and pd carry spice/wur_rfpad.spice (the kit's ESD diodes and an estimated pad
+       metal capacitance) at RFIN; README gives its capacitance.
    * - S1
      - Floor recovery pulses PRESET inside every strong packet: at -40 dBm a carrier-on chip pair
        (bits 0,1) sits at the f0/4 floor for a whole chip count, the logic re-presets with the carrier
@@ -115,3 +117,88 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - wake ramps AVDD and DVDD from 0 with PD high (the contract's sequence) and shows the bias
        start and the wake-up; the Icarus reset test covers the logic's reset from all-X. A power-on
        reset is not built (``signoff/pending``: power-on-reset).
+   * - R10
+     - The whole receiver is too slow to sign off: rx took 7058 CPU-s at tt and every rx run in the
+       first CI run stopped at its 45-minute limit; the ring stretch cost 1,000 to 1,400 points a
+       microsecond (fast stdcell edges at the taps, trtol forced to 1 by the XSPICE devices), the
+       carrier about 13 s per transistor over rx's 40 us.
+     - serious
+     - Fewer fast edges and transistors in the simulated netlist: each tap now drives the logic's
+       first stdcell as its input capacitance (2.3 fF, the buf_1 A pin in the kit's Liberty), and
+       the logic reads the tap through its bridge (an architecture change: the tap crossing cells
+       are no longer simulated as transistors); the ring's tap buffers are one NOR each (was a NAND
+       and an inverter) sharing one ENB-gated header, and the ring's dummy switches are gone; the
+       cells take ENB from the level above as a port (a change of the plan's port table: wur_det,
+       wur_amp and wur_osc had only EN and inverted it locally): 186 MOS instances in the whole
+       netlist became 136 (printed as mos_count by the deck benches and wake). The packet's first
+       chip starts 1.9 us after READY (was 21 us) and rx ends at 202 us (was 225 us); rx minutes =
+       60 (design review R17). Failing cases of the change: the crossing's own edges and delay are
+       not simulated (the tap's load and swing are); a receiver whose ring still drifts just after
+       READY would now see the packet during that drift (the logic bench's drift streams cover the
+       idle tracking).
+     - cpu_s and mos_count of every bench at every corner (README's CPU table, CI run); the CI wall
+       time printed by .ci/run.
+   * - R11
+     - VCTRL rests at VREF, a weak-inversion replica's Vgs (0.108 V at fast_hot): the OTA's NMOS
+       cascode has no headroom, A0 14.5 dB and a closed-loop gain of 4 at fast_hot; the -50 dBm
+       shift falls to 4.7% there against the 20% row.
+     - serious
+     - Not fixed yet: a control rest level of 0.35 V or more at every corner with the chain's gain
+       kept (a unity-gain level shift with little spread, R20, or a PMOS control device).
+     - amp_loop at every corner (a0_db, gain_db), rx at fast_hot (row osc_shift, pending); the
+       amplifier-plus-oscillator VDET step is not built yet (pending: amp-step-run).
+   * - R12
+     - The OTA is a five-transistor pair with a cascoded mirror load, not the specified current-mirror
+       OTA.
+     - moderate
+     - Not fixed yet (pending: budget-amp-gain).
+     - amp_loop at every corner, once rebuilt.
+   * - R13
+     - osc_settle has no settled reference: ngspice found no listening operating point for the whole
+       receiver.
+     - serious
+     - See the wake bench's listen deck (README; doc/design_notes.md) for the state of the fix.
+     - wake at every corner (row osc_settle).
+   * - R14
+     - High-pass 365 Hz at fast_hot against <= 100 Hz; noise at VDET 20.1 uV (detector) and 34.6 uV
+       (amplifier) at tt against 15 uV for the chain.
+     - moderate
+     - Not fixed yet (pending: budget-amp-highpass, budget-noise).
+     - amp_loop hp_hz at every corner; block .noise runs; per on the model (not built).
+   * - R15
+     - The four .sch files were written by a Python schematic writer as grids of labelled pins.
+     - moderate
+     - The generators are removed; the four schematics are drawn by hand as the circuit reads (rails
+       at top and bottom, wires on the signal path, mirrors and stacks, each device's reason beside
+       it). Their netlists equal the generated ones device for device (sorted comparison of the
+       xschem netlists). Files open with one short line.
+     - Reading the schematics; ``make netlist``.
+   * - R16
+     - The whole sign-off run no longer fits: 357 to 440 CPU-minutes on the revised budgets.
+     - serious
+     - bias_start_mismatch reads the short start bench (benches/start.sp: supplies up with PD high,
+       PD falls, the run ends 20 us later) in place of five whole wake runs.
+     - CI wall time printed by .ci/run; start's cpu_s.
+   * - R17
+     - rx's 40-minute target is below its own carrier's cost at the first cut's transistor count.
+     - serious
+     - The transistor count is printed by the deck benches and wake (mos_count, 136 now); the
+       packet right after READY; rx minutes = 60.
+     - rx cpu_s at every corner and sample in CI (README).
+   * - R18
+     - The model's benches cost more than their budgets (agree on 8 chips about 45 CPU-minutes).
+     - serious
+     - To be kept when the model is built: agree on 2 + 2 chips at tt, per <= 10 minutes a corner, the
+       model fault aimed at packet_miss.
+     - Not built yet (pending: model).
+   * - R19
+     - wake's budget and the settled reference conflict: five high-pass time constants would be 8
+       CPU-hours, and a listen deck at another trtol reads the ring 2.3% off.
+     - serious
+     - The .ic route, the listen deck on wake's step control (trtol 1).
+     - wake at every corner (row osc_settle); wake's cpu_s.
+   * - R20
+     - A follower ahead of the control device costs kappa and spreads with its Vgs over the corners.
+     - serious
+     - To be kept when R11 is fixed: a unity-gain level shift with <= 0.1 V spread.
+     - The amplifier-plus-oscillator VDET step at every corner (not built yet).

@@ -1,10 +1,10 @@
-"""Bench post-processing: what a run simulated, and the wake figures."""
+"""Bench post-processing: what a run simulated, its transistor count, the start figure."""
 import pytest
 
 from wur import MeasureError
 import numpy as np
 
-from wur.post import netlist_kind, wake_figures
+from wur.post import netlist_kind
 
 SCH = "** sch_path: x\n.subckt {c} A B\nXM1 A B 0 0 sg13_lv_nmos w=1u l=1u\n.ends\n"
 
@@ -25,43 +25,41 @@ def test_netlist_kind_tells_schematic_from_other(tmp_path):
         netlist_kind(sim.replace("wur_osc", "other"), str(tmp_path))
 
 
-def _clock(f, t, phase=0.0):
-    return np.where(np.sin(2 * np.pi * f * t + phase) >= 0, 1.2, 0.0)
-
-
-def _figures(out):
-    vals = {}
-    for line in out.splitlines():
-        name, eq, value = line.partition(" = ")
-        if eq:
-            vals[name] = float(value)
-    return vals
-
-
-def test_wake_figures_on_known_waveforms(capsys):
-    # the reference settles as 1 - 0.5 exp(-t/2us) after the pin falls at 5 us; the ring runs at
-    # 5.1 MHz; the supply delivers 10 uW from 100 us after the fall on, 20 uW before
-    t = np.linspace(0, 112e-6, 2_000_001)
-    vr = np.where(t < 5e-6, 0.0, 0.06 * (1 - 0.5 * np.exp(-(t - 5e-6) / 2e-6)))
-    wake = {"time": t, "v(tap0)": _clock(5.1e6, t), "v(avdd)": np.full_like(t, 1.2),
-            "v(xafe.xbias.vr)": vr, "p_avdd": np.where(t < 105e-6, 20e-6, 10e-6)}
-    wake_figures(wake)
-    out = capsys.readouterr().out
-    got = _figures(out)
-    assert got["bias_settle_us"] == pytest.approx(2 * np.log(50), rel=2e-3)
-    assert got["f100_mhz"] == pytest.approx(5.1, rel=1e-4)
-    assert got["power_uw"] == pytest.approx(10.0, rel=1e-3)    # the window, not the earlier 20 uW
-    # no settled frequency yet: the figure is not printed, and the reason is
-    assert "osc_error_pct" not in got and "osc_error_pct: not measured" in out
-
-
-def test_wake_figures_fail_without_power_or_reference():
-    t = np.linspace(0, 112e-6, 200_001)
-    wake = {"time": t, "v(tap0)": _clock(5e6, t), "v(avdd)": np.full_like(t, 1.2),
-            "v(xafe.xbias.vr)": np.full_like(t, 0.06)}
+def test_start_settle_reads_the_known_start_and_fails_unsettled():
+    from wur.post import bias_settle_us
+    # the reference rises as 1 - exp(-t/1us) after the fall at 5 us: within 1% at ln(100) us; a run
+    # that ends 20 us after the fall, final value from its last 5 us
+    t = np.linspace(0, 25e-6, 250_001)
+    vr = np.where(t < 5e-6, 0.0, 0.06 * (1 - np.exp(-(t - 5e-6) / 1e-6)))
+    vecs = {"time": t, "v(xafe.xbias.vr)": vr}
+    assert bias_settle_us(vecs, 5e-6) == pytest.approx(np.log(100), rel=2e-3)
+    slow = dict(vecs, **{"v(xafe.xbias.vr)": np.where(t < 5e-6, 0.0, 0.06 * (1 - np.exp(-(t - 5e-6) / 1.5e-6)))})
+    assert bias_settle_us(slow, 5e-6) == pytest.approx(1.5 * np.log(100), rel=2e-3)   # 1.5x the tau, 1.5x the time
     with pytest.raises(MeasureError):
-        wake_figures(wake)                                   # no p_avdd
-    wake["p_avdd"] = np.full_like(t, 1e-5)
-    wake["v(xafe.xbias.vr)"] = t.copy()                      # still ramping at the end of the run
+        bias_settle_us({"time": t}, 5e-6)                                      # no VR vector
     with pytest.raises(MeasureError):
-        wake_figures(wake)
+        bias_settle_us(dict(vecs, **{"v(xafe.xbias.vr)": t.copy()}), 5e-6)      # still ramping at the end
+
+
+def test_mos_count_walks_the_hierarchy_once_per_instance():
+    from wur.post import mos_count
+    deck = """* top
+.subckt inv Y A VDD VSS
+XN0 Y A VSS VSS sg13_lv_nmos w=1u l=1u m=1
+XP0 Y A VDD VDD sg13_lv_pmos w=1u l=1u m=4
+.ends inv
+.subckt pair A B VDD VSS
+x1 M A VDD VSS inv
+x2 B M VDD VSS inv
+XR1 A B 0 rppd w=1u l=1u
+.ends pair
+xa a b vdd 0 pair
+xb c
++ d vdd 0 inv
+XM9 d c 0 0 sg13_lv_nmos w=1u l=1u
+"""
+    # two inverters in the pair (4), one inverter (2), one lone device (1); m = 4 is one evaluation
+    assert mos_count(deck) == 7
+    assert mos_count(deck.replace("xa a b vdd 0 pair\n", "")) == 3
+    with pytest.raises(MeasureError):
+        mos_count(deck.replace("x2 B M VDD VSS inv", "x2 B M VDD VSS nand"))    # undefined subcircuit

@@ -3,8 +3,9 @@ import numpy as np
 import pytest
 
 from wur import MeasureError
-from wur.wave import (chip_frequencies, chips_ok, crossings, decode_chips, error_pct,
-                      line_fit_frequency, mean_between, settle_time, shift_pct)
+from wur.wave import (chip_frequencies, chips_ok, crossings, decode_chips, drift_pct, error_pct,
+                      levels_around, line_fit_frequency, mean_between, settle_time, shift_pct,
+                      single_crossing)
 
 
 def square(f, t, phase=0.0, vdd=1.2):
@@ -151,3 +152,61 @@ def test_mean_between_a_ramp_and_bad_windows():
     bad[5] = np.nan
     with pytest.raises(MeasureError):
         mean_between(t, bad, 2, 4)
+
+
+def test_single_crossing_finds_the_preset_release_and_not_the_rise():
+    # PRESET rises at 10 us and falls at 45.5 us: the falling crossing is the release, the rising one
+    # is the other edge; a 2-ns ramp puts each at its midpoint
+    t = np.linspace(0, 112e-6, 112001)
+    v = np.interp(t, [0, 10e-6, 10.002e-6, 45.5e-6, 45.502e-6, 112e-6], [0, 0, 1.2, 1.2, 0, 0])
+    assert single_crossing(t, v, 0.6, False, 5e-6, 100e-6) == pytest.approx(45.501e-6, abs=1e-12)
+    assert single_crossing(t, v, 0.6, True, 5e-6, 100e-6) == pytest.approx(10.001e-6, abs=1e-12)
+    # the window decides: no falling edge before 40 us
+    with pytest.raises(MeasureError):
+        single_crossing(t, v, 0.6, False, 5e-6, 40e-6)
+
+
+def test_single_crossing_fails_on_two_edges_or_a_window_outside_the_run():
+    t = np.linspace(0, 100e-6, 10001)
+    v = np.where((t > 20e-6) & (t < 30e-6) | (t > 60e-6) & (t < 70e-6), 1.2, 0.0)   # two pulses
+    with pytest.raises(MeasureError):
+        single_crossing(t, v, 0.6, False, 0, 100e-6)
+    with pytest.raises(MeasureError):
+        single_crossing(t, v, 0.6, False, 50e-6, 120e-6)
+    with pytest.raises(MeasureError):
+        single_crossing(t[:-1], v, 0.6, False, 0, 90e-6)
+
+
+def test_drift_pct_of_a_settled_and_a_moving_oscillator():
+    # settled at 5 MHz: no drift; a frequency that steps from 5 to 5.05 MHz at mid-window: +1%
+    assert drift_pct(np.arange(100) / 5e6, 5e-6, 15e-6) == pytest.approx(0.0, abs=1e-9)
+    mid = 10e-6
+    up = np.concatenate((np.arange(0, mid, 1 / 5e6), mid + np.arange(1, 60) / 5.05e6))
+    d = drift_pct(up, 5e-6, 15e-6)
+    # (5.05 - 5) / f_whole, where the whole window's fit lies between the two
+    assert 0.95 < d < 1.05
+    # the other way round reads negative: the sign is second half minus first half
+    down = np.concatenate((np.arange(0, mid, 1 / 5.05e6), mid + np.arange(1, 60) / 5e6))
+    assert drift_pct(down, 5e-6, 15e-6) == pytest.approx(-d, rel=0.02)
+
+
+def test_drift_pct_fails_without_edges_in_a_half():
+    edges = np.arange(0, 10e-6, 1 / 5e6)        # the ring stops at 10 us
+    with pytest.raises(MeasureError):
+        drift_pct(edges, 5e-6, 15e-6)
+
+
+def test_levels_around_reads_each_side_of_the_release():
+    # 185.6 mV during preset, 185.4 mV after the release at 45.5 us, with a 5 mV kick for 1 us after
+    # it that the after-window must skip
+    t = np.linspace(0, 112e-6, 224001)
+    y = np.where(t < 45.5e-6, 0.1856, 0.1854) + np.where((t >= 45.5e-6) & (t < 46.5e-6), 0.005, 0.0)
+    pre, post = levels_around(t, y, 45.5e-6, (-5e-6, -0.5e-6), (3e-6, 8e-6))
+    assert pre == pytest.approx(0.1856, abs=1e-9)
+    assert post == pytest.approx(0.1854, abs=1e-9)
+    # an event read 10 us late puts the "before" window after the step: it must read the later level
+    assert levels_around(t, y, 55.5e-6, (-5e-6, -0.5e-6), (3e-6, 8e-6))[0] == pytest.approx(0.1854, abs=1e-9)
+    with pytest.raises(MeasureError):
+        levels_around(t, y, 45.5e-6, (3e-6, 8e-6), (-5e-6, -0.5e-6))     # swapped windows
+    with pytest.raises(MeasureError):
+        levels_around(t, y, 108e-6, (-5e-6, -0.5e-6), (3e-6, 8e-6))      # after-window past the run

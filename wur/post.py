@@ -15,10 +15,11 @@ import sys
 import numpy as np
 
 from . import MeasureError
+from .netlist import logical_lines
 from .packet import CHIP_S, CHIPS, PD_FALL_S, chip_starts
 from .raw import read_raw, vector
-from .wave import (chip_frequencies, chips_ok, crossings, decode_chips, error_pct,
-                   line_fit_frequency, mean_between, settle_time, shift_pct)
+from .wave import (chip_frequencies, chips_ok, crossings, decode_chips, mean_between, settle_time,
+                   shift_pct)
 
 CELLS = ("wur_bias", "wur_det", "wur_amp", "wur_osc")
 
@@ -47,15 +48,64 @@ def netlist_kind(cells_text: str, schematic_dir: str) -> dict[str, str]:
     return kinds
 
 
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def mos_count(text: str) -> int:
+    """MOS instances in the whole simulated netlist, reached from the top level through every
+    subcircuit instance. An instance with m = N is one model evaluation a Newton iteration, so it
+    counts once: the cost of a time point grows with this count. Raises if an instance names a
+    subcircuit that the text does not define."""
+    subckts: dict[str, list[list[str]]] = {}
+    top: list[list[str]] = []
+    cur = None
+    for line in logical_lines(text):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        key = tok[0].lower()
+        if key == ".subckt":
+            cur = subckts.setdefault(tok[1].lower(), [])
+        elif key == ".ends":
+            cur = None
+        elif key.startswith("x"):
+            (top if cur is None else cur).append(tok)
+
+    def count(instances: list[list[str]], depth: int) -> int:
+        if depth > 20:
+            raise MeasureError("subcircuits nest more than 20 deep")
+        n = 0
+        for tok in instances:
+            names = [t.lower() for t in tok[1:] if "=" not in t]
+            if not names:
+                raise MeasureError(f"instance {tok[0]} names no subcircuit")
+            model = names[-1]
+            if model in MOS_MODELS:
+                n += 1
+            elif model in subckts:
+                n += count(subckts[model], depth + 1)
+            elif model.startswith(("rppd", "cap_cmim", "diode", "rhigh", "rsil")):
+                continue
+            else:
+                raise MeasureError(f"instance {tok[0]} names {model}, which the netlist does not define")
+        return n
+
+    return count(top, 0)
+
+
 def _report_source(d: str) -> None:
-    """Print what the run simulated, from the cells' netlist that signoff gave it."""
+    """Print what the run simulated, from the cells' netlist that signoff gave it, and how many
+    transistors the whole netlist holds (the deck with its cells and the stdcells it uses)."""
     path = os.path.join(d, "cells.spice")
     try:
         text = open(path).read()
+        deck = open(os.path.join(d, "run.sp")).read()
     except OSError as e:
-        raise MeasureError(f"can't read the simulated cells {path}: {e}") from e
+        raise MeasureError(f"can't read the simulated netlist in {d}: {e}") from e
     kinds = netlist_kind(text, os.path.join("build", "xschem"))
     print("simulated: transistors; " + ", ".join(f"{c} {k}" for c, k in kinds.items()))
+    # the deck includes the kit's whole stdcell library and cells.spice; count only what it instantiates
+    print(f"mos_count = {mos_count(deck.replace('.include cells.spice', text))}")
 
 
 def _tap_edges(vecs, tap="v(tap0)", vdd_name="v(avdd)"):
@@ -82,28 +132,18 @@ def post_rx(d: str) -> None:
     print(f"shift_pct = {shift_pct(freqs, [c == 1 for c in CHIPS]):.4f}")
 
 
-def wake_figures(wake) -> None:
-    """Figures of the wake bench (benches/wake.sp).
-
-    bias_settle_us: the beta multiplier's current, read as the voltage on its rppd (net VR), within 1%
-    of its final value (the mean over the run's last 10 us), counted from the power-down pin's fall.
-    f100_mhz: TAP0's frequency over 95-105 us after the fall, by a line fit of edge time against edge
-    index. osc_error_pct needs the settled frequency, which no bench gives yet, so it is not printed.
-    power_uw: mean AVDD power over 100-107 us after the fall (listening, carrier off, PRESET released).
-    """
-    t = vector(wake, "time")
-    vr = vector(wake, "v(xafe.xbias.vr)")
-    print(f"bias_settle_us = {settle_time(t, vr, PD_FALL_S, t[-1] - 10e-6, 0.01) * 1e6:.4f}")
-    f100 = line_fit_frequency(_tap_edges(wake), PD_FALL_S + 95e-6, PD_FALL_S + 105e-6)
-    print(f"f100_mhz = {f100 / 1e6:.5f}")
-    print("osc_error_pct: not measured: the settled frequency needs the listening operating point, "
-          "which ngspice does not reach for the whole receiver (doc/design_notes.md)")
-    p = mean_between(t, vector(wake, "p_avdd"), PD_FALL_S + 100e-6, PD_FALL_S + 107e-6)
-    print(f"power_uw = {p * 1e6:.4f}")
+def bias_settle_us(vecs, final_s: float) -> float:
+    """The beta multiplier's start-up: microseconds from the power-down pin's fall until its current,
+    read as the voltage on its rppd (net VR), stays within 1% of its final value, the mean over the
+    run's last final_s seconds."""
+    t = vector(vecs, "time")
+    vr = vector(vecs, "v(xafe.xbias.vr)")
+    return settle_time(t, vr, PD_FALL_S, t[-1] - final_s, 0.01) * 1e6
 
 
-def post_wake(d: str) -> None:
-    wake_figures(read_raw(os.path.join(d, "wake.raw")))
+def post_start(d: str) -> None:
+    """The start bench (benches/start.sp) ends 20 us after the fall: its final value is the last 5 us."""
+    print(f"bias_settle_us = {bias_settle_us(read_raw(os.path.join(d, 'start.raw')), 5e-6):.4f}")
 
 
 def post_pd(d: str) -> None:
@@ -113,7 +153,7 @@ def post_pd(d: str) -> None:
     print(f"idd_na = {mean_between(t, i, t[-1] - 20e-6, t[-1]) * 1e9:.4f}")
 
 
-POSTS = {"rx": post_rx, "wake": post_wake, "pd": post_pd}
+POSTS = {"rx": post_rx, "start": post_start, "pd": post_pd}
 
 
 def main(argv: list[str]) -> int:

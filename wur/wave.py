@@ -146,3 +146,39 @@ def mean_between(t, y, t0: float, t1: float) -> float:
     grid = np.concatenate(([t0], t[(t > t0) & (t < t1)], [t1]))
     vals = np.interp(grid, t, y)
     return float(np.trapezoid(vals, grid) / (t1 - t0))
+
+
+def single_crossing(t, v, level: float, rising: bool, t_from: float, t_to: float) -> float:
+    """Time of the one crossing of level (upward if rising, else downward) in [t_from, t_to].
+
+    Raises if there is none, or more than one (a glitch or a second event would make the time
+    ambiguous), or if the window does not lie inside the run.
+    """
+    t, v = _check(t, v)
+    if not t[0] <= t_from < t_to <= t[-1]:
+        raise MeasureError(f"window {t_from}..{t_to} is outside the run {t[0]}..{t[-1]}")
+    c = crossings(t, v, level, rising=rising)
+    c = c[(c >= t_from) & (c <= t_to)]
+    kind = "rising" if rising else "falling"
+    if c.size != 1:
+        raise MeasureError(f"{c.size} {kind} crossings of {level} in {t_from:.4e}..{t_to:.4e} s; need exactly one")
+    return float(c[0])
+
+
+def drift_pct(edges, t0: float, t1: float, min_edges: int = 5) -> float:
+    """Signed change of the line-fit frequency from the first half of [t0, t1] to the second half,
+    in percent of the frequency over the whole window: near zero for a settled oscillator."""
+    mid = 0.5 * (t0 + t1)
+    f_all = line_fit_frequency(edges, t0, t1, min_edges)
+    f_a = line_fit_frequency(edges, t0, mid, min_edges)
+    f_b = line_fit_frequency(edges, mid, t1, min_edges)
+    return (f_b - f_a) / f_all * 100.0
+
+
+def levels_around(t, y, t_event: float, before: tuple[float, float], after: tuple[float, float]) -> tuple[float, float]:
+    """Mean of y over a window before an event and over one after it, each given as (start, end)
+    relative to t_event: (level before, level after). Raises if a window is not on its side."""
+    if not before[0] < before[1] <= 0 <= after[0] < after[1]:
+        raise MeasureError(f"windows {before} and {after} are not before and after the event")
+    return (mean_between(t, y, t_event + before[0], t_event + before[1]),
+            mean_between(t, y, t_event + after[0], t_event + after[1]))

@@ -1,0 +1,29 @@
+"""Helpers the command benches share: SPICE logical lines and the kit's .spiceinit in a run folder."""
+from __future__ import annotations
+
+import os
+
+from . import MeasureError
+
+
+def logical_lines(text: str) -> list[str]:
+    """SPICE lines with their '+' continuations joined."""
+    out: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and out:
+            out[-1] += " " + line[1:]
+        else:
+            out.append(line)
+    return out
+
+
+def put_kit_spiceinit(d: str) -> None:
+    """Copy the kit's .spiceinit (it loads the PSP and r3_cmc models through OSDI) into run folder d
+    unless one is there, and set PDK, through which it finds the models. Raises if the kit has none."""
+    if not os.path.isfile(os.path.join(d, ".spiceinit")):
+        init = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+        if not os.path.isfile(init):
+            raise MeasureError(f"kit .spiceinit not found: {init}")
+        with open(init) as src, open(os.path.join(d, ".spiceinit"), "w") as dst:
+            dst.write(src.read())
+    os.environ["PDK"] = "ihp-sg13g2"

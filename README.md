@@ -9,13 +9,13 @@ oscillator.
 
 ```
  50 ohm  coil    RF pad  | analog front end, spice/wur_afe.spice (AVDD)                 |
- source--(Q=15)--(ESD)---+-RFIN-[wur_det]-VDET-[wur_amp]-VCTRL-[wur_osc]-TAP[4:0]--------+--> stdcell
-                         |  two stacked self-     C_in/C_fb = 20      5-stage current-   |    buffers
-                         |  mixing NMOS followers  current-mirror OTA  starved ring       |    (DVDD)
+ source--(Q=15)--(ESD)---+-RFIN-[wur_det]-VDET-[wur_amp]-VCTRL-[wur_osc]-TAP[4:0]--------+--> first stdcell
+                         |  two stacked self-     C_in/C_fb = 20      5-stage current-   |    input of the
+                         |  mixing NMOS followers  PMOS-input OTA      starved ring       |    logic (DVDD)
                          |        ^ IDET1,2          ^ IAMP, VREF        ^ IOSC           |       |
                          |        +--------[wur_bias] beta multiplier on rppd-+           |       v
                          +------------------------------------------------------------+  wur_logic
-  PD (1 = off) -> stdcell buffer -> every block and the logic     CLK_REF 1 MHz -> logic  (RTL)
+  PD (1 = off) -> stdcell buffer -> EN, ENB (two inv_1) -> every block; PD -> logic    CLK_REF 1 MHz -> logic  (RTL)
   PRESET <- logic (through a stdcell buffer)                     CHIP, CHIP_STB, READY, WAKE <-
 ```
 
@@ -25,51 +25,64 @@ logic takes "on" as the direction of the first departure from its idle count and
 
 ## Status
 
-This is a first cut of the whole receiver at the typical corner: the four leaf cells as xschem
-schematics on the kit's devices, the front end and crossing cells in hand-written SPICE, the
-detection logic in SystemVerilog (preset and ready timing, edge counting, preamble search, chip
+The whole receiver exists at transistor level at every corner: the four leaf cells as xschem
+schematics drawn by hand on the kit's devices, the front end and crossing cells in hand-written SPICE,
+the detection logic in SystemVerilog (preset and ready timing, edge counting, preamble search, chip
 decisions; Manchester bits, the address match and WAKE are not built yet), and a bench for every
-transistor row of the specification. Nothing is drawn yet; there is no model yet. Every row not met,
-and every part of the specification not built, stands in `signoff/pending`, which CI prints.
+transistor row of the specification. It is not signed off: rx, the whole receiver deciding a packet,
+needs about 3,000 s of CPU or more, near its 60-minute time-out; the amplifier has no gain at
+fast_hot (design review R11), so the shift there misses its row; nothing is drawn yet; there is no
+model yet. Every row not met, and every part of the specification not built, stands in
+`signoff/pending`, which CI prints.
 
 ## Results
 
 Every figure below is from ngspice on the **schematic** netlists (xschem) of the four leaf cells, with
 the kit's stdcells at the crossings, the coil and the RF pad; nothing is drawn or extracted yet, and
-there is no model yet. "signoff sim" runs are single runs of one bench while designing; the CI run is
-`make test` (.ci/run) on a clean clone of commit a4d6af2 with an empty HOME (its `signoff run` at every
-corner and mismatch sample).
+there is no model yet. "signoff sim" runs are single runs of one bench (`signoff sim signoff/wur.toml
+BENCH --corner C`) on the cells of this commit; "CI run" is `bash .ci/run` on a clean clone with an
+empty HOME.
 
 | row (limit) | bench | corner | figure | source, run |
 |---|---|---|---|---|
-| analog supply power (<= 24 uW) | wake | tt | 9.98 uW (budget 19.2 uW); slow_cold 6.49, fast_hot 16.66 uW | schematic; CI run |
-| power-down current (<= 100 nA) | pd | fast_hot | 53.7 nA (budget 50 nA: missed) | schematic; `signoff sim pd --corner fast_hot` and CI run |
-| oscillator frequency 100 us after enable (within 2% of settled) | wake | every corner | not measured: no settled reference yet (design notes); f100 = 5.033 (tt), 5.702 (slow_cold), 5.102 (fast_hot) MHz | schematic; CI run |
-| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 0.90, 1.32, 0.76 us | schematic; CI run |
-| reference start-up, 5 mismatch samples (<= 20 us) | wake | tt | 0.894 to 0.919 us | schematic; CI run |
-| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 108.4, 110.7, 112.0 deg | schematic; `signoff sim amp_loop` and CI run (the bench adds 1 TOhm at the amplifier's two pA-held inputs to define its operating point; doc/design_notes.md) |
-| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 42.0, 54.1, 14.5 dB | schematic; `signoff sim amp_loop` |
-| amplifier closed-loop gain (budget 20 +-3 = 24.6 to 27.2 dB) | amp_loop | tt, slow_cold, fast_hot | 24.65, 25.66, 12.07 dB | schematic; `signoff sim amp_loop` |
-| chips correct at -50 dBm (8 of 8) | rx | tt | 8 of 8 (chips read 10101001) | schematic; ngspice on the rx deck that `signoff sim rx --corner tt` wrote, run to its end outside CI (the cells and deck of commit a4d6af2 but for the line that prints CPU time) |
-| chips correct at -50 dBm (8 of 8) | rx | slow_cold, fast_hot, 3 mismatch samples | not measured: rx stops at its 45-minute limit | CI run |
-| frequency shift, carrier on against off (>= 20%) | rx | tt | 35.6% (5.036 MHz off, 3.244 MHz on) | schematic (the row asks for the extracted core); ngspice on the rx deck that `signoff sim rx --corner tt` wrote, run to its end outside CI (the cells and deck of commit a4d6af2 but for the line that prints CPU time) |
+| analog supply power (<= 24 uW) | wake | tt | 9.72 uW (budget 19.2 uW); slow_cold 6.37, fast_hot 15.84 uW | schematic; signoff sim |
+| power-down current (<= 100 nA) | pd | fast_hot | 35.8 nA (budget 50 nA met) | schematic; signoff sim |
+| oscillator frequency 100 us after enable (within 2% of settled) | wake | tt, slow_cold, fast_hot | 0.62%, not decided, 0.06% (f100 5.277, 6.008, 5.355 MHz; settled 5.244, 6.001, 5.358 MHz); at slow_cold the settled reference's VCTRL moves 1.49 mV between two solver tolerances (about 3.7% of frequency), so the figure (0.12%) is printed as undecided | schematic; signoff sim |
+| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 0.86, 1.00, 0.73 us | schematic; signoff sim |
+| reference start-up, 5 mismatch samples (<= 20 us) | start | tt | 0.835 to 0.877 us | schematic; signoff sim |
+| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 108.4, 110.7, 112.0 deg | schematic; signoff sim (the bench adds 1 TOhm at the amplifier's two pA-held inputs to define its operating point; doc/design_notes.md) |
+| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 42.0, 54.1, 14.5 dB | schematic; signoff sim |
+| amplifier closed-loop gain (budget 20 +-3 = 24.6 to 27.2 dB) | amp_loop | tt, slow_cold, fast_hot | 24.65, 25.66, 12.07 dB; high-pass 95, 26, 365 Hz | schematic; signoff sim |
+| chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | not yet measured on these cells: rx runs past its 60-minute time-out in `signoff sim` on this machine; the first cut decided 8 of 8 at tt and at fast_hot in runs outside CI (7058 s and 4993 s of CPU) | schematic (first cut) |
+| frequency shift, carrier on against off (>= 20%) | rx | tt, slow_cold, fast_hot | first cut: 35.6% at tt, 4.7% at fast_hot (design review R11) | schematic (first cut; the row asks for the extracted core) |
+| chips correct, 3 mismatch samples | rx | tt | not measured outside CI; in the CI run see below | - |
 | packet miss rate at -60 dBm (<= 1%) | per | tt | no bench: the model is not built | - |
 | model agreement (<= 10%) | agree | tt | no bench: the model is not built | - |
-| logic bench failures (0) and reset unknowns (0) | logic | - | 0 of 2957 checks; 0 unknowns | Icarus RTL; `signoff sim logic` and CI run |
+| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns (first cut's CI run; the RTL is unchanged) | Icarus RTL; CI run |
 | flow violations and slack | flow | - | no flow script yet | - |
 
-Stretch rows (printed, gating nothing): power-down current 20 nA: 53.7 nA at fast_hot, missed; -65 dBm sensitivity:
-no model yet.
+Stretch rows (printed, gating nothing): power-down current 20 nA: 35.8 nA at fast_hot, missed; -65 dBm
+sensitivity: no model yet.
 
-CPU time (one thread, this machine, each bench's cpu_s): wake 1870 s at tt, 1746 s at slow_cold,
-1986 s at fast_hot (112 us of the whole receiver); pd 1072 s at fast_hot (95 us); amp_loop 4 to 7 s;
-logic about 35 s; rx 7058 s at tt (225 us, run outside CI, 2 h 4 min of wall time on a loaded
-machine); rx at every corner stops at its 45-minute limit in CI. The plan's budget was 15 minutes
-for rx and 3 for wake (design review R7):
-the whole receiver costs about 8 to 12 s of CPU a simulated microsecond with the ring running and
-about 100 s a microsecond of carrier (doc/design_notes.md). The CI run took 5032 s of wall time on
-8 cores and ended SIGNOFF OPEN (7 of 17 rows met; every other row stands in signoff/pending); on a
-2-core machine it would take about four times as long, past CI's 120 minutes.
+### CPU time
+
+One thread, this machine, each bench's cpu_s (ngspice's own CPU time; wall time is longer when the
+machine is shared); mos_count is the MOS instances in the whole simulated netlist, which set the cost
+of a time point. Runs as in the table above.
+
+| bench | what it simulates | tt | slow_cold | fast_hot | plan |
+|---|---|---|---|---|---|
+| rx | 202 us of the receiver, 40 us of it -50 dBm carrier (136 MOS) | over 3,000 s (past its time-out) | - | - | 2,400 s |
+| wake | listening DC point, 15 us listen deck, 112 us wake deck (136 MOS) | 561 s (4 + 64 + 494) | 482 s | 582 s | 540 s |
+| start | 25 us of the receiver powering up (136 MOS) | 80 s; 62 to 80 s in 5 mismatch samples | - | - | 120 s |
+| pd | 95 us of the receiver, 50 us enabled (136 MOS) | - | - | 257 s | 180 s |
+| amp_loop | the amplifier's loop AC in two modes | 4.8 s | 4.5 s | 4.7 s | 60 s |
+| logic | the Icarus benches of the RTL | about 35 s | - | - | 120 s |
+
+The carrier costs about 0.5 s of CPU a MOS instance a microsecond (about 19,000 time points a
+microsecond, 2.65 Newton iterations a point, about 11 us a MOS instance an iteration), so rx costs
+about 3,000 s or more at 136 instances; the plan's 40-minute rx needs about 90 (doc/design_notes.md,
+whole receiver 7).
 
 ## Use
 
@@ -77,8 +90,8 @@ about 100 s a microsecond of carrier (doc/design_notes.md). The CI run took 5032
     make test               # pytest, then `signoff run` on every configuration in signoff/, then
                             # the open rows of signoff/pending (this is what CI runs: .ci/run)
 
-Other targets: `make netlist` (xschem schematics to SPICE in build/xschem), `make schematics` (the
-schematics from their generators in tools/schem), `make rtl` (the logic for d_cosim),
+Other targets: `make netlist` (xschem schematics to SPICE in build/xschem), `make rtl` (the logic for
+d_cosim),
 `make rtl_test` (the logic's Icarus benches), `make rtl_synth` (Yosys), `make corners` (every bench
 at every corner). `make model`, `make layout`, `make drc`, `make lvs`, `make pex` and `make datasheet`
 are not built yet and fail saying so; `make mc SEED=7` likewise.
@@ -98,7 +111,9 @@ everything that failed stands in `signoff/pending`; it is not a sign-off.
   are valid from READY on.
 - CHIP (1 = carrier on) is valid while CHIP_STB is high for one CLK_REF cycle; the four preamble chips
   are strobed once the preamble's phase is known, on every other cycle, then each data chip about
-  12 us after it ends. WAKE is driven 0 (the address match is not built yet).
+  12 us after it ends. WAKE is driven 0 (the address match is not built yet). A packet may start
+  right after READY: rx sends its first chip 1.9 us after READY.
+- TAP[4:0] swing on AVDD and are low while PD is high; each drives one stdcell input on DVDD.
 
 ## RF pad
 
@@ -113,12 +128,13 @@ load RFIN with a 6.5 kOhm parallel loss. The coil (spice/coil.spice) is 227 nH w
 
 ## Files
 
-    xschem/       leaf cells: wur_bias, wur_det, wur_amp, wur_osc (generated by tools/schem)
+    xschem/       leaf cells: wur_bias, wur_det, wur_amp, wur_osc (drawn by hand; the source)
     spice/        wur_afe (the front end), wur_xing (stdcell crossings), coil, wur_rfpad
     rtl/          wur_logic.sv, wur_logic_cosim.sv (one input and one output vector for d_cosim)
-    benches/      rx.sp, wake.sp + listen.sp (run by wake.py), pd.sp, amp_loop.py; receiver.inc
-                  and logic.inc hold the whole receiver and the logic as every bench drives them
+    benches/      rx.sp, start.sp, pd.sp (decks, figures by wur/post.py); wake.py (with wake.sp and its
+                  listen and DC decks), amp_loop.py (command benches); receiver.inc and logic.inc
+                  hold the whole receiver and the logic as every bench drives them
     wur/          measurements (Python, numpy): raw files, edges, line-fit frequency, chips, loop gain
     tests/        pytest cases of the measurements; tests/rtl: the logic's Icarus benches
-    signoff/      wur.toml, the locked wur.limits.toml, pending
+    signoff/      wur.toml, the locked wur.limits.toml and core.limits.toml, pending
     doc/          design_review.rst (the review table), design_notes.md (failures, causes, fixes)

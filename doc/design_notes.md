@@ -40,7 +40,7 @@ project's benches; the benches' own figures are in README.
 5. **d_cosim with scalar address pull-ups.** Seen: "Scalar connection expected, [ found" at the
    address bits. Cause: d_pullup and d_pulldown take one scalar output. Fix: one pull-up and one
    pull-down node, wired to the logic's address inputs bit by bit.
-6. **The settled frequency of osc_settle (open).** The plan compared the frequency 100 us after enable
+6. **The settled frequency of osc_settle (the first attempt; see note 9).** The plan compared the frequency 100 us after enable
    with the one 400 us after enable in the same run; with a high-pass of at most 100 Hz (time constant
    at least 1.6 ms) both still carry the preset error, so a large error would read small (design
    review S2). Tried: a second deck starting the same receiver at its listening operating point (PD
@@ -54,6 +54,45 @@ project's benches; the benches' own figures are in README.
    and -0.41 mV at fast_hot from 50 to 110 us (no drift seen over that time), about 0.4%, 0.1% and 0.7%
    of frequency at the ring's gain: an estimate, not the row's figure. The wake run itself now ends
    107 us after enable (it took 1723 s of CPU at tt under load).
+
+7. **rx still runs past its time-out after the first cost cuts (open).** Cuts made (design review
+   R10): each tap now drives the logic's first stdcell as its input capacitance (the five buf_1 at
+   the taps left the simulation), the ring's tap buffers became one NOR each (was a NAND and an
+   inverter) and its five dummy switches went, the packet starts 1.9 us after READY and rx ends at
+   202 us: 186 MOS instances in the whole netlist became 151. Measured (tt, one thread): 30 us of
+   the receiver without carrier took 223 s of CPU with the NAND and inverter taps and 106 s with the
+   NOR taps (two decks side by side, same load); pd at fast_hot 1072 s -> 247 s; wake (wake run
+   alone) 1870 s -> about 480 s. But rx at tt still did not finish inside its 60 minutes in a
+   `signoff sim` run (3339 s of CPU at its time-out, nine runs on the eight cores). Cause: the
+   carrier itself. A deck with 3 us of -50 dBm carrier at 7 to 10 us (166 MOS instances) took 324 s
+   of CPU, the same on an idle machine as on a loaded one: about 19,000 time points a microsecond
+   (26% of them rejected by the truncation test), 2.65 Newton iterations a point and 1.8 ms an
+   iteration, about 11 us a MOS instance an iteration; 40 us of carrier is then 0.5 s a MOS
+   instance a microsecond, about 3,000 s at 151 instances, plus about 400 s of ring before READY.
+   The carrier needs these steps (note 2; the plan's review R17), so what is left is the instance
+   count: a 40-minute rx needs about 90 MOS instances in the whole netlist, a redesign of the cells
+   (pending: budget-cpu). A second cut removed the cells' local EN inverters (every cell now takes
+   ENB from wur_afe, where two inv_1 make EN and ENB) and gave the five tap NORs one shared ENB
+   header: 136 MOS instances.
+8. **rx's operating point failed at slow_cold.** Seen: "timestep too small" in the pad's ESD diode,
+   then the transient operating point failed, with the supplies already up at t = 0 and PD high.
+   Fix: rx ramps AVDD and DVDD from 0 over 2 us with the power-down pin high, as wake and start do
+   (the port contract's sequence).
+9. **The settled listening state for osc_settle (partly fixed).** The wake bench (benches/wake.py) now
+   finds the listening state's DC solution (PRESET high, then PRESET low from that point by
+   .nodeset, with 1 TOhm aids from VX and VP in these runs only), starts the whole receiver there for
+   15 us without XSPICE (.ic on VX and VP, one ring node kicked) and reads the settled frequency by
+   the same line fit as f100. Failures on the way: (a) the DC point is not well determined: VX and
+   VP carry about 1.5 pA, and Newton stops when VCTRL moves less than reltol x |V|; the point moved
+   by up to 0.4 mV of VCTRL with the line order of a cell's netlist and with the tolerance
+   (0.42% against 1.33% of osc_error_pct at tt for the same circuit); reltol 1e-5 went to NaN and
+   1e-4 fails at slow_cold, so a third point at reltol 3e-4 is run and the VCTRL spread between
+   the last two is printed (vctrl_dc_spread_mv). Open: the settled reference is good to a few tenths
+   of a mV of VCTRL, about 1% of frequency. (b) At slow_cold the ring's period jitters by 2.5 ns rms
+   from the solver (0.4 ns at tt): the two halves of the listen window differ by 0.7%; the settled
+   test judges VCTRL, and the frequency drift is printed. (c) A 15-us run ended at 14.9999 us, so a
+   5-15 us window fell outside it: the listen run stops at 15.2 us. The preset release itself moves
+   VCTRL by 0 to 0.02 mV; the error is the leakage shift through the pseudo-resistors.
 
 ## Bias and oscillator (wur_bias, wur_osc)
 
@@ -122,6 +161,18 @@ schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one
 11. **Simulation time.** bias + oscillator + five buf_1 loads take 15 to 17 s of one core per microsecond of
    transient (about 1800 time points a microsecond at 5 MHz, about 140 PSP devices): a 20 us run takes
    5 to 5.7 minutes. Not fixed in this cut.
+
+12. **Tap buffers and dummies cost simulation time (changed).** The five NAND-and-inverter tap buffers
+   and the five dummy switches made 35 of the ring's 83 MOS instances and a third of its fast edges.
+   Change: each tap is one NOR of its ring node and ENBI (the node inputs keep the NAND's 0.15u/2u
+   PMOS and 0.15u/1u NMOS, so each node's load is unchanged; TAP is now the node's complement, low
+   in power-down), and the dummies are gone: even nodes carry the PMOS power-down switch (0.15u/2u),
+   odd ones the NMOS (0.15u/0.5u), a difference of a few tenths of a fF on a node of about 20 fF.
+   Measured (whole receiver, tt, 30 us, PRESET still high): 5.089 MHz against 5.032 MHz at 25-30 us
+   (+1.1%), 106 s of CPU against 223 s; pd at fast_hot 43.7 nA (was 53.7 nA). 68 MOS instances.
+   Then the local EN inverter went (ENB is a port now; its stacked pull-down had been sized after
+   one 0.15u/2u pull-down leaked 4.7 nA at fast_hot) and the five NOR headers became one shared
+   PMOS (0.6u/0.5u, gate ENB; the taps rise one at a time): 61 MOS instances.
 
 ## Detector, pad and amplifier (wur_det, spice/wur_rfpad.spice, wur_amp)
 
