@@ -68,9 +68,9 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - Power moved to wake; rx once a corner plus 3 mismatch samples; rx timed at fast_hot first;
        each bench prints its CPU time.
      - Each bench prints cpu_s (README has them and the CI wall time). The budget does not close on
-       this design: rx at fast_hot did not finish inside its 45 minutes in the CI run, and rx at tt
-       needed the CPU time that README gives in a run outside CI; rows on rx stand in
-       ``signoff/pending`` (doc/design_notes.md, whole receiver 1-3).
+       this design: rx needs about 3,000 s of CPU or more at 136 MOS instances, near its 60-minute
+       time-out (R10, R17); rows on rx stand in ``signoff/pending`` (doc/design_notes.md, whole
+       receiver 1-3 and 7).
    * - R8
      - Open-loop gain not budgeted against a closed-loop gain of 20.
      - serious if the kit's Early voltage falls short
@@ -98,9 +98,9 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - serious
      - The settled frequency from the listening operating point (PD and PRESET low, pseudo-resistors
        settled), not from 400 us into the same run.
-     - Not covered yet: the listening operating point could not be reached in ngspice for the
-       whole receiver (doc/design_notes.md); row osc_settle stands in ``signoff/pending``. The wake
-       bench prints f100_mhz, and its VCTRL after the preset release is in the design notes.
+     - wake at every corner (row osc_settle) against the listening state's DC solution (see R13):
+       met at tt and fast_hot; at slow_cold the reference is not reproducible enough to decide, and
+       the row stands in ``signoff/pending``.
    * - S3
      - At -50 dBm and above the preamble search can lock one chip early with the sign inverted
        (sums ending at k read off,on,off,on with a larger raw difference).
@@ -157,8 +157,15 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - osc_settle has no settled reference: ngspice found no listening operating point for the whole
        receiver.
      - serious
-     - See the wake bench's listen deck (README; doc/design_notes.md) for the state of the fix.
-     - wake at every corner (row osc_settle).
+     - The listening state's DC solution (PRESET high, then low from that point, 1 TOhm aids at VX
+       and VP in the DC runs only) starts a 15-us listen deck of the whole receiver without XSPICE
+       (.ic on VX and VP, one ring node kicked); its frequency, by the same line fit, is the settled
+       reference. The error is the leakage shift through the pseudo-resistors (the preset release
+       moves VCTRL by 0 to 0.02 mV). Open: the DC point is reproducible only to 0.04 mV (tt) and
+       1.49 mV (slow_cold) of VCTRL between two solver tolerances; past 0.2 mV the bench prints the
+       figure as undecided, so osc_settle stays pending at slow_cold.
+     - wake at every corner (row osc_settle): 0.62% at tt, 0.06% at fast_hot, undecided at
+       slow_cold (signoff sim, schematic).
    * - R14
      - High-pass 365 Hz at fast_hot against <= 100 Hz; noise at VDET 20.1 uV (detector) and 34.6 uV
        (amplifier) at tt against 15 uV for the chain.
