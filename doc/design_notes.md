@@ -67,13 +67,17 @@ project's benches; the benches' own figures are in README.
    carrier itself. A deck with 3 us of -50 dBm carrier at 7 to 10 us (166 MOS instances) took 324 s
    of CPU, the same on an idle machine as on a loaded one: about 19,000 time points a microsecond
    (26% of them rejected by the truncation test), 2.65 Newton iterations a point and 1.8 ms an
-   iteration, about 11 us a MOS instance an iteration; 40 us of carrier is then 0.5 s a MOS
-   instance a microsecond, about 3,000 s at 151 instances, plus about 400 s of ring before READY.
+   iteration, about 11 us a MOS instance an iteration: 0.5 s a MOS instance a microsecond of
+   carrier, about 3,000 s at 151 instances over 40 us, plus about 400 s of ring before READY (an
+   estimate that came out low: the whole rx measured about 4,100 s at 136 instances, below).
    The carrier needs these steps (note 2; the plan's review R17), so what is left is the instance
    count: a 40-minute rx needs about 90 MOS instances in the whole netlist, a redesign of the cells
    (pending: budget-cpu). A second cut removed the cells' local EN inverters (every cell now takes
    ENB from wur_afe, where two inv_1 make EN and ENB) and gave the five tap NORs one shared ENB
-   header: 136 MOS instances.
+   header: 136 MOS instances. Run to its end outside signoff's time-out (the decks `signoff sim`
+   wrote, side by side with a CI run, nine to eleven runs on the eight cores), rx took 4108 s of CPU
+   at tt, 3984 s at slow_cold and 4171 s at fast_hot and decided 8 of 8 chips at each: the cut is
+   real but far from enough.
 8. **rx's operating point failed at slow_cold.** Seen: "timestep too small" in the pad's ESD diode,
    then the transient operating point failed, with the supplies already up at t = 0 and PD high.
    Fix: rx ramps AVDD and DVDD from 0 over 2 us with the power-down pin high, as wake and start do
