@@ -31,8 +31,8 @@ the detection logic in SystemVerilog (preset and ready timing, edge counting, pr
 decisions; Manchester bits, the address match and WAKE are not built yet), and a bench for every
 transistor row of the specification. It is not signed off: rx, the whole receiver deciding a packet,
 needs about 4,000 s of CPU, past its 60-minute time-out, so its rows go unmeasured in CI (run to its
-end outside CI it decides 8 of 8 chips at every corner); the amplifier has no gain at
-fast_hot (design review R11), so the shift there misses its row; nothing is drawn yet; there is no
+end outside CI it decides 8 of 8 chips at every corner); the amplifier's closed-loop gain falls to
+4 at fast_hot (design review R11), so the shift there misses its row; nothing is drawn yet; there is no
 model yet. Every row not met, and every part of the specification not built, stands in
 `signoff/pending`, which CI prints.
 
