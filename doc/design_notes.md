@@ -32,8 +32,8 @@ project's benches; the benches' own figures are in README.
 3. **The carrier costs most of rx.** With trtol = 1 the carrier takes about 17 points a period, so the
    40 us of carrier in rx (35,000 periods) is about 600,000 points of the whole receiver. Measured:
    rx at tt, run to its end outside CI, took 7058 s of CPU (839,000 time points; about 100 s a
-   microsecond of carrier) and decided 8 of 8 chips. Open: rx takes longer than its 45-minute limit;
-   see README and signoff/pending.
+   microsecond of carrier) and decided 8 of 8 chips (first cut, 186 MOS instances). Open: rx still
+   takes longer than its time-out, now 60 minutes; see note 7, README and signoff/pending.
 4. **A command bench's netlist held one cell.** Seen: wake as a command bench with cell = "wur_bias"
    failed with "unknown subckt ... wur_det". Cause: signoff writes only the cells that `cell` names
    into SIGNOFF_NETLIST. Fix: `cell` lists every leaf cell the bench instantiates.
