@@ -6,7 +6,7 @@ temperature, params vdd and dvdd), SIGNOFF_NETLIST (the cells' .subckt netlists)
 The wur_amp .subckt is copied from SIGNOFF_NETLIST and every terminal of the feedback devices
 (FEEDBACK below) on the OTA output net VCTRL is moved to a new port TIAN_FB; the deck joins
 VCTRL (driver side a) to TIAN_FB (feedback side b) through the probe. The amplifier is biased by
-wur_bias and loaded by wur_osc when the netlist has them; otherwise by the stand-ins marked below.
+wur_bias, driven by wur_det and loaded by wur_osc; all four cells must be in the netlist.
 Preset mode runs first; the listen mode's operating point is searched from the preset one (.nodeset).
 Per mode one ngspice run does three AC sweeps: voltage injection, current injection, and the closed
 loop (probe at 0 V, a current injected at VDET) for the gain VCTRL/VDET.
@@ -30,7 +30,7 @@ from wur.raw import read_raw  # noqa: E402
 
 CELL = "wur_amp"
 OUT_NET = "VCTRL"                                   # OTA output net inside wur_amp
-FEEDBACK = ["CFB", "MPR1", "MPR2", "MSW", "MDM", "MSWEN"]   # C_fb, pseudo-resistor, switch, dummy, off switch
+FEEDBACK = ["CFB", "MPR1", "MPR2", "MSW", "MDM"]   # C_fb, pseudo-resistor, preset switch, its dummy
 MUST_MOVE = ["CFB", "MPR2", "MSW"]                  # each of these must have a terminal on OUT_NET
 # DC aid: the virtual ground VX and the + input VP are held only by pseudo-resistors carrying fA to pA;
 # below ngspice's abstol (1 pA) their operating point is undefined and the solver lands in a latched
@@ -39,7 +39,7 @@ MUST_MOVE = ["CFB", "MPR2", "MSW"]                  # each of these must have a 
 # pseudo-resistor's ~60 pS at tt, and puts a floor of ~0.7 Hz under the high-pass at cold corners.
 DC_AID = [("RDCAID1", "VX", "TIAN_FB"), ("RDCAID2", "VP", "VREF")]
 R_AID = "1e12"
-PORTS = {"wur_amp": 9, "wur_bias": 9, "wur_det": 8, "wur_osc": 11}
+PORTS = {"wur_amp": 8, "wur_bias": 9, "wur_det": 8, "wur_osc": 11}
 SWEEP = "dec 20 0.01 1e10"
 
 
@@ -132,38 +132,15 @@ def deck(mode, cells, hdr, amp_file, net_file, stdcell, d, nodeset=""):
     if stdcell:
         lines.append(".include %s" % stdcell)
     lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
-              "* EN and PRESET from kit buffers on DVDD, fed by the outside world",
-              "ven en_in 0 {dvdd}", "xben en en_in dvdd 0 sg13g2_buf_1",
+              "* PD (ENB) and PRESET from kit buffers on DVDD, EN from a kit inverter on AVDD (as in wur_afe)",
+              "vpd pd_in 0 0", "xbpd enb pd_in dvdd 0 sg13g2_buf_1",
               "vpre pre_in 0 %s" % preset, "xbpre preset pre_in dvdd 0 sg13g2_buf_1",
-              "xinv enb en dvdd 0 sg13g2_inv_1"]
-    if "wur_bias" in cells:
-        lines.append("xbias avdd 0 en enb idet1 idet2 iamp iosc vref wur_bias")
-    else:
-        lines += ["* ---- TEMPORARY BIAS STAND-IN (until wur_bias exists): 250 nA sunk from IAMP,",
-                  "* ---- VREF from a diode-connected NMOS (guessed starving-device size) fed 250 nA",
-                  "iamp_tmp iamp 0 250n", "iref_tmp avdd vref 250n",
-                  "xmref_tmp vref vref 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1",
-                  "iosc_tmp avdd iosc 250n", "xmosc_tmp iosc iosc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1",
-                  "* ---- end of stand-in"]
-    if "wur_det" in cells and "wur_bias" in cells:
-        lines += ["* detector drives VDET; its RF input sits at the source's 50 ohm through the coil",
-                  "rrf rfin 0 50", "xdet avdd 0 rfin vdet idet1 idet2 en enb wur_det"]
-    else:
-        if "wur_bias" in cells:
-            lines += ["xmd1_tmp idet1 idet1 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1",
-                      "xmd2_tmp idet2 idet2 0 0 sg13_lv_nmos w=2u l=2u ng=1 m=1"]
-        lines += ["* ---- VDET STAND-IN (until wur_det is in the netlist): detector's DC level and",
-                  "* ---- output impedance (1/gm ~ 32 kOhm with 0.49 pF)",
-                  "vdet_tmp vdet_s 0 0.63", "rdet_tmp vdet_s vdet 32k", "cdet_tmp vdet 0 0.49p",
-                  "* ---- end of stand-in"]
-    if "wur_osc" in cells:
-        lines += ["xosc avdd 0 vctrl iosc en enb tap4 tap3 tap2 tap1 tap0 wur_osc"]
-    else:
-        lines += ["* ---- LOAD STAND-IN (until wur_osc exists): the oscillator's VCTRL gate, 100 fF",
-                  "cload_tmp vctrl 0 100f", "* ---- end of stand-in"]
-        if "wur_bias" in cells:
-            lines += ["xmosc_tmp iosc iosc 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1"]
-    lines += ["xamp avdd 0 vdet vctrl vref iamp preset en enb tfb wur_amp_tian",
+              "xinv en enb avdd 0 sg13g2_inv_1"]
+    lines += ["xbias avdd 0 en enb idet1 idet2 iosc vref pbias wur_bias",
+              "* detector drives VDET; its RF input sits at the source's 50 ohm through the coil",
+              "rrf rfin 0 50", "xdet avdd 0 rfin vdet idet1 idet2 en enb wur_det",
+              "xosc avdd 0 vctrl iosc en enb tap4 tap3 tap2 tap1 tap0 wur_osc"]
+    lines += ["xamp avdd 0 vdet vctrl vref pbias preset enb tfb wur_amp_tian",
               "* Tian probe: series source from the OTA output (a = vctrl) to the feedback side (b = tfb),",
               "* shunt current into b; AC magnitudes switched between the runs",
               "vprobe tfb vctrl dc 0 ac 1", "iprobe 0 tfb dc 0 ac 0", "idet_ac 0 vdet dc 0 ac 0",
@@ -193,7 +170,9 @@ def main():
     if CELL not in cells:
         die("%s is not in %s" % (CELL, net))
     for c, n in PORTS.items():
-        if c in cells and len(cells[c][0]) != n:
+        if c not in cells:
+            die("%s is not in %s" % (c, net))
+        if len(cells[c][0]) != n:
             die("%s has %d ports, the interface has %d" % (c, len(cells[c][0]), n))
     ports, body = cells[CELL]
     amp_lines, moved = break_loop(ports, body)
@@ -262,8 +241,6 @@ def main():
     print("simulated: schematic transistors of %s from %s (%d MOS in the amplifier), loop opened at %s, moved: %s"
           % (CELL, os.path.relpath(net), ndev, OUT_NET, " ".join("%s(%d)" % kv for kv in sorted(moved.items()))))
     print("dc_aid: %s ohm from %s" % (R_AID, ", ".join("%s-%s" % (a, b) for _, a, b in DC_AID)))
-    print("stand_ins: %s" % (", ".join(s for s, c in (("bias", "wur_bias"), ("vdet", "wur_det"), ("load 100 fF", "wur_osc"))
-                                       if c not in cells) or "none"))
     print("pm_listen_deg = %.2f" % res["listen"]["pm"])
     print("pm_preset_deg = %.2f" % res["preset"]["pm"])
     print("pm_deg = %.2f" % pm_w)

@@ -34,7 +34,9 @@ rpd pd_src pd_pin 50
 
 .control
 set num_threads=1
-tran 50n 202u
+* largest step 2 ns: between the carrier chips the ring's slow edges would let the truncation test
+* take steps that read its frequency a few percent off (doc/design_notes.md, whole receiver 11)
+tran 50n 202u 0 2n
 shell sh $ROOT/benches/cpu_time.sh
 write rx.raw v(tap0) v(chip) v(chip_stb) v(ready) v(preset) v(avdd) v(dvdd) v(xafe.vdet) v(xafe.vctrl)
 .endc

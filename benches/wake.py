@@ -21,8 +21,8 @@ wur_afe (the four leaf cells), wur_xing (kit stdcells at the crossings). Three k
    Icarus through d_cosim) holds PRESET for 40 reference cycles and raises READY at 100.
 
 Both transient decks run on the header's step control (trapezoidal, reltol 1e-3, trtol 1; ngspice
-forces trtol 1 in a deck with XSPICE devices, so the two decks match) and the same print step (50 ns,
-which is also ngspice's largest step in both). The ring's frequency is read the same way in both:
+forces trtol 1 in a deck with XSPICE devices, so the two decks match), the same print step (50 ns) and
+the same largest step (2 ns: the ring's frequency converged to 0.12%). The ring's frequency is read the same way in both:
 TAP0's rising edges at AVDD/2, a line fit of edge time against edge index over 10 us.
 Prints: bias_settle_us, preset_release_us, f100_mhz, f_settled_mhz, osc_error_pct (only where the
 listening point is reproducible to SPREAD_MAX_MV; else undecided_error_pct and the reason), listen_drift_pct
@@ -45,7 +45,7 @@ from wur.netlist import put_kit_spiceinit  # noqa: E402
 from wur.packet import PD_FALL_S  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
-from wur.wave import (crossings, drift_pct, error_pct, levels_around, line_fit_frequency,  # noqa: E402
+from wur.wave import (crossings, drift_pct, error_pct, levels_around, line_fit_frequency, settled_error,  # noqa: E402
                       mean_between, settle_time, single_crossing)
 
 CELLS = ("wur_bias", "wur_det", "wur_amp", "wur_osc")
@@ -57,6 +57,9 @@ DC_AID = [("RDCAID1", "VX", "VCTRL"), ("RDCAID2", "VP", "VREF")]
 R_AID = "1e12"
 REFINE = "reltol=3e-4"                               # the third operating point's tolerance (1e-4 fails at slow_cold)
 TSTEP = "50n"                                        # print step of both transient decks, as wake.sp
+TMAX = "2n"                                          # largest time step of both decks, as wake.sp: the
+# ring's slow edges let the truncation test take steps that read its frequency up to 8% off (slow_cold,
+# listen deck); at 2 ns it reads within 0.12% of a 0.5-ns run (doc/design_notes.md, whole receiver 11)
 LISTEN_STOP = 15.2e-6                                # past the fit window, whose end must lie inside the run
 FIT = (5e-6, 15e-6)                                  # listen: fit window, after the ring has started
 F100 = (95e-6, 105e-6)                               # wake: after the pin's fall
@@ -148,15 +151,26 @@ def aided_netlist(text):
     return "\n".join(lines[:end] + aid + lines[end:]) + "\n"
 
 
+def check_tran(deck):
+    """The wake deck's transient must use the listen deck's print step and largest step (TSTEP, TMAX)."""
+    trans = [l.split() for l in deck.splitlines() if l.split()[:1] == ["tran"]]
+    if len(trans) != 1:
+        raise MeasureError("benches/wake.sp holds %d tran lines, not one" % len(trans))
+    tok = trans[0]
+    if len(tok) != 5 or tok[1] != TSTEP or tok[3] != "0" or tok[4] != TMAX:
+        raise MeasureError("benches/wake.sp runs '%s', not 'tran %s <stop> 0 %s' as the listen deck"
+                           % (" ".join(tok), TSTEP, TMAX))
+
+
 def kick_node(text):
-    """The ring node that the listen deck starts at 0: the lowest-numbered RINGn net of wur_osc."""
+    """The ring node that the listen deck starts at 0: wur_osc's lowest-numbered tap (its ring nodes are
+    its TAP ports), named as benches/receiver.inc names the tap nets (tapN)."""
     lines = text.splitlines()
-    start, end = subckt_span(lines, OSC)
-    ring = sorted((n for n in nets_of(lines[start + 1:end]) if re.fullmatch(r"RING\d+", n)),
-                  key=lambda n: int(n[4:]))
-    if not ring:
-        raise MeasureError("no RINGn net in %s to start the ring from" % OSC)
-    return "%s.%s" % (OSC_PATH, ring[0].lower())
+    start, _ = subckt_span(lines, OSC)
+    taps = sorted(int(m.group(1)) for t in lines[start].split()[2:] for m in [re.fullmatch(r"TAP\[(\d+)\]", t.upper())] if m)
+    if not taps:
+        raise MeasureError("no TAP[n] port of %s to start the ring from" % OSC)
+    return "tap%d" % taps[0]
 
 
 def receiver_deck(title, hdr, net, receiver, preset, extra, control):
@@ -263,6 +277,7 @@ def main():
         kick = kick_node(text)
         receiver = expand(os.path.join(root, "benches/receiver.inc"), root)
         wake_text = expand(os.path.join(root, "benches/wake.sp"), root)
+        check_tran(wake_text)
     except (OSError, MeasureError) as e:
         die(str(e))
     try:
@@ -282,7 +297,7 @@ def main():
         "listen whole receiver started at its settled listening point, PRESET and PD low, ring kicked at %s"
         % kick, hdr, net, receiver, "0",
         [nodeset_line(point, skip=set(held) | {kick}), ics, ".save " + saves],
-        ["tran %s %g" % (TSTEP, LISTEN_STOP), "write listen.raw " + saves]))
+        ["tran %s %g 0 %s" % (TSTEP, LISTEN_STOP, TMAX), "write listen.raw " + saves]))
     try:
         lis = read_raw(os.path.join(d, "listen.raw"))
         tl = vector(lis, "time")
@@ -342,7 +357,11 @@ def main():
     print("preset_release_us = %.4f" % ((rel - PD_FALL_S) * 1e6))
     print("f100_mhz = %.5f" % (f100 / 1e6))
     print("f_settled_mhz = %.5f" % (f_set / 1e6))
-    if spread * 1e3 <= SPREAD_MAX_MV:
+    try:
+        err_name, err = settled_error(err, spread * 1e3, SPREAD_MAX_MV)
+    except MeasureError as e:
+        die("settled reference: %s" % e)
+    if err_name == "osc_error_pct":
         print("osc_error_pct = %.4f" % err)
     else:
         print("osc_error_pct: not decided: the listening point's VCTRL moves %.3f mV between its two "

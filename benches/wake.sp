@@ -24,8 +24,9 @@ rpd pd_src pd_pin 50
 
 .control
 set num_threads=1
-* 50 ns print step: also ngspice's largest time step here, as in the listen run of benches/wake.py
-tran 50n 112u
+* 50 ns print step, 2 ns largest step, as in the listen run of benches/wake.py (TSTEP, TMAX): the
+* ring's slow edges let the truncation test read its frequency up to 8% off without it
+tran 50n 112u 0 2n
 let p_avdd = -v(avdd) * i(vavdd)
 write wake.raw v(tap0) v(avdd) v(dvdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset) p_avdd
 quit

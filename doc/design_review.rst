@@ -67,10 +67,10 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - serious
      - Power moved to wake; rx once a corner plus 3 mismatch samples; rx timed at fast_hot first;
        each bench prints its CPU time.
-     - Each bench prints cpu_s (README has them and the CI wall time). The budget does not close on
-       this design: rx needs about 3,000 s of CPU or more at 136 MOS instances, near its 60-minute
-       time-out (R10, R17); rows on rx stand in ``signoff/pending`` (doc/design_notes.md, whole
-       receiver 1-3 and 7).
+     - Each bench prints cpu_s (README has them and the CI wall time). rx at 94 MOS instances needs
+       about 2,300 s of CPU at each corner and sample (signoff sim), inside the plan's 40 minutes and its
+       60-minute time-out (R10, R17; doc/design_notes.md, whole receiver 1-3, 7, 10 and 11); the first
+       cut's 15-minute target is missed (``signoff/pending``: budget-cpu).
    * - R8
      - Open-loop gain not budgeted against a closed-loop gain of 20.
      - serious if the kit's Early voltage falls short
@@ -135,7 +135,19 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        60 (design review R17). Failing cases of the change: the crossing's own edges and delay are
        not simulated (the tap's load and swing are); a receiver whose ring still drifts just after
        READY would now see the packet during that drift (the logic bench's drift streams cover the
-       idle tracking).
+       idle tracking). A third cut (doc/design_notes.md, whole receiver 10) made the ring's nodes the
+       taps: each drives its route and the logic's first stdcell input directly and is pulled low in
+       power-down by its own NMOS (an architecture change: the plan's "five equally loaded tap
+       buffers" are gone; the five loads stay equal); PD itself is every cell's ENB (one inv_1 makes
+       EN); the amplifier takes wur_bias's PMOS gate line PBIAS in place of the IAMP sink (port
+       tables: wur_bias AVDD AVSS EN ENB IDET1 IDET2 IOSC VREF PBIAS, wur_amp AVDD AVSS VDET VCTRL
+       VREF PBIAS PRESET ENB); power-down switches on nodes that rest at their rail with no current
+       are gone: 94 MOS instances. Failing cases of this change: the ring node's slow edges (about
+       a stage delay) enter the logic's first stdcell, whose crowbar current on DVDD and whose
+       sensitivity to supply noise at the crossing are not simulated (the logic's DVDD power estimate
+       must count them); the tap route's capacitance is part of the ring's node load, so f0 moves
+       with the drawn route; the nodes start together at enable and rely on the odd loop to leave
+       the common mode (wake at every corner shows the ring running).
      - cpu_s and mos_count of every bench at every corner (README's CPU table, CI run); the CI wall
        time printed by .ci/run.
    * - R11
@@ -161,11 +173,14 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        and VP in the DC runs only) starts a 15-us listen deck of the whole receiver without XSPICE
        (.ic on VX and VP, one ring node kicked); its frequency, by the same line fit, is the settled
        reference. The error is the leakage shift through the pseudo-resistors (the preset release
-       moves VCTRL by 0 to 0.02 mV). Open: the DC point is reproducible only to 0.04 mV (tt) and
-       1.49 mV (slow_cold) of VCTRL between two solver tolerances; past 0.2 mV the bench prints the
-       figure as undecided, so osc_settle stays pending at slow_cold.
-     - wake at every corner (row osc_settle): 0.62% at tt, 0.06% at fast_hot, undecided at
-       slow_cold (signoff sim, schematic).
+       moves VCTRL by 0 to 0.02 mV). The DC point is reproducible to 0.018 mV (tt), 0.098 mV
+       (slow_cold) and 0.006 mV (fast_hot) of VCTRL between two solver tolerances; past 0.2 mV the
+       bench would print the figure as undecided. Both decks run with a 2-ns largest step (the ring's
+       frequency otherwise moved with the solver's steps, up to 8%; doc/design_notes.md, whole
+       receiver 11). Open: at slow_cold VCTRL at 100 us sits 1.36 mV above its listening point, a
+       3.3% error against the 2% row.
+     - wake at every corner (row osc_settle): 0.77% at tt, 3.34% at slow_cold (missed, pending),
+       0.04% at fast_hot (signoff sim, schematic).
    * - R14
      - High-pass 365 Hz at fast_hot against <= 100 Hz; noise at VDET 20.1 uV (detector) and 34.6 uV
        (amplifier) at tt against 15 uV for the chain.
@@ -189,7 +204,7 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
    * - R17
      - rx's 40-minute target is below its own carrier's cost at the first cut's transistor count.
      - serious
-     - The transistor count is printed by the deck benches and wake (mos_count, 136 now); the
+     - The transistor count is printed by the deck benches and wake (mos_count, 94 now); the
        packet right after READY; rx minutes = 60.
      - rx cpu_s at every corner and sample in CI (README).
    * - R18

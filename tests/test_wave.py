@@ -5,7 +5,7 @@ import pytest
 from wur import MeasureError
 from wur.wave import (chip_frequencies, chips_ok, crossings, decode_chips, drift_pct, error_pct,
                       levels_around, line_fit_frequency, mean_between, settle_time, shift_pct,
-                      single_crossing)
+                      single_crossing, settled_error)
 
 
 def square(f, t, phase=0.0, vdd=1.2):
@@ -210,3 +210,21 @@ def test_levels_around_reads_each_side_of_the_release():
         levels_around(t, y, 45.5e-6, (3e-6, 8e-6), (-5e-6, -0.5e-6))     # swapped windows
     with pytest.raises(MeasureError):
         levels_around(t, y, 108e-6, (-5e-6, -0.5e-6), (3e-6, 8e-6))      # after-window past the run
+
+
+def test_settled_error_is_decided_only_on_a_reproducible_point():
+    # 0.38% against a point whose VCTRL moved 0.011 mV: decided; the same error at 0.307 mV: undecided
+    assert settled_error(0.38, 0.011, 0.2) == ("osc_error_pct", 0.38)
+    assert settled_error(2.32, 0.307, 0.2) == ("undecided_error_pct", 2.32)
+    # the limit itself decides; a spread twice the limit does not
+    assert settled_error(1.0, 0.2, 0.2)[0] == "osc_error_pct"
+    assert settled_error(1.0, 0.4, 0.2)[0] == "undecided_error_pct"
+    # the error passes through unchanged in both cases
+    assert settled_error(0.05, 0.1, 0.2)[1] == 0.05 and settled_error(0.05, 0.3, 0.2)[1] == 0.05
+
+
+@pytest.mark.parametrize("args", [(float("nan"), 0.1, 0.2), (1.0, float("nan"), 0.2), (1.0, -0.1, 0.2),
+                                  (-1.0, 0.1, 0.2), (1.0, 0.1, float("inf"))])
+def test_settled_error_fails_on_a_garbled_input(args):
+    with pytest.raises(MeasureError):
+        settled_error(*args)

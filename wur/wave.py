@@ -182,3 +182,13 @@ def levels_around(t, y, t_event: float, before: tuple[float, float], after: tupl
         raise MeasureError(f"windows {before} and {after} are not before and after the event")
     return (mean_between(t, y, t_event + before[0], t_event + before[1]),
             mean_between(t, y, t_event + after[0], t_event + after[1]))
+
+
+def settled_error(err_pct: float, spread_mv: float, spread_max_mv: float) -> tuple[str, float]:
+    """Name under which a frequency error against a settled reference is reported: 'osc_error_pct'
+    where that reference's DC point is reproducible (its VCTRL spread between two solver tolerances
+    is at most spread_max_mv), else 'undecided_error_pct'. Returns (name, err_pct)."""
+    for name, v in (("error", err_pct), ("spread", spread_mv), ("spread limit", spread_max_mv)):
+        if not np.isfinite(v) or v < 0:
+            raise MeasureError(f"{name} {v} is not a finite, non-negative number")
+    return ("osc_error_pct" if spread_mv <= spread_max_mv else "undecided_error_pct", err_pct)

@@ -9,32 +9,30 @@ T {VDET enters through C_in to the virtual ground VX (OTA - input, MP2); C_fb wi
 The + input VP is VREF through a matched pseudo-resistor (MPR3/MPR4) with C_in + C_fb (CP) to AVSS, so gate leakage and switch charge cancel.
 PRESET closes MSW and MSWP (unity feedback, VCTRL -> VREF), with the half-size dummies MDM/MDMP on PRESETB.
 OTA: PMOS pair MP1/MP2 with PMOS cascodes MPC1/MPC2 (gates on AVSS), low-voltage NMOS cascode mirror MN1/MNC1 -> MN2/MNC2 (VCAS from MNCB).
-Supply current: 2 uA tail + 2 x 250 nA (IAMP diode, cascode bias) = 2.5 uA. EN low: tail gate at AVDD; NC, VCAS, VCTRL, VX at AVSS; VP at VREF.
-EN and ENB (1 = off) both come from the level above (wur_afe); the only local inverter is PRESET -> PRESETB.} -3400 -2290 0 0 0.3 0.3 {}
+Bias: MPT and MPCB are PMOS copies of wur_bias's MPB (2u/4u) on its gate line PBIAS. Supply current: 2 uA tail + 250 nA cascode bias = 2.25 uA.
+EN low: PBIAS at AVDD (wur_bias) turns the tail and MPCB off; VCTRL pulled to AVSS (MOFFO); PRESET is high while PD is high (the logic's
+reset), so MSW and MSWP tie VX to VCTRL and VP to VREF (AVSS); NC and VCAS sit at AVSS through their diodes, fed nothing.
+EN and ENB (1 = off) come from the level above (wur_afe); the only local inverter is PRESET -> PRESETB.} -3400 -2290 0 0 0.3 0.3 {}
 C {iopin.sym} -3400 -1900 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -3400 100 0 1 {name=p2 lab=AVSS}
 C {ipin.sym} -1760 -1560 0 0 {name=p3 lab=VDET}
 C {opin.sym} 2100 -460 0 0 {name=p4 lab=VCTRL}
 C {ipin.sym} -1560 -800 0 0 {name=p5 lab=VREF}
-C {iopin.sym} -2100 -1600 0 1 {name=p6 lab=IAMP}
+C {iopin.sym} -2100 -1600 0 1 {name=p6 lab=PBIAS}
 C {ipin.sym} -2860 -1500 0 0 {name=p7 lab=PRESET}
-C {ipin.sym} -3360 -1500 0 0 {name=p8 lab=EN}
 C {ipin.sym} -3360 -1400 0 0 {name=p9 lab=ENB}
 N -3400 -1900 2300 -1900 {lab=AVDD}
 N -3400 100 2300 100 {lab=AVSS}
 T {enable inputs, PRESET inverter} -3300 -1960 0 0 0.3 0.3 {}
-T {bias: IAMP mirror, cascode bias} -2440 -1960 0 0 0.3 0.3 {}
+T {bias: PBIAS from wur_bias, cascode bias} -2440 -1960 0 0 0.3 0.3 {}
 T {input, + side network (VP)} -1760 -1960 0 0 0.3 0.3 {}
 T {OTA} 0 -1960 0 0 0.3 0.3 {}
 T {feedback network (VX to VCTRL)} 560 -1960 0 0 0.3 0.3 {}
-T {enable: EN and ENB (1 = off)
-both come from the level above
-(wur_afe), no local inverter.
-EN: MOFFT (tail mirror off).
-ENB: MOFFC, MOFFN, MOFFO,
-MSWEN, MSWPEN} -3330 -1760 0 0 0.2 0.2 {}
-N -3360 -1500 -3060 -1500 {lab=EN}
-C {lab_pin.sym} -3060 -1500 0 1 {name=l1 lab=EN}
+T {enable: ENB (1 = off) from the
+level above (wur_afe), no local
+inverter: MOFFO. The tail and the
+cascode bias turn off with PBIAS
+(wur_bias).} -3330 -1760 0 0 0.2 0.2 {}
 N -3360 -1400 -3060 -1400 {lab=ENB}
 C {lab_pin.sym} -3060 -1400 0 1 {name=l38 lab=ENB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -2700 -1560 0 0 {name=MPI2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -66,38 +64,20 @@ C {capa.sym} -2600 -1400 0 0 {name=CW8 value=2f m=1}
 T {CW8: wire-load
 estimate, 10 um} -2590 -1340 0 0 0.15 0.15 {}
 N -2600 -1370 -2600 100 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2360 -1760 0 1 {name=MPCB w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -2360 -1760 0 1 {name=MPCB w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPCB: cascode-bias
-branch: 250 nA,
-a unit of MPD} -2560 -1700 0 0 0.15 0.15 {}
+branch: 250 nA, a copy
+of wur_bias's MPB
+(2u/4u on PBIAS)} -2560 -1700 0 0 0.15 0.15 {}
 N -2380 -1900 -2380 -1790 {lab=AVDD}
 N -2380 -1760 -2400 -1760 {lab=AVDD}
 N -2400 -1760 -2400 -1790 {lab=AVDD}
 N -2400 -1790 -2380 -1790 {lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2240 -1760 0 0 {name=MPD w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPD: diode for IAMP (250 nA sunk
-by wur_bias); L 2u for matching
-to the tail} -2340 -1650 0 0 0.15 0.15 {}
-N -2220 -1900 -2220 -1790 {lab=AVDD}
-N -2220 -1760 -2200 -1760 {lab=AVDD}
-N -2200 -1760 -2200 -1790 {lab=AVDD}
-N -2200 -1790 -2220 -1790 {lab=AVDD}
-N -2340 -1760 -2260 -1760 {lab=IAMP}
-N -2300 -1760 -2300 -1680 {lab=IAMP}
-N -2220 -1730 -2220 -1680 {lab=IAMP}
-C {sg13g2_pr/sg13_lv_pmos.sym} -2000 -1760 0 0 {name=MOFFT w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MOFFT: off: pulls the
-tail mirror's gate to AVDD} -1950 -1860 0 0 0.15 0.15 {}
-N -1980 -1900 -1980 -1790 {lab=AVDD}
-N -1980 -1760 -1960 -1760 {lab=AVDD}
-N -1960 -1760 -1960 -1790 {lab=AVDD}
-N -1960 -1790 -1980 -1790 {lab=AVDD}
-N -2060 -1760 -2020 -1760 {lab=EN}
-C {lab_pin.sym} -2060 -1760 0 0 {name=l3 lab=EN}
-N -1980 -1730 -1980 -1680 {lab=IAMP}
-N -2300 -1680 60 -1680 {lab=IAMP}
-N -2100 -1680 -2100 -1600 {lab=IAMP}
-N -1900 -1680 -1900 -1610 {lab=IAMP}
+N -2340 -1760 -2260 -1760 {lab=PBIAS}
+N -2300 -1760 -2300 -1680 {lab=PBIAS}
+N -2300 -1680 60 -1680 {lab=PBIAS}
+N -2100 -1680 -2100 -1600 {lab=PBIAS}
+N -1900 -1680 -1900 -1610 {lab=PBIAS}
 C {capa.sym} -1900 -1580 0 0 {name=CW5 value=10f m=1}
 T {CW5: wire-load
 estimate, 50 um
@@ -117,16 +97,6 @@ N -2360 -100 -2360 -70 {lab=AVSS}
 N -2360 -70 -2380 -70 {lab=AVSS}
 N -2380 -260 -1980 -260 {lab=VCAS}
 C {lab_pin.sym} -1980 -260 0 1 {name=l4 lab=VCAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2200 -160 0 0 {name=MOFFC w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MOFFC: off: pulls
-VCAS to AVSS} -2150 -100 0 0 0.15 0.15 {}
-N -2180 -260 -2180 -190 {lab=VCAS}
-N -2180 -130 -2180 100 {lab=AVSS}
-N -2180 -160 -2160 -160 {lab=AVSS}
-N -2160 -160 -2160 -130 {lab=AVSS}
-N -2160 -130 -2180 -130 {lab=AVSS}
-N -2260 -160 -2220 -160 {lab=ENB}
-C {lab_pin.sym} -2260 -160 0 0 {name=l5 lab=ENB}
 N -2080 -260 -2080 -230 {lab=VCAS}
 C {capa.sym} -2080 -200 0 0 {name=CW10 value=2f m=1}
 T {CW10: wire-load
@@ -174,7 +144,6 @@ N -440 -1120 -440 -1160 {lab=VP}
 N -1140 -1010 -320 -1010 {lab=VP}
 N -540 -1010 -540 -990 {lab=VP}
 N -840 -1010 -840 -990 {lab=VP}
-N -1140 -1010 -1140 -990 {lab=VP}
 C {sg13g2_pr/sg13_lv_nmos.sym} -520 -960 0 1 {name=MDMP w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MDMP: + side copy of
 the half-size dummy} -610 -880 0 0 0.15 0.15 {}
@@ -193,16 +162,7 @@ N -800 -960 -760 -960 {lab=PRESET}
 C {lab_pin.sym} -760 -960 0 1 {name=l9 lab=PRESET}
 N -840 -960 -880 -960 {lab=AVSS}
 C {lab_pin.sym} -880 -960 0 0 {name=l10 lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1120 -960 0 1 {name=MSWPEN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MSWPEN: + side copy of MSWEN
-(same leakage and load on VP
-as on VX)} -1220 -880 0 0 0.15 0.15 {}
-N -1140 -930 -1140 -900 {lab=VREF}
 N -1400 -900 -840 -900 {lab=VREF}
-N -1100 -960 -1060 -960 {lab=ENB}
-C {lab_pin.sym} -1060 -960 0 1 {name=l11 lab=ENB}
-N -1140 -960 -1180 -960 {lab=AVSS}
-C {lab_pin.sym} -1180 -960 0 0 {name=l12 lab=AVSS}
 N -1560 -800 -1400 -800 {lab=VREF}
 C {capa.sym} -1400 -700 0 0 {name=CW6 value=10f m=1}
 T {CW6: wire-load estimate,
@@ -224,15 +184,15 @@ T {CW11: wire-load
 estimate, 15 um,
 as VX} -990 -650 0 0 0.15 0.15 {}
 N -900 -570 -900 100 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 80 -1760 0 0 {name=MPT w=2u l=2u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 80 -1760 0 0 {name=MPT w=2u l=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 T {MPT: tail = 8 x 250 nA = 2 uA: 1 uA a side gives
 GBW ~8 MHz, closed-loop low-pass ~0.4 MHz;
-unit of MPD so the ratio holds} 140 -1780 0 0 0.15 0.15 {}
+8 copies of wur_bias's MPB (2u/4u on PBIAS): same W and L, so the ratio holds} 140 -1780 0 0 0.15 0.15 {}
 N 100 -1900 100 -1790 {lab=AVDD}
 N 100 -1760 120 -1760 {lab=AVDD}
 N 120 -1760 120 -1790 {lab=AVDD}
 N 120 -1790 100 -1790 {lab=AVDD}
-N 60 -1760 60 -1680 {lab=IAMP}
+N 60 -1760 60 -1680 {lab=PBIAS}
 N 100 -1730 100 -780 {lab=TAIL}
 N -180 -780 380 -780 {lab=TAIL}
 N 20 -780 20 -730 {lab=TAIL}
@@ -339,17 +299,6 @@ N 380 -200 400 -200 {lab=AVSS}
 N 400 -200 400 -170 {lab=AVSS}
 N 400 -170 380 -170 {lab=AVSS}
 N -140 -200 340 -200 {lab=NC}
-N 120 -200 120 -120 {lab=NC}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -90 0 0 {name=MOFFN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MOFFN: off: pulls
-the NMOS mirror's
-gate to AVSS} -40 -40 0 0 0.15 0.15 {}
-N 120 -60 120 100 {lab=AVSS}
-N 120 -90 140 -90 {lab=AVSS}
-N 140 -90 140 -60 {lab=AVSS}
-N 140 -60 120 -60 {lab=AVSS}
-N 40 -90 80 -90 {lab=ENB}
-C {lab_pin.sym} 40 -90 0 0 {name=l22 lab=ENB}
 N 240 -200 240 -140 {lab=NC}
 C {capa.sym} 240 -110 0 0 {name=CW3 value=2f m=1}
 T {CW3: wire-load
@@ -405,7 +354,6 @@ N 640 -1120 640 -1160 {lab=VX}
 N 520 -1010 1500 -1010 {lab=VX}
 N 740 -1010 740 -990 {lab=VX}
 N 1120 -1010 1120 -990 {lab=VX}
-N 1500 -1010 1500 -990 {lab=VX}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 -960 0 0 {name=MDM w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MDM: half-size dummy, drain and
 source on VX: takes back the half
@@ -428,16 +376,7 @@ N 1040 -960 1080 -960 {lab=PRESET}
 C {lab_pin.sym} 1040 -960 0 0 {name=l26 lab=PRESET}
 N 1120 -960 1160 -960 {lab=AVSS}
 C {lab_pin.sym} 1160 -960 0 1 {name=l27 lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1480 -960 0 0 {name=MSWEN w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MSWEN: off: ties VX to VCTRL (pulled
-low), so no gate floats even if
-PRESET were low} 1380 -880 0 0 0.15 0.15 {}
-N 1500 -930 1500 -900 {lab=VCTRL}
 N 1120 -900 1900 -900 {lab=VCTRL}
-N 1420 -960 1460 -960 {lab=ENB}
-C {lab_pin.sym} 1420 -960 0 0 {name=l28 lab=ENB}
-N 1500 -960 1540 -960 {lab=AVSS}
-C {lab_pin.sym} 1540 -960 0 1 {name=l29 lab=AVSS}
 C {lab_pin.sym} 400 -1560 0 0 {name=l30 lab=VX}
 C {lab_pin.sym} -320 -780 0 0 {name=l31 lab=VP}
 C {lab_pin.sym} 300 -780 0 0 {name=l32 lab=TAIL}

@@ -7,17 +7,18 @@ E {}
 T {wur_bias: weak-inversion beta multiplier on rppd, 250 nA references} -800 -1000 0 0 0.6 0.6 {}
 T {I_REF = VR / RB = 250 nA at tt (VR = 72 mV across RB, 290 kOhm at typ). M2 (8 x M1) has its bulk at AVSS and its source at VR, so ideally
 VR = U_T ln 8 = 54 mV; M2's higher drain voltage (DIBL) and M1's moderate inversion add 18 mV. MSB breaks the M2 branch in power-down.
-Start-up: CS couples the EN edge (or the supply ramp with EN high) onto X; MS then drives current from PG into NG; MK discharges X as soon
-as NG rises, so the start-up carries no current once started. Outputs: IDET1, IDET2, IOSC source 250 nA (PMOS copies of MPB); IAMP sinks
-250 nA (cascoded NMOS copy of MNI, fed 125 nA by MIA); VREF is the diode replica of the oscillator's VCTRL device MCTL fed 93.75 nA.
-EN low / ENB high: PG at AVDD, NG, X and VREF at AVSS; every current path holds an off PMOS or two stacked off NMOS.} -800 -930 0 0 0.3 0.3 {}
+Start-up: CS couples the EN edge (or the supply ramp with EN high) onto X; MS then drives current from PBIAS into NG; MK discharges X as
+soon as NG rises, so the start-up carries no current once started. Outputs: IDET1, IDET2 and IOSC source 250 nA (PMOS copies of MPB);
+PBIAS, the core's PMOS gate line, goes out to the amplifier, whose tail and cascode bias are PMOS copies of MPB at its 4u length; VREF is
+the diode replica of the oscillator's VCTRL device MCTL fed 93.75 nA.
+EN low / ENB high: PBIAS at AVDD turns every PMOS copy off; NG, X and VREF then sit at AVSS through their diodes and MXR; every current
+path holds an off PMOS.} -800 -930 0 0 0.3 0.3 {}
 C {iopin.sym} -800 -700 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -800 80 0 1 {name=p2 lab=AVSS}
 C {ipin.sym} -760 -390 0 0 {name=p3 lab=EN}
 C {ipin.sym} -760 -250 0 0 {name=p4 lab=ENB}
 C {opin.sym} 1020 -470 0 0 {name=p5 lab=IDET1}
 C {opin.sym} 1260 -470 0 0 {name=p6 lab=IDET2}
-C {opin.sym} 2700 -500 0 0 {name=p7 lab=IAMP}
 C {opin.sym} 1500 -470 0 0 {name=p8 lab=IOSC}
 C {opin.sym} 3600 -400 0 0 {name=p9 lab=VREF}
 N -800 -700 3640 -700 {lab=AVDD}
@@ -25,8 +26,7 @@ N -800 80 480 80 {lab=AVSS}
 N 480 80 3640 80 {lab=AVSS}
 T {beta multiplier core} 40 -760 0 0 0.3 0.3 {}
 T {start-up and power-down} -760 -760 0 0 0.3 0.3 {}
-T {outputs: PMOS copies of MPB} 900 -760 0 0 0.3 0.3 {}
-T {IAMP: cascoded NMOS sink} 1840 -760 0 0 0.3 0.3 {}
+T {outputs: PMOS copies of MPB; PBIAS to the amplifier} 900 -760 0 0 0.3 0.3 {}
 T {VREF: replica of the oscillator's MCTL} 2820 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -600 0 0 {name=MPB w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPB: PMOS diode of the core; W/L = 0.5 puts 250 nA in
@@ -36,12 +36,12 @@ N 480 -700 480 -630 {lab=AVDD}
 N 480 -600 500 -600 {lab=AVDD}
 N 500 -600 500 -630 {lab=AVDD}
 N 500 -630 480 -630 {lab=AVDD}
-N 40 -600 440 -600 {lab=PG}
-N 240 -600 240 -550 {lab=PG}
-N 240 -550 480 -550 {lab=PG}
-N 480 -570 480 -500 {lab=PG}
-N 480 -530 2820 -530 {lab=PG}
-C {lab_pin.sym} 860 -530 0 0 {name=l1 lab=PG}
+N 40 -600 440 -600 {lab=PBIAS}
+N 240 -600 240 -550 {lab=PBIAS}
+N 240 -550 480 -550 {lab=PBIAS}
+N 480 -570 480 -500 {lab=PBIAS}
+N 480 -530 2820 -530 {lab=PBIAS}
+C {lab_pin.sym} 860 -530 0 0 {name=l1 lab=PBIAS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -600 0 1 {name=MPA w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPA: copy of MPB feeding M1,
 same size for a 1:1 mirror} -300 -660 0 0 0.15 0.15 {}
@@ -127,23 +127,14 @@ N -440 -220 -460 -220 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -600 0 0 {name=MPG w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -600 0 0 {name=l10 lab=EN}
 T {MPG: power-down:
-PG to AVDD turns off
-every PMOS copy} 730 -680 0 0 0.15 0.15 {}
+PBIAS to AVDD turns off
+every PMOS copy, here
+and in the amplifier} 730 -680 0 0 0.15 0.15 {}
 N 700 -700 700 -630 {lab=AVDD}
-N 700 -570 700 -530 {lab=PG}
+N 700 -570 700 -530 {lab=PBIAS}
 N 700 -600 720 -600 {lab=AVDD}
 N 720 -600 720 -630 {lab=AVDD}
 N 720 -630 700 -630 {lab=AVDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MNG w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 80 -200 0 0 {name=l11 lab=ENB}
-T {MNG: power-down:
-NG to AVSS turns
-off M1 and M2} 130 -150 0 0 0.15 0.15 {}
-N 120 -300 120 -230 {lab=NG}
-N 120 -170 120 80 {lab=AVSS}
-N 120 -200 140 -200 {lab=AVSS}
-N 140 -200 140 -170 {lab=AVSS}
-N 140 -170 120 -170 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 920 -600 0 0 {name=MD1 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MD1: IDET1 source, 1:1 copy
 of MPB, 250 nA into the
@@ -153,7 +144,7 @@ N 940 -700 940 -630 {lab=AVDD}
 N 940 -600 960 -600 {lab=AVDD}
 N 960 -600 960 -630 {lab=AVDD}
 N 960 -630 940 -630 {lab=AVDD}
-N 900 -600 900 -530 {lab=PG}
+N 900 -600 900 -530 {lab=PBIAS}
 N 940 -570 940 -410 {lab=IDET1}
 N 940 -470 1020 -470 {lab=IDET1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -600 0 0 {name=MD2 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -163,7 +154,7 @@ N 1180 -700 1180 -630 {lab=AVDD}
 N 1180 -600 1200 -600 {lab=AVDD}
 N 1200 -600 1200 -630 {lab=AVDD}
 N 1200 -630 1180 -630 {lab=AVDD}
-N 1140 -600 1140 -530 {lab=PG}
+N 1140 -600 1140 -530 {lab=PBIAS}
 N 1180 -570 1180 -410 {lab=IDET2}
 N 1180 -470 1260 -470 {lab=IDET2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MDO w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -175,91 +166,9 @@ N 1420 -700 1420 -630 {lab=AVDD}
 N 1420 -600 1440 -600 {lab=AVDD}
 N 1440 -600 1440 -630 {lab=AVDD}
 N 1440 -630 1420 -630 {lab=AVDD}
-N 1380 -600 1380 -530 {lab=PG}
+N 1380 -600 1380 -530 {lab=PBIAS}
 N 1420 -570 1420 -410 {lab=IOSC}
 N 1420 -470 1500 -470 {lab=IOSC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1840 -600 0 0 {name=MIA w=2u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MIA: half copy of MPB (125 nA) feeding
-the IAMP mirror's stacked diodes} 1890 -660 0 0 0.15 0.15 {}
-N 1860 -700 1860 -630 {lab=AVDD}
-N 1860 -600 1880 -600 {lab=AVDD}
-N 1880 -600 1880 -630 {lab=AVDD}
-N 1880 -630 1860 -630 {lab=AVDD}
-N 1820 -600 1820 -530 {lab=PG}
-N 1860 -570 1860 -330 {lab=NI2}
-C {lab_pin.sym} 1860 -480 0 0 {name=l12 lab=NI2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -300 0 1 {name=MNIC w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNIC: cascode diode stacked on MNI: its
-gate NI2 biases MAC so that MA's drain sits
-at MNI's drain; wide for a low Vgs (about
-0.2 V), keeping IAMP's compliance near 0.45 V} 1960 -290 0 0 0.15 0.15 {}
-N 1860 -300 1800 -300 {lab=AVSS}
-C {lab_pin.sym} 1800 -300 0 0 {name=l13 lab=AVSS}
-N 1860 -270 1860 -190 {lab=NI}
-C {lab_pin.sym} 1860 -250 0 0 {name=l14 lab=NI}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 -160 0 1 {name=MNI w=0.5u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MNI: IAMP mirror diode in strong inversion
-(W/L = 1/16, Vgs about 0.35 V) for matching;
-uncascoded, DIBL made a weak-inversion
-copy read 1.5x and this one 1.2x} 1960 -150 0 0 0.15 0.15 {}
-N 1860 -130 1860 80 {lab=AVSS}
-N 1860 -160 1840 -160 {lab=AVSS}
-N 1840 -160 1840 -130 {lab=AVSS}
-N 1840 -130 1860 -130 {lab=AVSS}
-N 1900 -300 2260 -300 {lab=NI2}
-N 1940 -300 1940 -360 {lab=NI2}
-N 1940 -360 1860 -360 {lab=NI2}
-N 1900 -160 2260 -160 {lab=NI}
-N 1940 -160 1940 -230 {lab=NI}
-N 1940 -230 1860 -230 {lab=NI}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -160 0 0 {name=MA w=0.5u l=8u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {MA: IAMP sink,
-2 x MNI = 250 nA} 2390 -170 0 0 0.15 0.15 {}
-N 2300 -130 2300 80 {lab=AVSS}
-N 2300 -160 2320 -160 {lab=AVSS}
-N 2320 -160 2320 -130 {lab=AVSS}
-N 2320 -130 2300 -130 {lab=AVSS}
-N 2300 -270 2300 -190 {lab=IAS2}
-C {lab_pin.sym} 2300 -230 0 0 {name=l15 lab=IAS2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -300 0 0 {name=MAC w=2u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {MAC: cascode of MA, 2 x MNIC:
-holds MA's drain at MNI's drain
-whatever the amplifier's diode
-voltage} 2390 -280 0 0 0.15 0.15 {}
-N 2300 -300 2360 -300 {lab=AVSS}
-C {lab_pin.sym} 2360 -300 0 1 {name=l16 lab=AVSS}
-N 2300 -410 2300 -330 {lab=IAS}
-C {lab_pin.sym} 2300 -370 0 0 {name=l17 lab=IAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -440 0 0 {name=MAS w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 -440 0 0 {name=l18 lab=EN}
-T {MAS: series switch: on (a few mV)
-when enabled; in power-down it
-stacks under the off cascode so
-the IAMP branch leaks little} 2390 -420 0 0 0.15 0.15 {}
-N 2300 -440 2360 -440 {lab=AVSS}
-C {lab_pin.sym} 2360 -440 0 1 {name=l19 lab=AVSS}
-N 2300 -470 2300 -500 {lab=IAMP}
-N 2300 -500 2700 -500 {lab=IAMP}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2180 -60 0 0 {name=MNN w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2160 -60 0 0 {name=l20 lab=ENB}
-T {MNN: power-down:
-NI to AVSS} 2210 -10 0 0 0.15 0.15 {}
-N 2200 -160 2200 -90 {lab=NI}
-N 2200 -30 2200 80 {lab=AVSS}
-N 2200 -60 2220 -60 {lab=AVSS}
-N 2220 -60 2220 -30 {lab=AVSS}
-N 2220 -30 2200 -30 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 -360 0 0 {name=MNN2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1540 -360 0 0 {name=l21 lab=ENB}
-T {MNN2: power-
-down: NI2 to
-AVSS} 1590 -310 0 0 0.15 0.15 {}
-N 1860 -420 1580 -420 {lab=NI2}
-N 1580 -420 1580 -390 {lab=NI2}
-N 1580 -330 1580 80 {lab=AVSS}
-N 1580 -360 1600 -360 {lab=AVSS}
-N 1600 -360 1600 -330 {lab=AVSS}
-N 1600 -330 1580 -330 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -600 0 0 {name=MR w=1.43u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MR: replica feed: 0.375 x MPB = 93.75 nA, MCTL's rest
 share of the 125 nA control leg (the floor carries the rest);
@@ -268,7 +177,7 @@ N 2860 -700 2860 -630 {lab=AVDD}
 N 2860 -600 2880 -600 {lab=AVDD}
 N 2880 -600 2880 -630 {lab=AVDD}
 N 2880 -630 2860 -630 {lab=AVDD}
-N 2820 -600 2820 -530 {lab=PG}
+N 2820 -600 2820 -530 {lab=PBIAS}
 N 2860 -570 2860 -190 {lab=VREF}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -160 0 0 {name=MREP w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MREP: replica of the
@@ -291,22 +200,12 @@ near 0.7 kHz, below the
 chip band} 3050 -100 0 0 0.15 0.15 {}
 N 3040 -400 3040 -190 {lab=VREF}
 N 3040 -130 3040 80 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3380 -160 0 0 {name=MNV w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3360 -160 0 0 {name=l22 lab=ENB}
-T {MNV: power-
-down: VREF
-to AVSS} 3410 -100 0 0 0.15 0.15 {}
-N 3400 -400 3400 -190 {lab=VREF}
-N 3400 -130 3400 80 {lab=AVSS}
-N 3400 -160 3420 -160 {lab=AVSS}
-N 3420 -160 3420 -130 {lab=AVSS}
-N 3420 -130 3400 -130 {lab=AVSS}
 C {capa.sym} 800 -470 0 0 {name=CW1 value=4f m=1}
 T {CW1: wire-load
 estimate, 20 um,
-PG to the seven
-PMOS gates} 810 -420 0 0 0.15 0.15 {}
-N 800 -530 800 -500 {lab=PG}
+PBIAS to the seven
+PMOS gates here} 810 -420 0 0 0.15 0.15 {}
+N 800 -530 800 -500 {lab=PBIAS}
 N 800 -440 800 80 {lab=AVSS}
 C {capa.sym} 320 -210 0 0 {name=CW2 value=3f m=1}
 T {CW2: wire-load
@@ -350,28 +249,11 @@ T {CW8: wire-load
 estimate, 50 um to
 the oscillator} 1430 -240 0 0 0.15 0.15 {}
 N 1420 -350 1420 80 {lab=AVSS}
-C {capa.sym} 2620 -380 0 0 {name=CW9 value=10f m=1}
-T {CW9: wire-load
-estimate, 50 um
-to the amplifier} 2630 -330 0 0 0.15 0.15 {}
-N 2620 -500 2620 -410 {lab=IAMP}
-N 2620 -350 2620 80 {lab=AVSS}
-C {capa.sym} 1720 -160 0 0 {name=CW11 value=1f m=1}
-T {CW11: wire-
-load estimate,
-5 um} 1730 -110 0 0 0.15 0.15 {}
-N 1860 -210 1720 -210 {lab=NI}
-N 1720 -210 1720 -190 {lab=NI}
-N 1720 -130 1720 80 {lab=AVSS}
-C {capa.sym} 1680 -360 0 0 {name=CW12 value=1f m=1}
-T {CW12: wire-
-load estimate,
-5 um} 1690 -310 0 0 0.15 0.15 {}
-N 1680 -420 1680 -390 {lab=NI2}
-N 1680 -330 1680 80 {lab=AVSS}
 C {capa.sym} 3520 -160 0 0 {name=CW10 value=10f m=1}
 T {CW10: wire-load
 estimate, 50 um
 to the amplifier} 3530 -100 0 0 0.15 0.15 {}
 N 3520 -400 3520 -190 {lab=VREF}
 N 3520 -130 3520 80 {lab=AVSS}
+C {opin.sym} 2700 -500 0 0 {name=p7 lab=PBIAS}
+N 2700 -530 2700 -500 {lab=PBIAS}

@@ -7,7 +7,7 @@ E {}
 T {wur_det: two stacked self-mixing NMOS source followers (envelope detector)} -1500 -860 0 0 0.6 0.6 {}
 T {Each follower gate takes RF from RFIN through a cap_cmim and DC through an rppd; stage 2 is biased from stage 1's source,
 so the rectified shifts add: dV = (1 + kappa) kappa^2 Vg^2 / (4 U_T). VDET = AVDD - Vgs(M1) - Vgs(M2), about 0.65 V at tt.
-Supply current ~2 x 1.4 uA + the two 250 nA mirror inputs. EN low: header MPH off; gates, mirrors, VS1 and VDET at AVSS.
+Supply current ~2 x 1.4 uA + the two 250 nA mirror inputs. EN low: header MPH off; gates, VS1 and VDET at AVSS; the mirror diodes, fed nothing, rest at AVSS.
 EN and ENB (1 = off) both come from the level above (wur_afe); the cell has no inverter of its own.} -1500 -790 0 0 0.3 0.3 {}
 C {iopin.sym} -1500 -560 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -1500 300 0 1 {name=p2 lab=AVSS}
@@ -21,7 +21,7 @@ N -1500 -560 4960 -560 {lab=AVDD}
 N -1500 300 4960 300 {lab=AVSS}
 T {enable: EN and ENB (1 = off) both come from the level above (wur_afe), no local inverter:
 EN (AVDD when on, AVSS when off) is the stage-1 gate bias through R1;
-ENB drives the header MPH and the off pull-downs MOFF1..MOFF4} -1400 -530 0 0 0.25 0.25 {}
+ENB drives the header MPH and the off pull-downs MOFF3, MOFF4} -1400 -530 0 0 0.25 0.25 {}
 N -1420 -400 -1200 -400 {lab=ENB}
 C {lab_pin.sym} -1200 -400 0 1 {name=l1 lab=ENB}
 N -1420 -300 -780 -300 {lab=EN}
@@ -97,17 +97,6 @@ N 1020 90 1020 300 {lab=AVSS}
 N 1020 60 1040 60 {lab=AVSS}
 N 1040 60 1040 90 {lab=AVSS}
 N 1040 90 1020 90 {lab=AVSS}
-N 1240 0 1240 30 {lab=IDET1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1220 60 0 0 {name=MOFF1 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1200 60 0 0 {name=l5 lab=ENB}
-T {MOFF1: off:
-pulls the
-stage-1 mirror
-gate to AVSS} 1250 110 0 0 0.15 0.15 {}
-N 1240 90 1240 300 {lab=AVSS}
-N 1240 60 1260 60 {lab=AVSS}
-N 1260 60 1260 90 {lab=AVSS}
-N 1260 90 1240 90 {lab=AVSS}
 N 1380 0 1380 30 {lab=IDET1}
 C {capa.sym} 1380 60 0 0 {name=CW6 value=10f m=1}
 T {CW6: wire-load
@@ -188,17 +177,6 @@ N 3570 90 3570 300 {lab=AVSS}
 N 3570 60 3590 60 {lab=AVSS}
 N 3590 60 3590 90 {lab=AVSS}
 N 3590 90 3570 90 {lab=AVSS}
-N 3790 0 3790 30 {lab=IDET2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3770 60 0 0 {name=MOFF2 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3750 60 0 0 {name=l10 lab=ENB}
-T {MOFF2: off:
-pulls the
-stage-2 mirror
-gate to AVSS} 3800 110 0 0 0.15 0.15 {}
-N 3790 90 3790 300 {lab=AVSS}
-N 3790 60 3810 60 {lab=AVSS}
-N 3810 60 3810 90 {lab=AVSS}
-N 3810 90 3790 90 {lab=AVSS}
 N 3930 0 3930 30 {lab=IDET2}
 C {capa.sym} 3930 60 0 0 {name=CW7 value=10f m=1}
 T {CW7: wire-load

@@ -13,32 +13,31 @@ C {ipin.sym} -3020 -340 0 0 {name=p7 lab=ENB}
 C {opin.sym} 4380 -215 0 0 {name=p6 lab=TAP[4:0]}
 N -3100 -660 4010 -660 {lab=AVDD}
 N -3100 -20 4200 -20 {lab=AVSS}
-T {wur_osc: five-stage current-starved ring oscillator with its control leg, floor, ceiling, power-down switches and NOR taps} -3100 -1000 0 0 0.6 0.6 {}
+T {wur_osc: five-stage current-starved ring oscillator with its control leg, floor, ceiling, power-down switches; its five nodes are the taps} -3100 -1000 0 0 0.6 0.6 {}
 T {VCTRL is the gate of MCTL (2u/2u, weak inversion), the one NMOS starving device. I(MCTL) + I(MFL) (93.75 + 31.25 nA at rest) flows through MCC and MPM into the PMOS diode MPD;
 PB starves each stage's PMOS (MPS, 2.2 x MPD) and, through MPN and the diode MNB, each stage's NMOS (MNS, 4 x MNB): about 275 nA a stage at rest, f0 = 5 MHz at tt.
 f follows I(MCTL) + I(MFL), so df/f = 0.75 gm/I of MCTL at rest (2.3 %/mV at tt). MCTL's rest current is set by VREF, its diode replica in wur_bias.
 Floor: MFL, a fixed mirror of IOSC in parallel with MCTL (0.25 x rest current at any VCTRL). Ceiling: MPM in series under MPD, its gate VCP from the replica stack MPC1/MPC2
 at 1/8 of MPD's W/L fed about 64 nA: the leg saturates near 3.7 x rest (f = 4 f0) without degenerating MCTL (a series NMOS limiter at its source would have cost 20 percent of the gain).
 MCC (gate IOSC, a stacked diode) holds MCTL's drain near VREF, where its replica sits: this kit's NMOS read 25 to 40 percent more current at 0.7 V drain than at 0.2 V.
-EN and its complement ENB (1 = off) both come from wur_afe: no local inverter. EN gates the PMOS pull-ups and MNCF, ENB the NMOS pull-downs and the tap header.
-Taps: NOR(node, ENB) with long L on the node inputs (small crowbar on the slow ring edges); their five node PMOS share one ENB-gated header MPTH (net TPH): TAP = NOT node, low when EN is low.
-EN low (ENB high): PB, VCM, VCP at AVDD; IOSC, NO1, NB at AVSS; RING0 and RING2 high, RING1, RING3, RING4 low (one conflict: a clean start).
+EN and its complement ENB (1 = off) both come from wur_afe: no local inverter. EN gates the pull-up MPBU, ENB the five node pull-downs MNR0..MNR4.
+Taps: the ring's nodes TAP[0..4] themselves, each loaded by its route (CWT, 4 fF) and the logic's first stdcell input, the crossing into DVDD; tap buffers
+inside the cell gave only fast edges (design review R10). Each node also drives the next stage's gates only, so the five loads are equal.
+EN low (ENB high): PB at AVDD (every PMOS starving device off); all five nodes and so every TAP low (MNR0..MNR4); with no bias current IOSC, NO1, NB, CTLD
+sit at AVSS through their diodes and VCM, VCP near AVDD; each node's path to AVDD holds its off starving PMOS MPS. At EN the nodes rise together from
+AVSS and the ring's odd loop leaves that common mode within a few stage delays.
 Wire loads CW*: 0.2 fF per um of route, estimates until layout. The reason for each size is listed under its column, below AVSS.} -3100 -930 0 0 0.3 0.3 {}
 T {Enable inputs EN and ENB (both from wur_afe)} -3080 40 0 0 0.3 0.3 {}
-T {EN (1 = on): gates of the PMOS pull-ups MPCU1, MPCU2, MPBU, MPR0, MPR2
-and of the footer MNCF} -3080 80 0 0 0.2 0.2 {}
-T {ENB (1 = off): gates of the NMOS pull-downs MNIOD, MNO1D, MNBD, MNR1, MNR3, MNR4,
-of the tap NORs' MNT0b..MNT4b and of their shared header MPTH} -3080 112 0 0 0.2 0.2 {}
+T {EN (1 = on): gate of the PMOS pull-up MPBU} -3080 80 0 0 0.2 0.2 {}
+T {ENB (1 = off): gates of the node pull-downs MNR0..MNR4} -3080 112 0 0 0.2 0.2 {}
 T {CW9 4f: wire-load estimate, 20 um of ENB} -3080 144 0 0 0.2 0.2 {}
-T {IOSC input diodes, power-down pull-downs} -2560 40 0 0 0.3 0.3 {}
+T {IOSC input diodes} -2560 40 0 0 0.3 0.3 {}
 T {MNIO1 4u/2u x2: IOSC diode, the same device as M1 in wur_bias (Vgs about 0.16 V at 250 nA):
 gate line of the floor and of the ceiling's replica} -2560 80 0 0 0.2 0.2 {}
 T {MNIO2 4u/1u x2: stacked diode: IOSC = NO1 + Vgs, about 0.33 V, the gate of the cascodes MCC and MNCC} -2560 112 0 0 0.2 0.2 {}
-T {MNIOD 0.15u/0.3u: power-down: IOSC to AVSS, small gate} -2560 132 0 0 0.2 0.2 {}
-T {MNO1D 0.15u/0.3u: power-down: NO1 to AVSS, small gate} -2560 152 0 0 0.2 0.2 {}
 T {CW4 2f: wire-load estimate, 10 um of IOSC inside the cell} -2560 172 0 0 0.2 0.2 {}
 T {CW5 2f: wire-load estimate, 10 um of NO1} -2560 192 0 0 0.2 0.2 {}
-T {Ceiling replica MPC1/MPC2/MNCC/MNCS/MNCF -> VCP} -1640 40 0 0 0.3 0.3 {}
+T {Ceiling replica MPC1/MPC2/MNCC/MNCS -> VCP} -1640 40 0 0 0.3 0.3 {}
 T {MPC1 0.5u/0.5u: ceiling replica of MPD at 1/8 of its W/L} -1640 80 0 0 0.2 0.2 {}
 T {MPC2 0.5u/0.5u: ceiling replica of MPM (same body effect: bulk at AVDD, source one Vsg down):
 VCP = AVDD - 2 Vsg at 1 uA density} -1640 100 0 0 0.2 0.2 {}
@@ -46,9 +45,6 @@ T {MNCC 0.5u/0.25u: cascode of MNCS (W/L 2, near the current density of MNIO2):
 holds MNCS's drain near NO1 as in the IOSC diode} -1640 132 0 0 0.2 0.2 {}
 T {MNCS 2.7u/2u: ceiling replica current, about 64 nA: 2u gave 44 nA and a ceiling of 2.6x,
 3.2u gave 78 nA and 4.6x} -1640 164 0 0 0.2 0.2 {}
-T {MNCF 1u/0.5u: footer: in power-down it stacks under the off MNCS so the pulled-up VCP leaks little} -1640 196 0 0 0.2 0.2 {}
-T {MPCU1 0.3u/0.5u: power-down: VCM to AVDD} -1640 216 0 0 0.2 0.2 {}
-T {MPCU2 0.3u/0.5u: power-down: VCP to AVDD} -1640 236 0 0 0.2 0.2 {}
 T {CW8 1f: wire-load estimate, 5 um of VCP} -1640 256 0 0 0.2 0.2 {}
 T {Control leg: MPD diode, MPM ceiling, MCC cascode, MCTL (VCTRL) with the floor MFL} -960 40 0 0 0.3 0.3 {}
 T {MPD 2u/0.5u x2: PMOS diode of the control current (125 nA at rest), W/L = 8 for a low Vsg (0.30 V)
@@ -69,40 +65,31 @@ T {CW7 1f: wire-load estimate, 5 um of CD} -960 320 0 0 0.2 0.2 {}
 T {Bias lines: PB (MPD's gate) and NB (MPN into MNB)} -260 40 0 0 0.3 0.3 {}
 T {MPN 2u/0.5u: half of MPD: 62.5 nA into the NMOS diode MNB} -260 80 0 0 0.2 0.2 {}
 T {MNB 0.5u/0.5u: NMOS diode of the ring's NMOS starving devices (1:4)} -260 100 0 0 0.2 0.2 {}
-T {MNBD 0.15u/0.3u: power-down: NB to AVSS; small gate: an lv NMOS gate
-at 1.32 V leaks about 5 nA/um2 at fast_hot} -260 120 0 0 0.2 0.2 {}
 T {CW2 6f: wire-load estimate, 30 um, NB along the ring} -260 152 0 0 0.2 0.2 {}
-T {Stage 0: RING4 -> RING0, tap TAP[0]} 460 40 0 0 0.3 0.3 {}
+T {Stage 0: TAP[4] -> TAP[0]} 460 40 0 0 0.3 0.3 {}
 T {MPS0 1u/0.37u x6: PMOS starving device, about 2.2 x MPD's W/L (about 275 nA at rest,
 sets f0 = 5 MHz with the node load) at short L: less drain charge shared into the node at each edge} 460 80 0 0 0.2 0.2 {}
 T {MPW0 0.6u/0.2u: switching PMOS (ring sized for f0 = 5 MHz at tt); its gate and the NMOS's
 set most of the next node's load} 460 112 0 0 0.2 0.2 {}
 T {MNW0 0.3u/0.2u: switching NMOS} 460 144 0 0 0.2 0.2 {}
 T {MNS0 2u/0.5u: NMOS starving device, 4 x MNB (about 250 nA at rest, sets f0 with MPS): discharges the node} 460 164 0 0 0.2 0.2 {}
-T {MPR0 0.15u/2u: power-down: RING0 high; long L, little leakage while on} 460 184 0 0 0.2 0.2 {}
-T {MPT0a 0.15u/2u: tap NOR, node input (source on TPH): long L caps the crowbar current while the node slews;
-gate as small as the node allows} 460 204 0 0 0.2 0.2 {}
-T {MPTH 0.6u/0.5u: tap NORs' shared ENB header (drain TPH, feeds MPT0a..MPT4a): off in power-down;
-the taps rise one at a time, W/L 1.2 is 16x the node PMOS it feeds} 460 236 0 0 0.2 0.2 {}
-T {MNT0a 0.15u/1u: tap NOR pull-down, node input: L = 1u, a small gate on the node} 460 268 0 0 0.2 0.2 {}
-T {MNT0b 0.15u/0.5u: tap NOR, ENB input: holds TAP low in power-down} 460 288 0 0 0.2 0.2 {}
-T {CWR0 1f: wire-load estimate, 5 um, stage to stage and tap} 460 308 0 0 0.2 0.2 {}
-T {CWT0 4f: wire-load estimate, 20 um to the stdcell} 460 328 0 0 0.2 0.2 {}
-T {Stage 1: RING0 -> RING1, tap TAP[1]} 1220 40 0 0 0.3 0.3 {}
-T {MPS1, MPW1, MNW1, MNS1, MPT1a, MNT1a, MNT1b, CWR1, CWT1: as stage 0} 1220 80 0 0 0.2 0.2 {}
-T {MNR1 0.15u/0.5u: power-down: RING1 low; 0.5u: a 0.3u/0.13u switch leaked 19 nA at fast_hot
+T {CWR0 1f: wire-load estimate, 5 um, stage to stage}
+T {MNR0 0.15u/0.5u: power-down: TAP[0] low (as MNR1)} 460 288 0 0 0.2 0.2 {} 460 308 0 0 0.2 0.2 {}
+T {CWT0 4f: wire-load estimate, 20 um of tap route to the logic's first stdcell} 460 328 0 0 0.2 0.2 {}
+T {Stage 1: TAP[0] -> TAP[1]} 1220 40 0 0 0.3 0.3 {}
+T {MPS1, MPW1, MNW1, MNS1, CWR1, CWT1: as stage 0} 1220 80 0 0 0.2 0.2 {}
+T {MNR1 0.15u/0.5u: power-down: TAP[1] low; 0.5u: a 0.3u/0.13u switch leaked 19 nA at fast_hot
 with the node high, and a long gate leaks in power-down} 1220 100 0 0 0.2 0.2 {}
-T {Stage 2: RING1 -> RING2, tap TAP[2]} 1980 40 0 0 0.3 0.3 {}
-T {MPS2, MPW2, MNW2, MNS2, MPT2a, MNT2a, MNT2b, CWR2, CWT2: as stage 0} 1980 80 0 0 0.2 0.2 {}
-T {MPR2 0.15u/2u: as MPR0 (power-down: RING2 high)} 1980 100 0 0 0.2 0.2 {}
-T {Stage 3: RING2 -> RING3, tap TAP[3]} 2740 40 0 0 0.3 0.3 {}
-T {MPS3, MPW3, MNW3, MNS3, MPT3a, MNT3a, MNT3b, CWR3, CWT3: as stage 0} 2740 80 0 0 0.2 0.2 {}
-T {MNR3 0.15u/0.5u: as MNR1 (power-down: RING3 low)} 2740 100 0 0 0.2 0.2 {}
-T {Stage 4: RING3 -> RING4, tap TAP[4]} 3500 40 0 0 0.3 0.3 {}
-T {MPS4, MPW4, MNW4, MNS4, MPT4a, MNT4a, MNT4b, CWR4, CWT4: as stage 0} 3500 80 0 0 0.2 0.2 {}
-T {MNR4 0.15u/0.5u: as MNR1 (power-down: RING4 low)} 3500 100 0 0 0.2 0.2 {}
-T {RING4 returns over the top to stage 0's input} 3000 -750 0 0 0.3 0.3 {}
-T {TAP[0] .. TAP[4] (labels) form the output bus} 4300 -260 0 0 0.2 0.2 {}
+T {Stage 2: TAP[1] -> TAP[2]} 1980 40 0 0 0.3 0.3 {}
+T {MPS2, MPW2, MNW2, MNS2, CWR2, CWT2: as stage 0} 1980 80 0 0 0.2 0.2 {}
+T {Stage 3: TAP[2] -> TAP[3]} 2740 40 0 0 0.3 0.3 {}
+T {MPS3, MPW3, MNW3, MNS3, CWR3, CWT3: as stage 0} 2740 80 0 0 0.2 0.2 {}
+T {MNR3 0.15u/0.5u: as MNR1 (power-down: TAP[3] low)} 2740 100 0 0 0.2 0.2 {}
+T {Stage 4: TAP[3] -> TAP[4]} 3500 40 0 0 0.3 0.3 {}
+T {MPS4, MPW4, MNW4, MNS4, CWR4, CWT4: as stage 0} 3500 80 0 0 0.2 0.2 {}
+T {MNR4 0.15u/0.5u: as MNR1 (power-down: TAP[4] low)} 3500 100 0 0 0.2 0.2 {}
+T {TAP[4] returns over the top to stage 0's input} 3000 -750 0 0 0.3 0.3 {}
+T {TAP[0] .. TAP[4] (the ring nodes) form the output bus} 4300 -260 0 0 0.2 0.2 {}
 N -3020 -420 -2880 -420 {lab=EN}
 C {lab_pin.sym} -2880 -420 0 1 {name=l1 lab=EN}
 N -3020 -340 -2800 -340 {lab=ENB}
@@ -136,21 +123,6 @@ N -2020 -180 -2020 -20 {lab=AVSS}
 N -1960 -390 -1960 -360 {lab=IOSC}
 C {capa.sym} -1960 -330 0 0 {name=CW4 value=2f m=1}
 N -1960 -300 -1960 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2440 -300 0 0 {name=MNIOD w=0.15u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -2420 -390 -2420 -330 {lab=IOSC}
-N -2420 -270 -2420 -20 {lab=AVSS}
-N -2420 -300 -2390 -300 {lab=AVSS}
-N -2390 -300 -2390 -270 {lab=AVSS}
-N -2390 -270 -2420 -270 {lab=AVSS}
-C {lab_pin.sym} -2460 -300 0 0 {name=l4 lab=ENB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2340 -160 0 0 {name=MNO1D w=0.15u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -2320 -190 -2320 -220 {lab=NO1}
-N -2320 -220 -2240 -220 {lab=NO1}
-N -2320 -130 -2320 -20 {lab=AVSS}
-N -2320 -160 -2290 -160 {lab=AVSS}
-N -2290 -160 -2290 -130 {lab=AVSS}
-N -2290 -130 -2320 -130 {lab=AVSS}
-C {lab_pin.sym} -2360 -160 0 0 {name=l5 lab=ENB}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -560 0 0 {name=MPC1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -1480 -660 -1480 -590 {lab=AVDD}
 N -1480 -560 -1450 -560 {lab=AVDD}
@@ -179,32 +151,12 @@ N -1480 -310 -1480 -280 {lab=VCS}
 C {lab_pin.sym} -1480 -295 0 1 {name=l7 lab=VCS}
 N -1600 -100 -1600 -250 {lab=NO1}
 N -1600 -250 -1520 -250 {lab=NO1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1500 -160 0 0 {name=MNCF w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -1480 -220 -1480 -190 {lab=VCF}
-C {lab_pin.sym} -1480 -205 0 1 {name=l8 lab=VCF}
+N -1480 -220 -1480 -130 {lab=AVSS}
 N -1480 -130 -1480 -20 {lab=AVSS}
-C {lab_pin.sym} -1520 -160 0 0 {name=l9 lab=EN}
 N -1480 -340 -1440 -340 {lab=AVSS}
 N -1440 -340 -1440 -130 {lab=AVSS}
 N -1480 -250 -1440 -250 {lab=AVSS}
-N -1480 -160 -1440 -160 {lab=AVSS}
 N -1440 -130 -1480 -130 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1340 -560 0 0 {name=MPCU1 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -1320 -660 -1320 -590 {lab=AVDD}
-N -1320 -560 -1290 -560 {lab=AVDD}
-N -1290 -560 -1290 -590 {lab=AVDD}
-N -1290 -590 -1320 -590 {lab=AVDD}
-N -1320 -530 -1320 -510 {lab=VCM}
-N -1320 -510 -1480 -510 {lab=VCM}
-C {lab_pin.sym} -1360 -560 0 0 {name=l10 lab=EN}
-C {lab_pin.sym} -1400 -510 0 1 {name=l11 lab=VCM}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1220 -460 0 0 {name=MPCU2 w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -1200 -660 -1200 -490 {lab=AVDD}
-N -1200 -460 -1170 -460 {lab=AVDD}
-N -1170 -460 -1170 -490 {lab=AVDD}
-N -1170 -490 -1200 -490 {lab=AVDD}
-N -1200 -430 -1200 -410 {lab=VCP}
-C {lab_pin.sym} -1240 -460 0 0 {name=l12 lab=EN}
 N -1120 -410 -1120 -360 {lab=VCP}
 C {capa.sym} -1120 -330 0 0 {name=CW8 value=1f m=1}
 N -1120 -300 -1120 -20 {lab=AVSS}
@@ -284,18 +236,10 @@ N -180 -90 -180 -20 {lab=AVSS}
 N -180 -120 -150 -120 {lab=AVSS}
 N -150 -120 -150 -90 {lab=AVSS}
 N -150 -90 -180 -90 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 -300 0 0 {name=MNBD w=0.15u l=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -60 -330 -60 -360 {lab=NB}
-N -60 -360 -180 -360 {lab=NB}
-N -60 -270 -60 -20 {lab=AVSS}
-N -60 -300 -30 -300 {lab=AVSS}
-N -30 -300 -30 -270 {lab=AVSS}
-N -30 -270 -60 -270 {lab=AVSS}
-C {lab_pin.sym} -100 -300 0 0 {name=l18 lab=ENB}
 N -180 -450 40 -450 {lab=NB}
 C {capa.sym} 40 -420 0 0 {name=CW2 value=6f m=1}
 N 40 -390 40 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MPS0 w=1u l=0.37u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MPS0 w=1u l=0.37u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 N 520 -660 520 -590 {lab=AVDD}
 N 520 -560 560 -560 {lab=AVDD}
 N 560 -560 560 -590 {lab=AVDD}
@@ -307,71 +251,31 @@ C {lab_pin.sym} 520 -515 0 1 {name=lsp0 lab=SP0}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -470 0 0 {name=MPW0 w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 520 -470 560 -470 {lab=AVDD}
 N 560 -470 560 -560 {lab=AVDD}
-N 480 -470 480 -250 {lab=RING4}
-N 520 -440 520 -280 {lab=RING0}
-N 520 -410 1240 -410 {lab=RING0}
-C {lab_pin.sym} 1170 -410 0 1 {name=lr0 lab=RING0}
+N 480 -470 480 -250 {lab=TAP[4]}
+N 520 -440 520 -280 {lab=TAP[0]}
+N 520 -410 1240 -410 {lab=TAP[0]}
+C {lab_pin.sym} 1170 -410 0 1 {name=lr0 lab=TAP[0]}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 -250 0 0 {name=MNW0 w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 -250 560 -250 {lab=AVSS}
 N 560 -250 560 -120 {lab=AVSS}
 N 520 -220 520 -150 {lab=SN0}
 C {lab_pin.sym} 520 -185 0 1 {name=lsn0 lab=SN0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 -120 0 0 {name=MNS0 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -120 0 0 {name=MNS0 w=2.35u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 520 -120 560 -120 {lab=AVSS}
 N 560 -120 560 -90 {lab=AVSS}
 N 560 -90 520 -90 {lab=AVSS}
 N 520 -90 520 -20 {lab=AVSS}
 N 460 -60 460 -120 {lab=NB}
 N 460 -120 480 -120 {lab=NB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 -480 0 0 {name=MPR0 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 670 -660 670 -510 {lab=AVDD}
-N 670 -480 700 -480 {lab=AVDD}
-N 700 -480 700 -510 {lab=AVDD}
-N 700 -510 670 -510 {lab=AVDD}
-N 670 -450 670 -410 {lab=RING0}
-C {lab_pin.sym} 630 -480 0 0 {name=len0 lab=EN}
-N 760 -410 760 -370 {lab=RING0}
+N 760 -410 760 -370 {lab=TAP[0]}
 C {capa.sym} 760 -340 0 0 {name=CWR0 value=1f m=1}
 N 760 -310 760 -20 {lab=AVSS}
-N 810 -410 810 -215 {lab=RING0}
-N 810 -215 880 -215 {lab=RING0}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -360 0 0 {name=MPTH w=0.6u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 920 -660 920 -390 {lab=AVDD}
-N 920 -360 950 -360 {lab=AVDD}
-N 950 -360 950 -390 {lab=AVDD}
-N 950 -390 920 -390 {lab=AVDD}
-C {lab_pin.sym} 880 -360 0 0 {name=lenbh lab=ENB}
-N 920 -330 920 -300 {lab=TPH}
-N 920 -300 1680 -300 {lab=TPH}
-N 1680 -300 2440 -300 {lab=TPH}
-N 2440 -300 3200 -300 {lab=TPH}
-N 3200 -300 3960 -300 {lab=TPH}
-C {lab_pin.sym} 1120 -300 0 1 {name=ltph0 lab=TPH}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 -270 0 0 {name=MPT0a w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 920 -270 970 -270 {lab=AVDD}
-N 970 -270 970 -390 {lab=AVDD}
-N 970 -390 950 -390 {lab=AVDD}
-N 880 -270 880 -160 {lab=RING0}
-N 920 -240 920 -190 {lab=TAP[0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -160 0 0 {name=MNT0a w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 920 -130 920 -20 {lab=AVSS}
-N 920 -160 950 -160 {lab=AVSS}
-N 950 -160 950 -130 {lab=AVSS}
-N 950 -130 920 -130 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 -160 0 0 {name=MNT0b w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 920 -215 1060 -215 {lab=TAP[0]}
-N 1060 -215 1060 -190 {lab=TAP[0]}
-N 1060 -130 1060 -20 {lab=AVSS}
-N 1060 -160 1090 -160 {lab=AVSS}
-N 1090 -160 1090 -130 {lab=AVSS}
-N 1090 -130 1060 -130 {lab=AVSS}
-C {lab_pin.sym} 1020 -160 0 0 {name=lenb0b lab=ENB}
 N 1060 -215 1160 -215 {lab=TAP[0]}
 C {lab_pin.sym} 1095 -215 0 1 {name=ltap0 lab=TAP[0]}
 N 1160 -215 1160 -200 {lab=TAP[0]}
 C {capa.sym} 1160 -170 0 0 {name=CWT0 value=4f m=1}
 N 1160 -140 1160 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -560 0 0 {name=MPS1 w=1u l=0.37u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -560 0 0 {name=MPS1 w=1u l=0.37u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 N 1280 -660 1280 -590 {lab=AVDD}
 N 1280 -560 1320 -560 {lab=AVDD}
 N 1320 -560 1320 -590 {lab=AVDD}
@@ -383,58 +287,38 @@ C {lab_pin.sym} 1280 -515 0 1 {name=lsp1 lab=SP1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -470 0 0 {name=MPW1 w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1280 -470 1320 -470 {lab=AVDD}
 N 1320 -470 1320 -560 {lab=AVDD}
-N 1240 -470 1240 -250 {lab=RING0}
-N 1280 -440 1280 -280 {lab=RING1}
-N 1280 -410 2000 -410 {lab=RING1}
-C {lab_pin.sym} 1930 -410 0 1 {name=lr1 lab=RING1}
+N 1240 -470 1240 -250 {lab=TAP[0]}
+N 1280 -440 1280 -280 {lab=TAP[1]}
+N 1280 -410 2000 -410 {lab=TAP[1]}
+C {lab_pin.sym} 1930 -410 0 1 {name=lr1 lab=TAP[1]}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -250 0 0 {name=MNW1 w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1280 -250 1320 -250 {lab=AVSS}
 N 1320 -250 1320 -120 {lab=AVSS}
 N 1280 -220 1280 -150 {lab=SN1}
 C {lab_pin.sym} 1280 -185 0 1 {name=lsn1 lab=SN1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -120 0 0 {name=MNS1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -120 0 0 {name=MNS1 w=2.35u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1280 -120 1320 -120 {lab=AVSS}
 N 1320 -120 1320 -90 {lab=AVSS}
 N 1320 -90 1280 -90 {lab=AVSS}
 N 1280 -90 1280 -20 {lab=AVSS}
 N 1220 -60 1220 -120 {lab=NB}
 N 1220 -120 1240 -120 {lab=NB}
-N 1520 -410 1520 -370 {lab=RING1}
+N 1520 -410 1520 -370 {lab=TAP[1]}
 C {capa.sym} 1520 -340 0 0 {name=CWR1 value=1f m=1}
 N 1520 -310 1520 -20 {lab=AVSS}
-N 1570 -410 1570 -215 {lab=RING1}
-N 1570 -215 1640 -215 {lab=RING1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1660 -270 0 0 {name=MPT1a w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 1680 -270 1730 -270 {lab=AVDD}
-N 1730 -270 1730 -660 {lab=AVDD}
-N 1640 -270 1640 -160 {lab=RING1}
-N 1680 -240 1680 -190 {lab=TAP[1]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1660 -160 0 0 {name=MNT1a w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1680 -130 1680 -20 {lab=AVSS}
-N 1680 -160 1710 -160 {lab=AVSS}
-N 1710 -160 1710 -130 {lab=AVSS}
-N 1710 -130 1680 -130 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -160 0 0 {name=MNT1b w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1680 -215 1820 -215 {lab=TAP[1]}
-N 1820 -215 1820 -190 {lab=TAP[1]}
-N 1820 -130 1820 -20 {lab=AVSS}
-N 1820 -160 1850 -160 {lab=AVSS}
-N 1850 -160 1850 -130 {lab=AVSS}
-N 1850 -130 1820 -130 {lab=AVSS}
-C {lab_pin.sym} 1780 -160 0 0 {name=lenb1b lab=ENB}
 N 1820 -215 1920 -215 {lab=TAP[1]}
 C {lab_pin.sym} 1855 -215 0 1 {name=ltap1 lab=TAP[1]}
 N 1920 -215 1920 -200 {lab=TAP[1]}
 C {capa.sym} 1920 -170 0 0 {name=CWT1 value=4f m=1}
 N 1920 -140 1920 -20 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1410 -360 0 0 {name=MNR1 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1430 -410 1430 -390 {lab=RING1}
+N 1430 -410 1430 -390 {lab=TAP[1]}
 N 1430 -330 1430 -20 {lab=AVSS}
 N 1430 -360 1460 -360 {lab=AVSS}
 N 1460 -360 1460 -330 {lab=AVSS}
 N 1460 -330 1430 -330 {lab=AVSS}
 C {lab_pin.sym} 1390 -360 0 0 {name=lenr1 lab=ENB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -560 0 0 {name=MPS2 w=1u l=0.37u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -560 0 0 {name=MPS2 w=1u l=0.37u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 N 2040 -660 2040 -590 {lab=AVDD}
 N 2040 -560 2080 -560 {lab=AVDD}
 N 2080 -560 2080 -590 {lab=AVDD}
@@ -446,58 +330,31 @@ C {lab_pin.sym} 2040 -515 0 1 {name=lsp2 lab=SP2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -470 0 0 {name=MPW2 w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2040 -470 2080 -470 {lab=AVDD}
 N 2080 -470 2080 -560 {lab=AVDD}
-N 2000 -470 2000 -250 {lab=RING1}
-N 2040 -440 2040 -280 {lab=RING2}
-N 2040 -410 2760 -410 {lab=RING2}
-C {lab_pin.sym} 2690 -410 0 1 {name=lr2 lab=RING2}
+N 2000 -470 2000 -250 {lab=TAP[1]}
+N 2040 -440 2040 -280 {lab=TAP[2]}
+N 2040 -410 2760 -410 {lab=TAP[2]}
+C {lab_pin.sym} 2690 -410 0 1 {name=lr2 lab=TAP[2]}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -250 0 0 {name=MNW2 w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2040 -250 2080 -250 {lab=AVSS}
 N 2080 -250 2080 -120 {lab=AVSS}
 N 2040 -220 2040 -150 {lab=SN2}
 C {lab_pin.sym} 2040 -185 0 1 {name=lsn2 lab=SN2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -120 0 0 {name=MNS2 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 -120 0 0 {name=MNS2 w=2.35u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2040 -120 2080 -120 {lab=AVSS}
 N 2080 -120 2080 -90 {lab=AVSS}
 N 2080 -90 2040 -90 {lab=AVSS}
 N 2040 -90 2040 -20 {lab=AVSS}
 N 1980 -60 1980 -120 {lab=NB}
 N 1980 -120 2000 -120 {lab=NB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2170 -480 0 0 {name=MPR2 w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2190 -660 2190 -510 {lab=AVDD}
-N 2190 -480 2220 -480 {lab=AVDD}
-N 2220 -480 2220 -510 {lab=AVDD}
-N 2220 -510 2190 -510 {lab=AVDD}
-N 2190 -450 2190 -410 {lab=RING2}
-C {lab_pin.sym} 2150 -480 0 0 {name=len2 lab=EN}
-N 2280 -410 2280 -370 {lab=RING2}
+N 2280 -410 2280 -370 {lab=TAP[2]}
 C {capa.sym} 2280 -340 0 0 {name=CWR2 value=1f m=1}
 N 2280 -310 2280 -20 {lab=AVSS}
-N 2330 -410 2330 -215 {lab=RING2}
-N 2330 -215 2400 -215 {lab=RING2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2420 -270 0 0 {name=MPT2a w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 2440 -270 2490 -270 {lab=AVDD}
-N 2490 -270 2490 -660 {lab=AVDD}
-N 2400 -270 2400 -160 {lab=RING2}
-N 2440 -240 2440 -190 {lab=TAP[2]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2420 -160 0 0 {name=MNT2a w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2440 -130 2440 -20 {lab=AVSS}
-N 2440 -160 2470 -160 {lab=AVSS}
-N 2470 -160 2470 -130 {lab=AVSS}
-N 2470 -130 2440 -130 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2560 -160 0 0 {name=MNT2b w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2440 -215 2580 -215 {lab=TAP[2]}
-N 2580 -215 2580 -190 {lab=TAP[2]}
-N 2580 -130 2580 -20 {lab=AVSS}
-N 2580 -160 2610 -160 {lab=AVSS}
-N 2610 -160 2610 -130 {lab=AVSS}
-N 2610 -130 2580 -130 {lab=AVSS}
-C {lab_pin.sym} 2540 -160 0 0 {name=lenb2b lab=ENB}
 N 2580 -215 2680 -215 {lab=TAP[2]}
 C {lab_pin.sym} 2615 -215 0 1 {name=ltap2 lab=TAP[2]}
 N 2680 -215 2680 -200 {lab=TAP[2]}
 C {capa.sym} 2680 -170 0 0 {name=CWT2 value=4f m=1}
 N 2680 -140 2680 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -560 0 0 {name=MPS3 w=1u l=0.37u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -560 0 0 {name=MPS3 w=1u l=0.37u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 N 2800 -660 2800 -590 {lab=AVDD}
 N 2800 -560 2840 -560 {lab=AVDD}
 N 2840 -560 2840 -590 {lab=AVDD}
@@ -509,58 +366,38 @@ C {lab_pin.sym} 2800 -515 0 1 {name=lsp3 lab=SP3}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2780 -470 0 0 {name=MPW3 w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2800 -470 2840 -470 {lab=AVDD}
 N 2840 -470 2840 -560 {lab=AVDD}
-N 2760 -470 2760 -250 {lab=RING2}
-N 2800 -440 2800 -280 {lab=RING3}
-N 2800 -410 3520 -410 {lab=RING3}
-C {lab_pin.sym} 3450 -410 0 1 {name=lr3 lab=RING3}
+N 2760 -470 2760 -250 {lab=TAP[2]}
+N 2800 -440 2800 -280 {lab=TAP[3]}
+N 2800 -410 3520 -410 {lab=TAP[3]}
+C {lab_pin.sym} 3450 -410 0 1 {name=lr3 lab=TAP[3]}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -250 0 0 {name=MNW3 w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2800 -250 2840 -250 {lab=AVSS}
 N 2840 -250 2840 -120 {lab=AVSS}
 N 2800 -220 2800 -150 {lab=SN3}
 C {lab_pin.sym} 2800 -185 0 1 {name=lsn3 lab=SN3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -120 0 0 {name=MNS3 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -120 0 0 {name=MNS3 w=2.35u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2800 -120 2840 -120 {lab=AVSS}
 N 2840 -120 2840 -90 {lab=AVSS}
 N 2840 -90 2800 -90 {lab=AVSS}
 N 2800 -90 2800 -20 {lab=AVSS}
 N 2740 -60 2740 -120 {lab=NB}
 N 2740 -120 2760 -120 {lab=NB}
-N 3040 -410 3040 -370 {lab=RING3}
+N 3040 -410 3040 -370 {lab=TAP[3]}
 C {capa.sym} 3040 -340 0 0 {name=CWR3 value=1f m=1}
 N 3040 -310 3040 -20 {lab=AVSS}
-N 3090 -410 3090 -215 {lab=RING3}
-N 3090 -215 3160 -215 {lab=RING3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3180 -270 0 0 {name=MPT3a w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 3200 -270 3250 -270 {lab=AVDD}
-N 3250 -270 3250 -660 {lab=AVDD}
-N 3160 -270 3160 -160 {lab=RING3}
-N 3200 -240 3200 -190 {lab=TAP[3]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -160 0 0 {name=MNT3a w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3200 -130 3200 -20 {lab=AVSS}
-N 3200 -160 3230 -160 {lab=AVSS}
-N 3230 -160 3230 -130 {lab=AVSS}
-N 3230 -130 3200 -130 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3320 -160 0 0 {name=MNT3b w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3200 -215 3340 -215 {lab=TAP[3]}
-N 3340 -215 3340 -190 {lab=TAP[3]}
-N 3340 -130 3340 -20 {lab=AVSS}
-N 3340 -160 3370 -160 {lab=AVSS}
-N 3370 -160 3370 -130 {lab=AVSS}
-N 3370 -130 3340 -130 {lab=AVSS}
-C {lab_pin.sym} 3300 -160 0 0 {name=lenb3b lab=ENB}
 N 3340 -215 3440 -215 {lab=TAP[3]}
 C {lab_pin.sym} 3375 -215 0 1 {name=ltap3 lab=TAP[3]}
 N 3440 -215 3440 -200 {lab=TAP[3]}
 C {capa.sym} 3440 -170 0 0 {name=CWT3 value=4f m=1}
 N 3440 -140 3440 -20 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2930 -360 0 0 {name=MNR3 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 2950 -410 2950 -390 {lab=RING3}
+N 2950 -410 2950 -390 {lab=TAP[3]}
 N 2950 -330 2950 -20 {lab=AVSS}
 N 2950 -360 2980 -360 {lab=AVSS}
 N 2980 -360 2980 -330 {lab=AVSS}
 N 2980 -330 2950 -330 {lab=AVSS}
 C {lab_pin.sym} 2910 -360 0 0 {name=lenr3 lab=ENB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -560 0 0 {name=MPS4 w=1u l=0.37u ng=1 m=6 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -560 0 0 {name=MPS4 w=1u l=0.37u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 N 3560 -660 3560 -590 {lab=AVDD}
 N 3560 -560 3600 -560 {lab=AVDD}
 N 3600 -560 3600 -590 {lab=AVDD}
@@ -572,60 +409,60 @@ C {lab_pin.sym} 3560 -515 0 1 {name=lsp4 lab=SP4}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3540 -470 0 0 {name=MPW4 w=0.6u l=0.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3560 -470 3600 -470 {lab=AVDD}
 N 3600 -470 3600 -560 {lab=AVDD}
-N 3520 -470 3520 -250 {lab=RING3}
-N 3560 -440 3560 -280 {lab=RING4}
-N 3560 -410 4280 -410 {lab=RING4}
-C {lab_pin.sym} 4210 -410 0 1 {name=lr4 lab=RING4}
+N 3520 -470 3520 -250 {lab=TAP[3]}
+N 3560 -440 3560 -280 {lab=TAP[4]}
+N 3560 -410 4280 -410 {lab=TAP[4]}
+C {lab_pin.sym} 4210 -410 0 1 {name=lr4 lab=TAP[4]}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3540 -250 0 0 {name=MNW4 w=0.3u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3560 -250 3600 -250 {lab=AVSS}
 N 3600 -250 3600 -120 {lab=AVSS}
 N 3560 -220 3560 -150 {lab=SN4}
 C {lab_pin.sym} 3560 -185 0 1 {name=lsn4 lab=SN4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3540 -120 0 0 {name=MNS4 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3540 -120 0 0 {name=MNS4 w=2.35u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3560 -120 3600 -120 {lab=AVSS}
 N 3600 -120 3600 -90 {lab=AVSS}
 N 3600 -90 3560 -90 {lab=AVSS}
 N 3560 -90 3560 -20 {lab=AVSS}
 N 3500 -60 3500 -120 {lab=NB}
 N 3500 -120 3520 -120 {lab=NB}
-N 3800 -410 3800 -370 {lab=RING4}
+N 3800 -410 3800 -370 {lab=TAP[4]}
 C {capa.sym} 3800 -340 0 0 {name=CWR4 value=1f m=1}
 N 3800 -310 3800 -20 {lab=AVSS}
-N 3850 -410 3850 -215 {lab=RING4}
-N 3850 -215 3920 -215 {lab=RING4}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3940 -270 0 0 {name=MPT4a w=0.15u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N 3960 -270 4010 -270 {lab=AVDD}
-N 4010 -270 4010 -660 {lab=AVDD}
-C {lab_pin.sym} 3900 -300 0 0 {name=ltph4 lab=TPH}
-N 3920 -270 3920 -160 {lab=RING4}
-N 3960 -240 3960 -190 {lab=TAP[4]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3940 -160 0 0 {name=MNT4a w=0.15u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3960 -130 3960 -20 {lab=AVSS}
-N 3960 -160 3990 -160 {lab=AVSS}
-N 3990 -160 3990 -130 {lab=AVSS}
-N 3990 -130 3960 -130 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4080 -160 0 0 {name=MNT4b w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3960 -215 4100 -215 {lab=TAP[4]}
-N 4100 -215 4100 -190 {lab=TAP[4]}
-N 4100 -130 4100 -20 {lab=AVSS}
-N 4100 -160 4130 -160 {lab=AVSS}
-N 4130 -160 4130 -130 {lab=AVSS}
-N 4130 -130 4100 -130 {lab=AVSS}
-C {lab_pin.sym} 4060 -160 0 0 {name=lenb4b lab=ENB}
 N 4100 -215 4200 -215 {lab=TAP[4]}
 C {lab_pin.sym} 4135 -215 0 1 {name=ltap4 lab=TAP[4]}
 N 4200 -215 4200 -200 {lab=TAP[4]}
 C {capa.sym} 4200 -170 0 0 {name=CWT4 value=4f m=1}
 N 4200 -140 4200 -20 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3690 -360 0 0 {name=MNR4 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 3710 -410 3710 -390 {lab=RING4}
+N 3710 -410 3710 -390 {lab=TAP[4]}
 N 3710 -330 3710 -20 {lab=AVSS}
 N 3710 -360 3740 -360 {lab=AVSS}
 N 3740 -360 3740 -330 {lab=AVSS}
 N 3740 -330 3710 -330 {lab=AVSS}
 C {lab_pin.sym} 3670 -360 0 0 {name=lenr4 lab=ENB}
-N 4280 -410 4280 -720 {lab=RING4}
-N 4280 -720 420 -720 {lab=RING4}
-N 420 -720 420 -410 {lab=RING4}
-N 420 -410 480 -410 {lab=RING4}
-C {lab_pin.sym} 2400 -720 0 1 {name=lfb lab=RING4}
+N 4280 -410 4280 -720 {lab=TAP[4]}
+N 4280 -720 420 -720 {lab=TAP[4]}
+N 420 -720 420 -410 {lab=TAP[4]}
+N 420 -410 480 -410 {lab=TAP[4]}
+C {lab_pin.sym} 2400 -720 0 1 {name=lfb lab=TAP[4]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 650 -360 0 0 {name=MNR0 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 670 -410 670 -390 {lab=TAP[0]}
+N 670 -330 670 -20 {lab=AVSS}
+N 670 -360 700 -360 {lab=AVSS}
+N 700 -360 700 -330 {lab=AVSS}
+N 700 -330 670 -330 {lab=AVSS}
+C {lab_pin.sym} 630 -360 0 0 {name=lenr0 lab=ENB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2170 -360 0 0 {name=MNR2 w=0.15u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2190 -410 2190 -390 {lab=TAP[2]}
+N 2190 -330 2190 -20 {lab=AVSS}
+N 2190 -360 2220 -360 {lab=AVSS}
+N 2220 -360 2220 -330 {lab=AVSS}
+N 2220 -330 2190 -330 {lab=AVSS}
+C {lab_pin.sym} 2150 -360 0 0 {name=lenr2 lab=ENB}
+N 1160 -410 1160 -215 {lab=TAP[0]}
+N 1920 -410 1920 -215 {lab=TAP[1]}
+N 2680 -410 2680 -215 {lab=TAP[2]}
+N 3440 -410 3440 -215 {lab=TAP[3]}
+N 4200 -410 4200 -215 {lab=TAP[4]}
+C {lab_pin.sym} -1540 -510 0 0 {name=l11 lab=VCM}
+T {MNR2 0.15u/0.5u: as MNR1 (power-down: TAP[2] low)} 1980 100 0 0 0.2 0.2 {}

@@ -1,0 +1,30 @@
+"""The wake bench's check that its wake deck steps like its listen deck."""
+import importlib.util
+import os
+
+import pytest
+
+from wur import MeasureError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+_spec = importlib.util.spec_from_file_location("wake_bench", os.path.join(ROOT, "benches", "wake.py"))
+wake = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(wake)
+
+
+def test_the_project_wake_deck_passes():
+    wake.check_tran(open(os.path.join(ROOT, "benches", "wake.sp")).read())
+
+
+@pytest.mark.parametrize("line", ["tran 50n 112u", "tran 50n 112u 0 20n", "tran 5n 112u 0 2n",
+                                  "tran 50n 112u 1u 2n"])
+def test_a_deck_stepping_otherwise_fails(line):
+    with pytest.raises(MeasureError):
+        wake.check_tran(".control\n%s\n.endc\n" % line)
+
+
+def test_no_or_two_tran_lines_fail():
+    with pytest.raises(MeasureError):
+        wake.check_tran(".control\nop\n.endc\n")
+    with pytest.raises(MeasureError):
+        wake.check_tran(".control\ntran 50n 112u 0 2n\ntran 50n 112u 0 2n\n.endc\n")

@@ -12,10 +12,10 @@ oscillator.
  source--(Q=15)--(ESD)---+-RFIN-[wur_det]-VDET-[wur_amp]-VCTRL-[wur_osc]-TAP[4:0]--------+--> first stdcell
                          |  two stacked self-     C_in/C_fb = 20      5-stage current-   |    input of the
                          |  mixing NMOS followers  PMOS-input OTA      starved ring       |    logic (DVDD)
-                         |        ^ IDET1,2          ^ IAMP, VREF        ^ IOSC           |       |
+                         |        ^ IDET1,2          ^ PBIAS, VREF       ^ IOSC           |       |
                          |        +--------[wur_bias] beta multiplier on rppd-+           |       v
                          +------------------------------------------------------------+  wur_logic
-  PD (1 = off) -> stdcell buffer -> EN, ENB (two inv_1) -> every block; PD -> logic    CLK_REF 1 MHz -> logic  (RTL)
+  PD (1 = off) -> stdcell buffer -> ENB of every block, and EN (one inv_1); PD -> logic CLK_REF 1 MHz -> logic  (RTL)
   PRESET <- logic (through a stdcell buffer)                     CHIP, CHIP_STB, READY, WAKE <-
 ```
 
@@ -29,66 +29,63 @@ The whole receiver exists at transistor level at every corner: the four leaf cel
 schematics drawn by hand on the kit's devices, the front end and crossing cells in hand-written SPICE,
 the detection logic in SystemVerilog (preset and ready timing, edge counting, preamble search, chip
 decisions; Manchester bits, the address match and WAKE are not built yet), and a bench for every
-transistor row of the specification. It is not signed off: rx, the whole receiver deciding a packet,
-needs about 4,000 s of CPU, past its 60-minute time-out, so its rows go unmeasured in CI (run to its
-end outside CI it decides 8 of 8 chips at every corner); the amplifier's closed-loop gain falls to
-4 at fast_hot (design review R11), so the shift there misses its row; nothing is drawn yet; there is no
-model yet. Every row not met, and every part of the specification not built, stands in
-`signoff/pending`, which CI prints.
+transistor row of the specification. rx, the whole receiver deciding a packet, decides 8 of 8 chips at
+tt, slow_cold, fast_hot and three mismatch samples in about 2,300 s of CPU each. It is not signed off:
+the amplifier's closed-loop gain falls to 4 at fast_hot (design review R11), so the shift there misses
+its row; at slow_cold the oscillator is 3.3% off its settled frequency 100 us after enable; nothing is
+drawn yet; there is no model yet. Every row not met, and every part of the specification not built,
+stands in `signoff/pending`, which CI prints.
 
 ## Results
 
 Every figure below is from ngspice on the **schematic** netlists (xschem) of the four leaf cells, with
 the kit's stdcells at the crossings, the coil and the RF pad; nothing is drawn or extracted yet, and
 there is no model yet. "signoff sim" runs are single runs of one bench (`signoff sim signoff/wur.toml
-BENCH --corner C`) on the cells of this commit; "CI run" is `bash .ci/run` on a clean clone of commit
-b59f0f6 (these cells and benches) with an empty HOME: SIGNOFF OPEN, 7 of 17 rows met (power,
-pd_current, amp_pm, bias_start, bias_start_mismatch, logic_bench, logic_reset), every other row in
-`signoff/pending`; 36 pytest cases passed; 4318 s of wall time on 8 cores, rx's six runs ending at
-their 60-minute time-out.
+BENCH --corner C`, `--samples N` for the mismatch samples) on the cells and benches of this commit,
+several side by side on the eight cores. The CI run on a clean clone is recorded below the table.
 
 | row (limit) | bench | corner | figure | source, run |
 |---|---|---|---|---|
-| analog supply power (<= 24 uW) | wake | tt | 9.72 uW (budget 19.2 uW); slow_cold 6.37, fast_hot 15.84 uW | schematic; signoff sim and CI run |
-| power-down current (<= 100 nA) | pd | fast_hot | 35.8 nA (budget 50 nA met) | schematic; signoff sim and CI run |
-| oscillator frequency 100 us after enable (within 2% of settled) | wake | tt, slow_cold, fast_hot | 0.62%, not decided, 0.06% (f100 5.277, 6.008, 5.355 MHz; settled 5.244, 6.001, 5.358 MHz); at slow_cold the settled reference's VCTRL moves 1.49 mV between two solver tolerances (about 3.7% of frequency), so the figure (0.12%) is printed as undecided | schematic; signoff sim and CI run |
-| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 0.86, 1.00, 0.73 us | schematic; signoff sim and CI run |
-| reference start-up, 5 mismatch samples (<= 20 us) | start | tt | 0.835 to 0.877 us | schematic; signoff sim and CI run |
-| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 108.4, 110.7, 112.0 deg | schematic; signoff sim and CI run (the bench adds 1 TOhm at the amplifier's two pA-held inputs to define its operating point; doc/design_notes.md) |
-| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 42.0, 54.1, 14.5 dB | schematic; signoff sim |
-| amplifier closed-loop gain (budget 20 +-3 = 24.6 to 27.2 dB) | amp_loop | tt, slow_cold, fast_hot | 24.65, 25.66, 12.07 dB; high-pass 95, 26, 365 Hz | schematic; signoff sim |
-| chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | 8 of 8 at each (chips read 10101001) | schematic; ngspice on the decks that `signoff sim signoff/wur.toml rx --corner C` wrote, run to their end after signoff's parent process was stopped before its 60-minute time-out (the same deck, cells and post-processing, `python3 -m wur.post rx`) |
-| frequency shift, carrier on against off (>= 20%) | rx | tt, slow_cold, fast_hot | 35.4%, 51.8%, 5.1% (missed at fast_hot: design review R11); carrier-on chips 3.412, 2.895, 5.088 MHz against 5.279, 6.017, 5.360 MHz off | schematic, the same runs (the row asks for the extracted core) |
-| chips correct, 3 mismatch samples | rx | tt | not measured: in the CI run the three samples time out at 60 minutes, and they were not run to their end outside it | CI run |
+| analog supply power (<= 24 uW) | wake | tt | 8.69 uW (budget 19.2 uW); slow_cold 5.78, fast_hot 14.01 uW | schematic; signoff sim |
+| power-down current (<= 100 nA) | pd | fast_hot | 37.8 nA (budget 50 nA met) | schematic; signoff sim |
+| oscillator frequency 100 us after enable (within 2% of settled) | wake | tt, slow_cold, fast_hot | 0.77%, 3.34% (missed), 0.04% (f100 5.338, 5.445, 5.888 MHz; settled 5.298, 5.269, 5.890 MHz; VCTRL 100 us after enable 185.57, 242.30, 108.76 mV against 185.22, 240.94, 108.79 mV settled) | schematic; signoff sim |
+| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 1.40, 1.67, 1.15 us | schematic; signoff sim |
+| reference start-up, 5 mismatch samples (<= 20 us) | start | tt | 1.36 to 1.45 us | schematic; signoff sim |
+| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 108.1, 110.7, 111.9 deg | schematic; signoff sim (the bench adds 1 TOhm at the amplifier's two pA-held inputs to define its operating point; doc/design_notes.md) |
+| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 42.1, 54.0, 14.7 dB | schematic; signoff sim |
+| amplifier closed-loop gain (budget 20 +-3 = 24.6 to 27.2 dB) | amp_loop | tt, slow_cold, fast_hot | 24.68, 25.65, 12.23 dB; high-pass 94, 27, 337 Hz | schematic; signoff sim |
+| chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | 8 of 8 at each (chips read 10101001) | schematic; signoff sim |
+| chips correct, 3 mismatch samples (8 of 8) | rx | tt | 8 of 8 in each sample | schematic; signoff sim |
+| frequency shift, carrier on against off (>= 20%) | rx | tt, slow_cold, fast_hot | 34.9%, 51.0%, 4.7% (missed at fast_hot: design review R11); carrier-on chips 3.479, 2.667, 5.621 MHz against 5.343, 5.447, 5.899 MHz off; mismatch samples 35.5 to 36.2% | schematic, the same runs (the row asks for the extracted core) |
 | packet miss rate at -60 dBm (<= 1%) | per | tt | no bench: the model is not built | - |
 | model agreement (<= 10%) | agree | tt | no bench: the model is not built | - |
 | logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns | Icarus RTL; CI run |
 | flow violations and slack | flow | - | no flow script yet | - |
 
-Stretch rows (printed, gating nothing): power-down current 20 nA: 35.8 nA at fast_hot, missed; -65 dBm
+Stretch rows (printed, gating nothing): power-down current 20 nA: 37.8 nA at fast_hot, missed; -65 dBm
 sensitivity: no model yet.
+
+CI run: not yet made on these cells.
 
 ### CPU time
 
 One thread, this machine, each bench's cpu_s (ngspice's own CPU time; wall time is longer when the
-machine is shared); mos_count is the MOS instances in the whole simulated netlist, which set the cost
-of a time point. Runs as in the table above.
+machine is shared); mos_count is the MOS instances in the whole simulated netlist (94 in every bench
+of the whole receiver), which set the cost of a time point. signoff sim runs as in the table above.
 
 | bench | what it simulates | tt | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|
-| rx | 202 us of the receiver, 40 us of it -50 dBm carrier (136 MOS) | 4108 s | 3984 s | 4171 s | 2,400 s |
-| wake | listening DC point, 15 us listen deck, 112 us wake deck (136 MOS) | 561 s (4 + 64 + 494); CI 482 s | 482 s; CI 409 s | 582 s; CI 500 s | 540 s |
-| start | 25 us of the receiver powering up (136 MOS) | 80 s; 62 to 80 s in 5 mismatch samples (CI 63 to 70 s) | - | - | 120 s |
-| pd | 95 us of the receiver, 50 us enabled (136 MOS) | - | - | 257 s; CI 240 s | 180 s |
-| amp_loop | the amplifier's loop AC in two modes | 4.8 s | 4.5 s | 4.7 s | 60 s |
+| rx | 202 us of the receiver, 40 us of it -50 dBm carrier, 2-ns largest step | 2289 s; 2324 to 2335 s in 3 mismatch samples | 2275 s | 2346 s | 2,400 s |
+| wake | listening DC point, 15 us listen deck, 112 us wake deck | 179 s (2 + 21 + 156) | 195 s | 198 s | 540 s |
+| start | 25 us of the receiver powering up | 21 to 24 s in 5 mismatch samples | - | - | 120 s |
+| pd | 95 us of the receiver, 50 us enabled | - | - | 91 s | 180 s |
+| amp_loop | the amplifier's loop AC in two modes | 3.1 s | 2.0 s | 3.4 s | 60 s |
 | logic | the Icarus benches of the RTL | about 35 s | - | - | 120 s |
 
-The rx figures come from three runs side by side with the CI run below (nine to eleven ngspice runs
-on the eight cores, and the host took up to a fifth of the CPU: each run got 55 to 70% of a core).
-The carrier costs about 0.5 s of CPU a MOS instance a microsecond or more (about 19,000 time points a
-microsecond, 2.65 Newton iterations a point, about 11 us a MOS instance an iteration), so rx needs
-about 4,000 s at 136 instances on this machine under load; the plan's 40-minute rx needs about 90
-instances or fewer (doc/design_notes.md, whole receiver 7).
+The rx runs were seven side by side on the eight cores (each got 91 to 95% of a core). The carrier
+costs about 0.5 s of CPU a MOS instance a microsecond (about 19,000 time points a microsecond, 2.65
+Newton iterations a point), about 1,900 s of rx at 94 instances; the rest is the 160 us without
+carrier at a largest step of 2 ns (doc/design_notes.md, whole receiver 7, 10 and 11).
 
 ## Use
 
@@ -119,7 +116,10 @@ everything that failed stands in `signoff/pending`; it is not a sign-off.
   are strobed once the preamble's phase is known, on every other cycle, then each data chip about
   12 us after it ends. WAKE is driven 0 (the address match is not built yet). A packet may start
   right after READY: rx sends its first chip 1.9 us after READY.
-- TAP[4:0] swing on AVDD and are low while PD is high; each drives one stdcell input on DVDD.
+- TAP[4:0] are the ring's five nodes: they swing on AVDD, are low while PD is high, and each drives
+  one stdcell input on DVDD. Their edges are slow (about one stage delay, tens of ns), and the tap
+  route's capacitance is part of the ring's node load (4 fF of route and 2.3 fF of stdcell input
+  assumed: spice/wur_xing.spice and wur_osc's CWT).
 
 ## RF pad
 

@@ -98,6 +98,40 @@ project's benches; the benches' own figures are in README.
    5-15 us window fell outside it: the listen run stops at 15.2 us. The preset release itself moves
    VCTRL by 0 to 0.02 mV; the error is the leakage shift through the pseudo-resistors.
 
+10. **rx cost, third cut: fast edges at the taps and devices that do nothing (partly fixed note 7).**
+   The second cut left 136 MOS instances and rx at about 4,100 s. Cause, read from the cells: the
+   five tap NORs still gave the ring stretch its fast edges (the ring's own edges are slow), and a
+   third of the instances were power-down switches on nodes that sit at their rail anyway when
+   nothing feeds them (diode nodes with their source off: IOSC, NO1, NB, VCM, VCP, NC, VCAS, NG,
+   VREF, IDET1, IDET2), switches that PRESET already closes while PD is high (the amplifier's two
+   ENB switches across the preset switches), the amplifier's IAMP path (an NMOS sink in wur_bias and
+   a PMOS diode in wur_amp, 10 devices, to make one PMOS gate voltage that wur_bias already has) and
+   the inverter that made ENB from EN (PD itself is ENB). Fix: the ring's nodes are the taps (each
+   pulled low in power-down by its own NMOS, so TAP stays low when off, and loaded by its route and
+   the logic's first stdcell input: an architecture change, design review R10); the amplifier's tail
+   and cascode bias are PMOS copies on wur_bias's gate line PBIAS; the do-nothing switches are gone.
+   136 -> 94 MOS instances. Measured (signoff sim, schematic, one bench at a time beside others):
+   wake at tt 154 s of CPU (was 561 s), pd at fast_hot 91 s (257 s), start 18 s (80 s); rx below.
+   Side effects, each measured the same way: the ring's f0 fell to 4.32 MHz at tt with the tap route
+   and stdcell input (6.3 fF) on each node in place of the NOR gates, so the starving devices grew
+   by a sixth (MPS 7 x 1u/0.37u, MNS 2.35u/0.5u): 5.37 MHz; listening power 8.69 uW (was 9.72 uW);
+   the reference's start 1.40 us (0.86 us: PBIAS now carries the amplifier's tail gates, 64 um2);
+   power-down current 37.8 nA at fast_hot (35.8 nA: with every node low, each stage's path to AVDD
+   holds one off PMOS starving device); the amplifier's loop unchanged (pm, A0, gain and high-pass
+   within 0.3 deg, 0.2 dB, 0.03 dB and 0.3 Hz at tt).
+
+11. **The ring's frequency depended on the solver's step (fixed).** Seen after whole receiver 10:
+   wake at slow_cold read osc_error_pct 11.2% (f100 5.369 MHz, settled 4.830 MHz) for a VCTRL 1.36 mV
+   apart, where the ring's gain allows about 3%. Cause: with the tap buffers gone the ring's edges are
+   all slow, and the truncation test let the steps grow until the simulated frequency moved with them;
+   the wake deck's tap bridges (XSPICE) break the steps at each tap crossing, the listen deck has no
+   such events. Design-aid runs of the listen deck (15 us, the same operating point, tt / slow_cold /
+   fast_hot): 5.356 / 4.829 / 5.870 MHz on the truncation test alone, 5.298 / 5.269 / 5.891 MHz with a
+   2-ns largest step, and 5.275 MHz at slow_cold with 0.5 ns; the wake deck at slow_cold, 100-110 us:
+   5.344 MHz alone, 5.445 MHz at 2 ns (171 s of CPU for the 112 us). Fix: rx, the wake deck and the
+   listen deck run with a 2-ns largest step (within 0.12% of 0.5 ns); wake.py refuses a wake deck that
+   steps otherwise.
+
 ## Bias and oscillator (wur_bias, wur_osc)
 
 Each entry is a design failure met while sizing the two cells, with its cause and its fix. Figures are
@@ -111,6 +145,9 @@ schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one
    (drain-induced barrier lowering), even at L = 4u to 8u. A strong-inversion diode (0.5u/8u) alone still
    read 1.2x. Fix: a half copy of the PMOS reference (2u/8u) into two stacked diodes (MNI, MNIC) and a
    cascoded sink (MA, MAC), which holds MA's drain at MNI's: 256 nA against 251.5 nA at tt.
+   Changed later (whole receiver 10): the IAMP sink and the amplifier's PMOS diode are gone; the
+   amplifier's tail and cascode bias are PMOS copies of MPB at its W and L on the gate line PBIAS, so
+   no NMOS copy stands between them. The amplifier's loop figures moved by less than 0.3 deg and 0.2 dB.
 2. **The beta multiplier ran 36% high with R from U_T ln 8.** 215 kOhm gave 339 nA: VR was 72 mV, not 54 mV,
    because M2's drain sits at AVDD - |Vgs(MPB)| while M1's is at its own Vgs (same drain effect as note 1),
    and M1 is in moderate inversion. Fix: RB = 290 kOhm (10 x 0.5u x 55.5u), 251.5 nA at tt. The reference
@@ -177,6 +214,18 @@ schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one
    Then the local EN inverter went (ENB is a port now; its stacked pull-down had been sized after
    one 0.15u/2u pull-down leaked 4.7 nA at fast_hot) and the five NOR headers became one shared
    PMOS (0.6u/0.5u, gate ENB; the taps rise one at a time): 61 MOS instances.
+
+13. **The tap NORs still set the ring stretch's cost (changed).** Each NOR's output edge was fast
+   and the five of them gave the solver most of its steps between the carrier chips (whole
+   receiver 10). Change: the ring nodes are the taps; the NORs, their header and the two PMOS
+   power-down switches went, and every node has an NMOS pull-down on ENB (0.15u/0.5u, as before),
+   so all five nodes and every TAP are low in power-down and each stage's path to AVDD holds its
+   off starving PMOS. The nodes now rise together at enable; the odd loop leaves that common mode
+   by itself (the wake runs find the ring running at every corner). The node's load is the next
+   stage's gates, 1 fF of stage-to-stage route, 4 fF of tap route and the stdcell's 2.3 fF, so f0
+   fell to 4.32 MHz at tt; starving devices a sixth wider (MPS m = 7, MNS 2.35u): 5.37 MHz at tt.
+   The IOSC, NO1 and NB pull-downs, the ceiling replica's pull-ups and footer went (no current
+   flows in them with the bias off). 61 -> 39 MOS instances.
 
 ## Detector, pad and amplifier (wur_det, spice/wur_rfpad.spice, wur_amp)
 
