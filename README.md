@@ -59,13 +59,18 @@ several side by side on the eight cores. The CI run on a clean clone is recorded
 | frequency shift, carrier on against off (>= 20%) | rx | tt, slow_cold, fast_hot | 34.9%, 51.0%, 4.7% (missed at fast_hot: design review R11); carrier-on chips 3.479, 2.667, 5.621 MHz against 5.343, 5.447, 5.899 MHz off; mismatch samples 35.5 to 36.2% | schematic, the same runs (the row asks for the extracted core) |
 | packet miss rate at -60 dBm (<= 1%) | per | tt | no bench: the model is not built | - |
 | model agreement (<= 10%) | agree | tt | no bench: the model is not built | - |
-| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns | Icarus RTL; CI run |
+| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns | Icarus RTL; CI run of f799bf1 |
 | flow violations and slack | flow | - | no flow script yet | - |
 
 Stretch rows (printed, gating nothing): power-down current 20 nA: 37.8 nA at fast_hot, missed; -65 dBm
 sensitivity: no model yet.
 
-CI run: not yet made on these cells.
+CI run: `bash .ci/run` on a clean clone of commit f799bf1 (these cells and benches) with an empty
+HOME: exit 0, SIGNOFF OPEN, 10 of 17 rows met (power, pd_current, amp_pm, chips, chips_tt,
+chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset), the seven others in
+`signoff/pending` (osc_settle missed at slow_cold, osc_shift missed at fast_hot, and the five rows
+whose bench is not built); 48 pytest cases passed; 2560 s of wall time on 8 cores. Its row figures
+(values.csv of the run) equal the signoff sim figures in the table; its CPU times are below.
 
 ### CPU time
 
@@ -75,11 +80,11 @@ of the whole receiver), which set the cost of a time point. signoff sim runs as 
 
 | bench | what it simulates | tt | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|
-| rx | 202 us of the receiver, 40 us of it -50 dBm carrier, 2-ns largest step | 2289 s; 2324 to 2335 s in 3 mismatch samples | 2275 s | 2346 s | 2,400 s |
-| wake | listening DC point, 15 us listen deck, 112 us wake deck | 179 s (2 + 21 + 156) | 195 s | 198 s | 540 s |
-| start | 25 us of the receiver powering up | 21 to 24 s in 5 mismatch samples | - | - | 120 s |
-| pd | 95 us of the receiver, 50 us enabled | - | - | 91 s | 180 s |
-| amp_loop | the amplifier's loop AC in two modes | 3.1 s | 2.0 s | 3.4 s | 60 s |
+| rx | 202 us of the receiver, 40 us of it -50 dBm carrier, 2-ns largest step | 2289 s; 2324 to 2335 s in 3 mismatch samples; CI 2220 s, samples 2188 to 2241 s | 2275 s; CI 2134 s | 2346 s; CI 2324 s | 2,400 s |
+| wake | listening DC point, 15 us listen deck, 112 us wake deck | 179 s (2 + 21 + 156); CI 235 s | 195 s; CI 254 s | 198 s; CI 266 s | 540 s |
+| start | 25 us of the receiver powering up | 21 to 24 s in 5 mismatch samples; CI 15 to 22 s | - | - | 120 s |
+| pd | 95 us of the receiver, 50 us enabled | - | - | 91 s; CI 79 s | 180 s |
+| amp_loop | the amplifier's loop AC in two modes | 3.1 s; CI 3.5 s | 2.0 s; CI 3.5 s | 3.4 s; CI 4.3 s | 60 s |
 | logic | the Icarus benches of the RTL | about 35 s | - | - | 120 s |
 
 The rx runs were seven side by side on the eight cores (each got 91 to 95% of a core). The carrier

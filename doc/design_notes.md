@@ -55,7 +55,7 @@ project's benches; the benches' own figures are in README.
    of frequency at the ring's gain: an estimate, not the row's figure. The wake run itself now ends
    107 us after enable (it took 1723 s of CPU at tt under load).
 
-7. **rx still runs past its time-out after the first cost cuts (open).** Cuts made (design review
+7. **rx still runs past its time-out after the first cost cuts (fixed by note 10).** Cuts made (design review
    R10): each tap now drives the logic's first stdcell as its input capacitance (the five buf_1 at
    the taps left the simulation), the ring's tap buffers became one NOR each (was a NAND and an
    inverter) and its five dummy switches went, the packet starts 1.9 us after READY and rx ends at
@@ -98,7 +98,7 @@ project's benches; the benches' own figures are in README.
    5-15 us window fell outside it: the listen run stops at 15.2 us. The preset release itself moves
    VCTRL by 0 to 0.02 mV; the error is the leakage shift through the pseudo-resistors.
 
-10. **rx cost, third cut: fast edges at the taps and devices that do nothing (partly fixed note 7).**
+10. **rx cost, third cut: fast edges at the taps and devices that do nothing (fixes note 7).**
    The second cut left 136 MOS instances and rx at about 4,100 s. Cause, read from the cells: the
    five tap NORs still gave the ring stretch its fast edges (the ring's own edges are slow), and a
    third of the instances were power-down switches on nodes that sit at their rail anyway when
@@ -118,7 +118,9 @@ project's benches; the benches' own figures are in README.
    the reference's start 1.40 us (0.86 us: PBIAS now carries the amplifier's tail gates, 64 um2);
    power-down current 37.8 nA at fast_hot (35.8 nA: with every node low, each stage's path to AVDD
    holds one off PMOS starving device); the amplifier's loop unchanged (pm, A0, gain and high-pass
-   within 0.3 deg, 0.2 dB, 0.03 dB and 0.3 Hz at tt).
+   within 0.3 deg, 0.2 dB, 0.03 dB and 0.3 Hz at tt). rx, with the 2-ns largest step of note 11:
+   2,275 to 2,346 s of CPU at tt, slow_cold, fast_hot and three mismatch samples (signoff sim, seven
+   runs on the eight cores), 2,134 to 2,324 s in the CI run of f799bf1, which took 2560 s of wall time.
 
 11. **The ring's frequency depended on the solver's step (fixed).** Seen after whole receiver 10:
    wake at slow_cold read osc_error_pct 11.2% (f100 5.369 MHz, settled 4.830 MHz) for a VCTRL 1.36 mV
