@@ -125,7 +125,7 @@ def break_loop(ports, body):
     return [".subckt wur_amp_tian " + " ".join(ports) + " TIAN_FB"] + new + aid + [".ends wur_amp_tian"], moved
 
 
-def deck(mode, cells, hdr, amp_file, net_file, stdcell, d, nodeset=""):
+def deck(mode, hdr, amp_file, net_file, stdcell, d, nodeset=""):
     preset = "{dvdd}" if mode == "preset" else "0"
     lines = ["* amp_loop %s mode: Tian probe at the OTA output of wur_amp" % mode,
              ".include %s" % hdr, ".include %s" % net_file, ".include %s" % amp_file]
@@ -137,7 +137,7 @@ def deck(mode, cells, hdr, amp_file, net_file, stdcell, d, nodeset=""):
               "vpre pre_in 0 %s" % preset, "xbpre preset pre_in dvdd 0 sg13g2_buf_1",
               "xinv en enb avdd 0 sg13g2_inv_1"]
     lines += ["xbias avdd 0 en enb idet1 idet2 iosc vref pbias wur_bias",
-              "* detector drives VDET; its RF input sits at the source's 50 ohm through the coil",
+              "* detector drives VDET; its RF input sits at a 50-ohm source with no carrier",
               "rrf rfin 0 50", "xdet avdd 0 rfin vdet idet1 idet2 en enb wur_det",
               "xosc avdd 0 vctrl iosc en enb tap4 tap3 tap2 tap1 tap0 wur_osc"]
     lines += ["xamp avdd 0 vdet vctrl vref pbias preset enb tfb wur_amp_tian",
@@ -195,7 +195,7 @@ def main():
     for mode in ("preset", "listen"):
         path = os.path.join(d, "amp_loop_%s.sp" % mode)
         with open(path, "w") as f:
-            f.write(deck(mode, cells, hdr, amp_file, net, stdcell, d, nodeset))
+            f.write(deck(mode, hdr, amp_file, net, stdcell, d, nodeset))
         log = os.path.join(d, "amp_loop_%s.log" % mode)
         with open(log, "w") as lf:
             rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT, cwd=d)

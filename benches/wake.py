@@ -22,8 +22,9 @@ wur_afe (the four leaf cells), wur_xing (kit stdcells at the crossings). Three k
 
 Both transient decks run on the header's step control (trapezoidal, reltol 1e-3, trtol 1; ngspice
 forces trtol 1 in a deck with XSPICE devices, so the two decks match), the same print step (50 ns) and
-the same largest step (2 ns: the ring's frequency converged to 0.12%). The ring's frequency is read the same way in both:
-TAP0's rising edges at AVDD/2, a line fit of edge time against edge index over 10 us.
+the same largest step (2 ns: the ring's frequency within 0.12% of a 0.5-ns run at slow_cold). The
+ring's frequency is read the same way in both: TAP0's rising edges at AVDD/2, a line fit of edge time
+against edge index over 10 us.
 Prints: bias_settle_us, preset_release_us, f100_mhz, f_settled_mhz, osc_error_pct (only where the
 listening point is reproducible to SPREAD_MAX_MV; else undecided_error_pct and the reason), listen_drift_pct
 (the listen run's frequency, second half of the fit window against the first: the solver's timing
@@ -45,12 +46,12 @@ from wur.netlist import put_kit_spiceinit  # noqa: E402
 from wur.packet import PD_FALL_S  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
-from wur.wave import (crossings, drift_pct, error_pct, levels_around, line_fit_frequency, settled_error,  # noqa: E402
-                      mean_between, settle_time, single_crossing)
+from wur.wave import (crossings, drift_pct, error_pct, levels_around, line_fit_frequency,  # noqa: E402
+                      mean_between, settle_time, settled_error, single_crossing)
 
 CELLS = ("wur_bias", "wur_det", "wur_amp", "wur_osc")
 AMP, OSC = "wur_amp", "wur_osc"
-AMP_PATH, OSC_PATH = "xafe.xamp", "xafe.xosc"      # instance paths in benches/receiver.inc and wur_afe
+AMP_PATH = "xafe.xamp"                               # instance path in benches/receiver.inc and wur_afe
 VCTRL, VREF = "xafe.vctrl", "xafe.vref"
 HELD = ("VX", "VP")                                  # wur_amp's nets held only by pseudo-resistors
 DC_AID = [("RDCAID1", "VX", "VCTRL"), ("RDCAID2", "VP", "VREF")]
@@ -167,7 +168,8 @@ def kick_node(text):
     its TAP ports), named as benches/receiver.inc names the tap nets (tapN)."""
     lines = text.splitlines()
     start, _ = subckt_span(lines, OSC)
-    taps = sorted(int(m.group(1)) for t in lines[start].split()[2:] for m in [re.fullmatch(r"TAP\[(\d+)\]", t.upper())] if m)
+    ports = [re.fullmatch(r"TAP\[(\d+)\]", t.upper()) for t in lines[start].split()[2:]]
+    taps = sorted(int(m.group(1)) for m in ports if m)
     if not taps:
         raise MeasureError("no TAP[n] port of %s to start the ring from" % OSC)
     return "tap%d" % taps[0]

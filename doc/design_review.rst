@@ -68,7 +68,8 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - Power moved to wake; rx once a corner plus 3 mismatch samples; rx timed at fast_hot first;
        each bench prints its CPU time.
      - Each bench prints cpu_s (README has them and the CI wall time). rx at 94 MOS instances needs
-       about 2,300 s of CPU at each corner and sample (signoff sim), inside the plan's 40 minutes and its
+       about 2,300 s of CPU at each corner and sample (signoff sim; 2,134 to 2,324 s in the CI run of
+       f799bf1, 2560 s of CI wall time), inside the plan's 40 minutes and its
        60-minute time-out (R10, R17; doc/design_notes.md, whole receiver 1-3, 7, 10 and 11); the first
        cut's 15-minute target is missed (``signoff/pending``: budget-cpu).
    * - R8
@@ -180,7 +181,7 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        receiver 11). Open: at slow_cold VCTRL at 100 us sits 1.36 mV above its listening point, a
        3.3% error against the 2% row.
      - wake at every corner (row osc_settle): 0.77% at tt, 3.34% at slow_cold (missed, pending),
-       0.04% at fast_hot (signoff sim, schematic).
+       0.04% at fast_hot (signoff sim and the CI run of f799bf1, schematic).
    * - R14
      - High-pass 365 Hz at fast_hot against <= 100 Hz; noise at VDET 20.1 uV (detector) and 34.6 uV
        (amplifier) at tt against 15 uV for the chain.

@@ -28,3 +28,15 @@ def test_no_or_two_tran_lines_fail():
         wake.check_tran(".control\nop\n.endc\n")
     with pytest.raises(MeasureError):
         wake.check_tran(".control\ntran 50n 112u 0 2n\ntran 50n 112u 0 2n\n.endc\n")
+
+
+def test_kick_node_is_the_first_tap_port():
+    net = ".subckt wur_osc AVDD AVSS VCTRL IOSC EN ENB TAP[4] TAP[3] TAP[2] TAP[1] TAP[0]\nXM1 a b c d n\n.ends\n"
+    assert wake.kick_node(net) == "tap0"
+    net = ".subckt wur_osc AVDD AVSS VCTRL IOSC EN ENB TAP[4] TAP[2]\nXM1 a b c d n\n.ends\n"
+    assert wake.kick_node(net) == "tap2"
+
+
+def test_kick_node_fails_without_a_tap_port():
+    with pytest.raises(MeasureError):
+        wake.kick_node(".subckt wur_osc AVDD AVSS VCTRL IOSC EN ENB RING0\nXM1 a b c d n\n.ends\n")

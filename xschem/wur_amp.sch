@@ -12,7 +12,7 @@ OTA: PMOS pair MP1/MP2 with PMOS cascodes MPC1/MPC2 (gates on AVSS), low-voltage
 Bias: MPT and MPCB are PMOS copies of wur_bias's MPB (2u/4u) on its gate line PBIAS. Supply current: 2 uA tail + 250 nA cascode bias = 2.25 uA.
 EN low: PBIAS at AVDD (wur_bias) turns the tail and MPCB off; VCTRL pulled to AVSS (MOFFO); PRESET is high while PD is high (the logic's
 reset), so MSW and MSWP tie VX to VCTRL and VP to VREF (AVSS); NC and VCAS sit at AVSS through their diodes, fed nothing.
-EN and ENB (1 = off) come from the level above (wur_afe); the only local inverter is PRESET -> PRESETB.} -3400 -2290 0 0 0.3 0.3 {}
+ENB (1 = off) comes from the level above (wur_afe); the only local inverter is PRESET -> PRESETB.} -3400 -2290 0 0 0.3 0.3 {}
 C {iopin.sym} -3400 -1900 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -3400 100 0 1 {name=p2 lab=AVSS}
 C {ipin.sym} -1760 -1560 0 0 {name=p3 lab=VDET}

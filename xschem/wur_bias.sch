@@ -203,7 +203,7 @@ N 3040 -130 3040 80 {lab=AVSS}
 C {capa.sym} 800 -470 0 0 {name=CW1 value=4f m=1}
 T {CW1: wire-load
 estimate, 20 um,
-PBIAS to the seven
+PBIAS to the six
 PMOS gates here} 810 -420 0 0 0.15 0.15 {}
 N 800 -530 800 -500 {lab=PBIAS}
 N 800 -440 800 80 {lab=AVSS}

@@ -15,8 +15,9 @@ N -3100 -660 4010 -660 {lab=AVDD}
 N -3100 -20 4200 -20 {lab=AVSS}
 T {wur_osc: five-stage current-starved ring oscillator with its control leg, floor, ceiling, power-down switches; its five nodes are the taps} -3100 -1000 0 0 0.6 0.6 {}
 T {VCTRL is the gate of MCTL (2u/2u, weak inversion), the one NMOS starving device. I(MCTL) + I(MFL) (93.75 + 31.25 nA at rest) flows through MCC and MPM into the PMOS diode MPD;
-PB starves each stage's PMOS (MPS, 2.2 x MPD) and, through MPN and the diode MNB, each stage's NMOS (MNS, 4 x MNB): about 275 nA a stage at rest, f0 = 5 MHz at tt.
-f follows I(MCTL) + I(MFL), so df/f = 0.75 gm/I of MCTL at rest (2.3 %/mV at tt). MCTL's rest current is set by VREF, its diode replica in wur_bias.
+PB starves each stage's PMOS (MPS, 2.4 x MPD) and, through MPN and the diode MNB, each stage's NMOS (MNS, 4.7 x MNB): about 300 nA a stage at rest; f0 = 5.34 MHz at tt
+(wake, schematic), the node loaded by the next stage, 1 fF of stage route, 4 fF of tap route and the logic's first stdcell input.
+f follows I(MCTL) + I(MFL), so df/f = 0.75 gm/I of MCTL at rest (2.3 %/mV at tt in a block run of the first cut's ring; not rerun on this one). MCTL's rest current is set by VREF, its diode replica in wur_bias.
 Floor: MFL, a fixed mirror of IOSC in parallel with MCTL (0.25 x rest current at any VCTRL). Ceiling: MPM in series under MPD, its gate VCP from the replica stack MPC1/MPC2
 at 1/8 of MPD's W/L fed about 64 nA: the leg saturates near 3.7 x rest (f = 4 f0) without degenerating MCTL (a series NMOS limiter at its source would have cost 20 percent of the gain).
 MCC (gate IOSC, a stacked diode) holds MCTL's drain near VREF, where its replica sits: this kit's NMOS read 25 to 40 percent more current at 0.7 V drain than at 0.2 V.
@@ -67,12 +68,12 @@ T {MPN 2u/0.5u: half of MPD: 62.5 nA into the NMOS diode MNB} -260 80 0 0 0.2 0.
 T {MNB 0.5u/0.5u: NMOS diode of the ring's NMOS starving devices (1:4)} -260 100 0 0 0.2 0.2 {}
 T {CW2 6f: wire-load estimate, 30 um, NB along the ring} -260 152 0 0 0.2 0.2 {}
 T {Stage 0: TAP[4] -> TAP[0]} 460 40 0 0 0.3 0.3 {}
-T {MPS0 1u/0.37u x6: PMOS starving device, about 2.2 x MPD's W/L (about 275 nA at rest,
-sets f0 = 5 MHz with the node load) at short L: less drain charge shared into the node at each edge} 460 80 0 0 0.2 0.2 {}
-T {MPW0 0.6u/0.2u: switching PMOS (ring sized for f0 = 5 MHz at tt); its gate and the NMOS's
+T {MPS0 1u/0.37u x7: PMOS starving device, about 2.4 x MPD's W/L (about 300 nA at rest, sets f0 = 5.3 MHz
+with the node load; x6 gave 4.3 MHz once the tap route loaded the node) at short L: less drain charge shared into the node at each edge} 460 80 0 0 0.2 0.2 {}
+T {MPW0 0.6u/0.2u: switching PMOS (ring sized for f0 near 5 MHz at tt); its gate and the NMOS's
 set most of the next node's load} 460 112 0 0 0.2 0.2 {}
 T {MNW0 0.3u/0.2u: switching NMOS} 460 144 0 0 0.2 0.2 {}
-T {MNS0 2u/0.5u: NMOS starving device, 4 x MNB (about 250 nA at rest, sets f0 with MPS): discharges the node} 460 164 0 0 0.2 0.2 {}
+T {MNS0 2.35u/0.5u: NMOS starving device, 4.7 x MNB (about 295 nA at rest, sets f0 with MPS, grown with it): discharges the node} 460 164 0 0 0.2 0.2 {}
 T {CWR0 1f: wire-load estimate, 5 um, stage to stage}
 T {MNR0 0.15u/0.5u: power-down: TAP[0] low (as MNR1)} 460 288 0 0 0.2 0.2 {} 460 308 0 0 0.2 0.2 {}
 T {CWT0 4f: wire-load estimate, 20 um of tap route to the logic's first stdcell} 460 328 0 0 0.2 0.2 {}

@@ -85,7 +85,7 @@ of the whole receiver), which set the cost of a time point. signoff sim runs as 
 | start | 25 us of the receiver powering up | 21 to 24 s in 5 mismatch samples; CI 15 to 22 s | - | - | 120 s |
 | pd | 95 us of the receiver, 50 us enabled | - | - | 91 s; CI 79 s | 180 s |
 | amp_loop | the amplifier's loop AC in two modes | 3.1 s; CI 3.5 s | 2.0 s; CI 3.5 s | 3.4 s; CI 4.3 s | 60 s |
-| logic | the Icarus benches of the RTL | about 35 s | - | - | 120 s |
+| logic | the Icarus benches of the RTL | 33 s (`sh tests/rtl/run.sh` under /usr/bin/time, once; the bench prints no cpu_s) | - | - | 120 s |
 
 The rx runs were seven side by side on the eight cores (each got 91 to 95% of a core). The carrier
 costs about 0.5 s of CPU a MOS instance a microsecond (about 19,000 time points a microsecond, 2.65

@@ -111,10 +111,12 @@ project's benches; the benches' own figures are in README.
    the logic's first stdcell input: an architecture change, design review R10); the amplifier's tail
    and cascode bias are PMOS copies on wur_bias's gate line PBIAS; the do-nothing switches are gone.
    136 -> 94 MOS instances. Measured (signoff sim, schematic, one bench at a time beside others):
-   wake at tt 154 s of CPU (was 561 s), pd at fast_hot 91 s (257 s), start 18 s (80 s); rx below.
+   wake at tt 154 s of CPU (was 561 s; 179 s with the 2-ns largest step of note 11), pd at fast_hot
+   91 s (257 s), start 18 s (80 s); rx below.
    Side effects, each measured the same way: the ring's f0 fell to 4.32 MHz at tt with the tap route
    and stdcell input (6.3 fF) on each node in place of the NOR gates, so the starving devices grew
-   by a sixth (MPS 7 x 1u/0.37u, MNS 2.35u/0.5u): 5.37 MHz; listening power 8.69 uW (was 9.72 uW);
+   by a sixth (MPS 7 x 1u/0.37u, MNS 2.35u/0.5u): 5.37 MHz (5.34 MHz with the 2-ns step of note 11);
+   listening power 8.69 uW (was 9.72 uW);
    the reference's start 1.40 us (0.86 us: PBIAS now carries the amplifier's tail gates, 64 um2);
    power-down current 37.8 nA at fast_hot (35.8 nA: with every node low, each stage's path to AVDD
    holds one off PMOS starving device); the amplifier's loop unchanged (pm, A0, gain and high-pass
@@ -124,14 +126,14 @@ project's benches; the benches' own figures are in README.
 
 11. **The ring's frequency depended on the solver's step (fixed).** Seen after whole receiver 10:
    wake at slow_cold read osc_error_pct 11.2% (f100 5.369 MHz, settled 4.830 MHz) for a VCTRL 1.36 mV
-   apart, where the ring's gain allows about 3%. Cause: with the tap buffers gone the ring's edges are
+   apart, where the ring's gain (2.3 %/mV at tt on the first cut's ring) allows about 3%. Cause: with the tap buffers gone the ring's edges are
    all slow, and the truncation test let the steps grow until the simulated frequency moved with them;
    the wake deck's tap bridges (XSPICE) break the steps at each tap crossing, the listen deck has no
    such events. Design-aid runs of the listen deck (15 us, the same operating point, tt / slow_cold /
    fast_hot): 5.356 / 4.829 / 5.870 MHz on the truncation test alone, 5.298 / 5.269 / 5.891 MHz with a
    2-ns largest step, and 5.275 MHz at slow_cold with 0.5 ns; the wake deck at slow_cold, 100-110 us:
    5.344 MHz alone, 5.445 MHz at 2 ns (171 s of CPU for the 112 us). Fix: rx, the wake deck and the
-   listen deck run with a 2-ns largest step (within 0.12% of 0.5 ns); wake.py refuses a wake deck that
+   listen deck run with a 2-ns largest step (within 0.12% of 0.5 ns at slow_cold); wake.py refuses a wake deck that
    steps otherwise.
 
 ## Bias and oscillator (wur_bias, wur_osc)
@@ -225,7 +227,8 @@ schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one
    off starving PMOS. The nodes now rise together at enable; the odd loop leaves that common mode
    by itself (the wake runs find the ring running at every corner). The node's load is the next
    stage's gates, 1 fF of stage-to-stage route, 4 fF of tap route and the stdcell's 2.3 fF, so f0
-   fell to 4.32 MHz at tt; starving devices a sixth wider (MPS m = 7, MNS 2.35u): 5.37 MHz at tt.
+   fell to 4.32 MHz at tt; starving devices a sixth wider (MPS m = 7, MNS 2.35u): 5.37 MHz at tt
+   (wake f100, signoff sim; 5.34 MHz with the 2-ns largest step of whole receiver 11).
    The IOSC, NO1 and NB pull-downs, the ceiling replica's pull-ups and footer went (no current
    flows in them with the bias off). 61 -> 39 MOS instances.
 
