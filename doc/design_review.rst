@@ -69,7 +69,8 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        each bench prints its CPU time.
      - Each bench prints cpu_s (README has them and the CI wall time). rx at 94 MOS instances needs
        about 2,300 s of CPU at each corner and sample (signoff sim; 2,134 to 2,324 s in the CI run of
-       f799bf1, 2560 s of CI wall time), inside the plan's 40 minutes and its
+       f799bf1, 2560 s of CI wall time; 2,464 to 2,528 s in the CI run of 8107d03 under more load,
+       3149 s of wall time), around the plan's 40 minutes and inside its
        60-minute time-out (R10, R17; doc/design_notes.md, whole receiver 1-3, 7, 10 and 11); the first
        cut's 15-minute target is missed (``signoff/pending``: budget-cpu).
    * - R8

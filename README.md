@@ -70,7 +70,10 @@ HOME: exit 0, SIGNOFF OPEN, 10 of 17 rows met (power, pd_current, amp_pm, chips,
 chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset), the seven others in
 `signoff/pending` (osc_settle missed at slow_cold, osc_shift missed at fast_hot, and the five rows
 whose bench is not built); 48 pytest cases passed; 2560 s of wall time on 8 cores. Its row figures
-(values.csv of the run) equal the signoff sim figures in the table; its CPU times are below.
+(values.csv of the run) equal the signoff sim figures in the table; its CPU times are below. A second
+CI run, on commit 8107d03 (notes and bench comments changed, the same cells and decks), gave the same
+row figures and exit 0 in 3149 s of wall time, with the host taking more of the machine: rx 2464 to
+2528 s of CPU, wake 237 to 241 s, pd 82 s.
 
 ### CPU time
 
@@ -90,7 +93,9 @@ of the whole receiver), which set the cost of a time point. signoff sim runs as 
 The rx runs were seven side by side on the eight cores (each got 91 to 95% of a core). The carrier
 costs about 0.5 s of CPU a MOS instance a microsecond (about 19,000 time points a microsecond, 2.65
 Newton iterations a point), about 1,900 s of rx at 94 instances; the rest is the 160 us without
-carrier at a largest step of 2 ns (doc/design_notes.md, whole receiver 7, 10 and 11).
+carrier at a largest step of 2 ns (doc/design_notes.md, whole receiver 7, 10 and 11). rx's CPU time
+moves by about a tenth with the machine's load (2134 to 2528 s over the two CI runs), across the
+plan's 2,400 s.
 
 ## Use
 
