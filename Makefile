@@ -19,7 +19,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist rtl sim corners mc test pytest signoff pending venv clean \
-        model layout drc lvs pex datasheet
+        model layout extract drc lvs pex datasheet
 
 all: netlist rtl
 
@@ -54,8 +54,21 @@ corners: netlist rtl venv
 	  done
 	done
 
+# A wider mismatch sweep than CI's, outside CI: the short benches at tt, MC_SAMPLES samples drawn from
+# SEED (signoff sim --seed), two runs at a time; min, max and mean of each figure by wur/mc.py into
+# build/mc/seed$(SEED)/summary.md (recorded in doc/crossings.md, "Mismatch sweep"). Fails on any failed run.
+# SCHEMATIC=1 (the default) simulates every cell from its schematic, as make crossings does; SCHEMATIC=0
+# takes the drawn cells' extracted netlists where signoff/wur.toml names them.
+MC_SAMPLES ?= 20
+MC_BENCHES ?= amp_loop start step
+SCHEMATIC ?= 1
 mc: netlist rtl venv
-	@echo "mismatch sweeps with a chosen seed are not built yet (signoff/pending: mismatch)"; exit 1
+	status=0
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml $(MC_BENCHES) --corner tt \
+	  --samples $(MC_SAMPLES) --seed $(SEED) $(if $(filter 1,$(SCHEMATIC)),--schematic) -j 2 \
+	  --out build/mc/seed$(SEED) || status=1
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m wur.mc build/mc/seed$(SEED) || status=1
+	exit $$status
 
 # ---- tests and sign-off ---------------------------------------------------------------------------
 test: pytest signoff pending
@@ -63,7 +76,7 @@ test: pytest signoff pending
 pytest: venv netlist rtl
 	$(PY) -m pytest -q tests
 
-signoff: netlist rtl venv
+signoff: netlist rtl venv layout extract
 	status=0
 	for cfg in $(CONFIGS); do
 	  echo "== signoff run $$cfg"
@@ -76,8 +89,52 @@ pending:
 	@cat signoff/pending
 
 # ---- parts of the specification not built yet: each fails plainly --------------------------------
-model layout drc lvs pex datasheet:
+model datasheet:
 	@echo "make $@: not built yet; see signoff/pending"; exit 1
 
 clean:
 	rm -rf build
+
+# ---- the drawn core: layout/core.tcl in Magic with the kit's generators; EXTBlock added after -------
+# (the kit's Magic rules write rppd without it); drc, lvs and pex of signoff/core.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := wur_det wur_amp
+
+layout: $(DRAWN:%=build/layout/%.gds)
+$(DRAWN:%=build/layout/%.gds) &: layout/core.tcl layout/extblock.py
+	mkdir -p build/layout/magic
+	rm -f $(DRAWN:%=build/layout/magic/%.gds)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null >build/layout/magic.log 2>&1 \
+	  || { cat build/layout/magic.log; exit 1; }
+	grep 'errors in Magic' build/layout/magic.log
+	for c in $(DRAWN); do
+	  klayout -zz -rd in=build/layout/magic/$$c.gds -rd out=build/layout/$$c.gds -r layout/extblock.py
+	done
+
+# The drawn cells' extracted netlists (capacitance only) as the benches of signoff/wur.toml simulate
+# them: Magic's netlist from `signoff extract`, parallel fingers and units merged (wur/reduce.py)
+extract: layout netlist venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff extract signoff/core.toml
+	for c in $(DRAWN); do
+	  $(PY) -m wur.reduce build/extracted/$$c.spice build/extracted/$$c.reduced.spice
+	done
+
+drc lvs pex: layout netlist
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run signoff/core.toml --only $@
+
+# The layout pictures of the datasheet (committed): make layout-png after a change of layout/core.tcl
+.PHONY: layout-png
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/layout/wur_det.gds \
+	  -rd png=doc/layout_det.png -rd px=1200 -r layout/plot.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd gds=build/layout/wur_amp.gds \
+	  -rd png=doc/layout_amp.png -rd px=900 -r layout/plot.py
+
+# ---- outside CI: each block's shortest bench at the specification's crossings ---------------------
+# (slow and cold with typical passives; fast and hot at 1.08 V; passives against transistors both ways):
+# wur/crossings.py makes each crossing's model header from the kit's corner libraries and runs amp_loop,
+# step, start and pd as signoff runs them, two at a time; figures and failures in
+# build/crossings/figures.csv (recorded in doc/crossings.md).
+.PHONY: crossings
+crossings: netlist rtl venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m wur.crossings --out build/crossings -j 2

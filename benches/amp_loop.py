@@ -6,7 +6,10 @@ temperature, params vdd and dvdd), SIGNOFF_NETLIST (the cells' .subckt netlists)
 The wur_amp .subckt is copied from SIGNOFF_NETLIST and every terminal of the feedback devices
 (FEEDBACK below) on the OTA output net VCTRL is moved to a new port TIAN_FB; the deck joins
 VCTRL (driver side a) to TIAN_FB (feedback side b) through the probe. The amplifier is biased by
-wur_bias, driven by wur_det and loaded by wur_osc; all four cells must be in the netlist.
+wur_bias, driven by wur_det and loaded by wur_osc. wur_amp and wur_det come from SIGNOFF_NETLIST (the
+core under test, extracted where drawn); wur_bias and wur_osc, which the core does not hold, are the
+bench's fixture: taken from SIGNOFF_NETLIST where it has them, else from their schematic netlists in
+build/xschem (FIXTURE), and the bench says which.
 Preset mode runs first; the listen mode's operating point is searched from the preset one (.nodeset).
 Per mode one ngspice run does three AC sweeps: voltage injection, current injection, and the closed
 loop (probe at 0 V, a current injected at VDET) for the gain VCTRL/VDET.
@@ -24,22 +27,29 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import logical_lines, put_kit_spiceinit  # noqa: E402
+from wur.netlist import logical_lines, op_fell_back, put_kit_spiceinit  # noqa: E402
 from wur.loopgain import band_edges, gain_at, phase_margin, tian_loop_gain, worst  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
 
 CELL = "wur_amp"
 OUT_NET = "VCTRL"                                   # OTA output net inside wur_amp
-FEEDBACK = ["CFB", "MPR1", "MPR2", "MSW", "MDM"]   # C_fb, pseudo-resistor, preset switch, its dummy
-MUST_MOVE = ["CFB", "MPR2", "MSW"]                  # each of these must have a terminal on OUT_NET
+VGND = "VX"                                         # the OTA's - input (virtual ground) inside wur_amp
+# The feedback network is every element with terminals on both VX and VCTRL (C_fb, the pseudo-resistor
+# pair, the preset switch and, on an extracted netlist, the wiring capacitance between them), found by
+# connection, not by name (an extracted netlist numbers its devices). At least these must be found:
+MUST_MOVE = {"cap_cmim": 1, "mos": 3}
 # DC aid: the virtual ground VX and the + input VP are held only by pseudo-resistors carrying fA to pA;
-# below ngspice's abstol (1 pA) their operating point is undefined and the solver lands in a latched
-# state at cold corners. 1 TOhm from VX to the feedback side and from VP to VREF (part of the feedback
-# and bias networks, so the loop stays broken at one point) defines it; it adds 1 pS, below the
-# pseudo-resistor's ~60 pS at tt, and puts a floor of ~0.7 Hz under the high-pass at cold corners.
-DC_AID = [("RDCAID1", "VX", "TIAN_FB"), ("RDCAID2", "VP", "VREF")]
-R_AID = "1e12"
-PORTS = {"wur_amp": 8, "wur_bias": 9, "wur_det": 8, "wur_osc": 11}
+# a DC solution there is undefined or unreachable for the solver (doc/design_notes.md, wur_amp 12 and
+# 14). A 1e15 H inductor from VX to the feedback side and from VP to VREF (part of the feedback and
+# bias networks, so the loop stays broken at one point) ties them at DC: the operating point is the
+# one the preset leaves (VX = VCTRL, VP = VREF), where the chip listens. In the AC runs the inductors
+# are open: 6e13 Ohm at 0.01 Hz, above the pseudo-resistors, and they resonate with C_fb at 0.01 Hz,
+# far under the band; the high-pass is the pseudo-resistors' and switches' own.
+DC_AID = [("LDCAID1", "VX", "TIAN_FB"), ("LDCAID2", "VP", "VREF")]
+R_AID = "1e15"
+PORTS = {"wur_amp": 8, "wur_bias": 10, "wur_det": 8, "wur_osc": 12}
+CORE = ("wur_amp", "wur_det")                       # must be in SIGNOFF_NETLIST
+FIXTURE = {"wur_bias": "build/xschem/wur_bias.spice", "wur_osc": "build/xschem/wur_osc.spice"}
 SWEEP = "dec 20 0.01 1e10"
 
 
@@ -67,6 +77,11 @@ def subckts(text):
     return res
 
 
+def device_lines(body):
+    """The instance lines of a .subckt body, sorted, without comments (for comparing two netlists)."""
+    return sorted(ln.strip() for ln in body if ln.strip() and not ln.lstrip().startswith("*"))
+
+
 def instance_nodes(tok):
     """Indices of the node tokens of one instance line (X, M, C, R, D, V, I, L)."""
     kind = tok[0][0].lower()
@@ -85,32 +100,34 @@ def instance_nodes(tok):
 
 
 def break_loop(ports, body):
-    """wur_amp copy with the feedback devices' terminals on OUT_NET moved onto TIAN_FB."""
+    """wur_amp copy with the VCTRL terminals of its feedback elements (every element with terminals on
+    both VX and VCTRL) moved onto TIAN_FB."""
     if OUT_NET.lower() not in [p.lower() for p in ports]:
         die("net %s is not a port of %s" % (OUT_NET, CELL))
-    found, moved, new = set(), {}, []
+    moved, kinds, new = {}, {"cap_cmim": 0, "mos": 0}, []
     for line in body:
         tok = line.split()
         if not tok or tok[0].startswith("*") or tok[0].startswith("."):
             new.append(line)
             continue
-        name = tok[0].upper()
-        base = name[1:] if name.startswith("X") else name
-        hit = [d for d in FEEDBACK if base == d or name == d]
-        if hit:
-            found.add(hit[0])
-            for i in instance_nodes(tok):
+        idx = instance_nodes(tok)
+        nodes = [tok[i].lower() for i in idx]
+        if VGND.lower() in nodes and OUT_NET.lower() in nodes:
+            for i in idx:
                 if tok[i].lower() == OUT_NET.lower():
                     tok[i] = "TIAN_FB"
-                    moved[hit[0]] = moved.get(hit[0], 0) + 1
+                    moved[tok[0]] = moved.get(tok[0], 0) + 1
+            low = line.lower()
+            if "cap_cmim" in low:
+                kinds["cap_cmim"] += 1
+            elif "sg13_lv_pmos" in low or "sg13_lv_nmos" in low:
+                kinds["mos"] += 1
             line = " ".join(tok)
         new.append(line)
-    missing = [d for d in FEEDBACK if d not in found]
-    if missing:
-        die("feedback device(s) %s not found in %s" % (" ".join(missing), CELL))
-    unmoved = [d for d in MUST_MOVE if d not in moved]
-    if unmoved:
-        die("feedback device(s) %s have no terminal on %s" % (" ".join(unmoved), OUT_NET))
+    short = [k for k, n in MUST_MOVE.items() if kinds[k] < n]
+    if short:
+        die("feedback network between %s and %s not found in %s: %s" % (
+            VGND, OUT_NET, CELL, ", ".join("%d %s of %d" % (kinds[k], k, MUST_MOVE[k]) for k in short)))
     nets = set()
     for line in new:
         tok = line.split()
@@ -125,10 +142,10 @@ def break_loop(ports, body):
     return [".subckt wur_amp_tian " + " ".join(ports) + " TIAN_FB"] + new + aid + [".ends wur_amp_tian"], moved
 
 
-def deck(mode, hdr, amp_file, net_file, stdcell, d, nodeset=""):
+def deck(mode, hdr, amp_file, net_files, stdcell, d, nodeset=""):
     preset = "{dvdd}" if mode == "preset" else "0"
     lines = ["* amp_loop %s mode: Tian probe at the OTA output of wur_amp" % mode,
-             ".include %s" % hdr, ".include %s" % net_file, ".include %s" % amp_file]
+             ".include %s" % hdr] + [".include %s" % n for n in net_files] + [".include %s" % amp_file]
     if stdcell:
         lines.append(".include %s" % stdcell)
     lines += ["vavdd avdd 0 {vdd}", "vdvdd dvdd 0 {dvdd}",
@@ -136,11 +153,11 @@ def deck(mode, hdr, amp_file, net_file, stdcell, d, nodeset=""):
               "vpd pd_in 0 0", "xbpd enb pd_in dvdd 0 sg13g2_buf_1",
               "vpre pre_in 0 %s" % preset, "xbpre preset pre_in dvdd 0 sg13g2_buf_1",
               "xinv en enb avdd 0 sg13g2_inv_1"]
-    lines += ["xbias avdd 0 en enb idet1 idet2 iosc vref pbias wur_bias",
+    lines += ["xbias avdd 0 en enb idet1 idet2 iosc vref nbias pbias wur_bias",
               "* detector drives VDET; its RF input sits at a 50-ohm source with no carrier",
               "rrf rfin 0 50", "xdet avdd 0 rfin vdet idet1 idet2 en enb wur_det",
-              "xosc avdd 0 vctrl iosc en enb tap4 tap3 tap2 tap1 tap0 wur_osc"]
-    lines += ["xamp avdd 0 vdet vctrl vref pbias preset enb tfb wur_amp_tian",
+              "xosc avdd 0 vctrl iosc pbias en enb tap4 tap3 tap2 tap1 tap0 wur_osc"]
+    lines += ["xamp avdd 0 vdet vctrl vref nbias preset enb tfb wur_amp_tian",
               "* Tian probe: series source from the OTA output (a = vctrl) to the feedback side (b = tfb),",
               "* shunt current into b; AC magnitudes switched between the runs",
               "vprobe tfb vctrl dc 0 ac 1", "iprobe 0 tfb dc 0 ac 0", "idet_ac 0 vdet dc 0 ac 0",
@@ -167,8 +184,23 @@ def main():
     except OSError as e:
         die("netlist can't be read: %s" % e)
     cells = subckts(text)
-    if CELL not in cells:
-        die("%s is not in %s" % (CELL, net))
+    for c in CORE:
+        if c not in cells:
+            die("%s is not in %s" % (c, net))
+    includes, source = [net], {}
+    for c, path in FIXTURE.items():
+        if c in cells:
+            source[c] = os.path.relpath(net)
+            continue
+        try:
+            fix = subckts(open(path).read())
+        except OSError as e:
+            die("%s is not in %s and its schematic netlist can't be read: %s" % (c, net, e))
+        if c not in fix:
+            die("%s is in neither %s nor %s" % (c, net, path))
+        cells[c] = fix[c]
+        includes.append(os.path.abspath(path))
+        source[c] = path + " (schematic fixture)"
     for c, n in PORTS.items():
         if c not in cells:
             die("%s is not in %s" % (c, net))
@@ -195,13 +227,16 @@ def main():
     for mode in ("preset", "listen"):
         path = os.path.join(d, "amp_loop_%s.sp" % mode)
         with open(path, "w") as f:
-            f.write(deck(mode, hdr, amp_file, net, stdcell, d, nodeset))
+            f.write(deck(mode, hdr, amp_file, includes, stdcell, d, nodeset))
         log = os.path.join(d, "amp_loop_%s.log" % mode)
         with open(log, "w") as lf:
             rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT, cwd=d)
         logtext = open(log).read()
         if rc != 0 or re.search(r"^\s*error", logtext, re.I | re.M):
             die("ngspice failed in %s mode (exit %d), see %s" % (mode, rc, log))
+        if op_fell_back(logtext):
+            die("%s mode: no DC operating point (gmin and source stepping failed; the pseudo-transient "
+                "fallback is not a solution), see %s" % (mode, log))
         try:
             rv = read_raw(os.path.join(d, "%s_v.raw" % mode))
             ri = read_raw(os.path.join(d, "%s_i.raw" % mode))
@@ -238,9 +273,19 @@ def main():
     except MeasureError as e:
         die(str(e))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("simulated: schematic transistors of %s from %s (%d MOS in the amplifier), loop opened at %s, moved: %s"
-          % (CELL, os.path.relpath(net), ndev, OUT_NET, " ".join("%s(%d)" % kv for kv in sorted(moved.items()))))
-    print("dc_aid: %s ohm from %s" % (R_AID, ", ".join("%s-%s" % (a, b) for _, a, b in DC_AID)))
+    kinds = []
+    for c in CORE:
+        try:
+            ref = subckts(open("build/xschem/%s.spice" % c).read()).get(c)
+        except OSError:
+            ref = None
+        same = ref is not None and device_lines(ref[1]) == device_lines(cells[c][1])
+        kinds.append("%s %s" % (c, "schematic" if same else "not the schematic (extracted)"))
+    print("simulated: %s from %s (%d MOS in the amplifier); %s; loop opened at %s, moved: %s"
+          % (", ".join(kinds), os.path.relpath(net), ndev,
+             "; ".join("%s from %s" % kv for kv in sorted(source.items())),
+             OUT_NET, " ".join("%s(%d)" % kv for kv in sorted(moved.items()))))
+    print("dc_aid: %s H from %s" % (R_AID, ", ".join("%s-%s" % (a, b) for _, a, b in DC_AID)))
     print("pm_listen_deg = %.2f" % res["listen"]["pm"])
     print("pm_preset_deg = %.2f" % res["preset"]["pm"])
     print("pm_deg = %.2f" % pm_w)

@@ -11,7 +11,7 @@ wur_afe (the four leaf cells), wur_xing (kit stdcells at the crossings). Three k
    the same again at reltol 3e-4 from the listening point (the VCTRL spread between the last two is
    printed as the point's precision). The amplifier's virtual ground VX and its + input VP are held
    only by pseudo-resistors carrying fA to pA, below the solver's current tolerance; a copy of
-   wur_amp with 1 TOhm from VX to VCTRL and from VP to VREF (DC_AID) defines the point (1 pS against
+   wur_amp with 0.1 TOhm from VX to VCTRL and from VP to VREF (DC_AID) defines the point (10 pS against
    about 60 pS of pseudo-resistor at tt). The aid is in these runs only.
 2. listen (15 us): the receiver as it is (no aid), PD and PRESET low from bench sources through 50 ohm
    into the kit buffers, started at that point: .nodeset of every node, .ic of VX and VP (the
@@ -42,7 +42,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import put_kit_spiceinit  # noqa: E402
+from wur.netlist import op_fell_back, put_kit_spiceinit  # noqa: E402
 from wur.packet import PD_FALL_S  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
@@ -55,7 +55,7 @@ AMP_PATH = "xafe.xamp"                               # instance path in benches/
 VCTRL, VREF = "xafe.vctrl", "xafe.vref"
 HELD = ("VX", "VP")                                  # wur_amp's nets held only by pseudo-resistors
 DC_AID = [("RDCAID1", "VX", "VCTRL"), ("RDCAID2", "VP", "VREF")]
-R_AID = "1e12"
+R_AID = "1e11"
 REFINE = "reltol=3e-4"                               # the third operating point's tolerance (1e-4 fails at slow_cold)
 TSTEP = "50n"                                        # print step of both transient decks, as wake.sp
 TMAX = "2n"                                          # largest time step of both decks, as wake.sp: the
@@ -203,6 +203,9 @@ def run(d, name, text):
     logtext = open(log).read()
     if rc != 0 or re.search(r"^\s*error", logtext, re.I | re.M):
         die("ngspice failed on %s (exit %d), see %s" % (name, rc, log))
+    if name.startswith("wake_dc") and op_fell_back(logtext):
+        die("%s: no DC operating point (gmin and source stepping failed; the pseudo-transient fallback "
+            "is not a solution), see %s" % (name, log))
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 

@@ -24,11 +24,14 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        starving device slows the ring (50 -> 25 counts at tt, -50 dBm); a logic that waits for a
        rise decides no chip at any corner.
      - serious
-     - Sign stated in the plan (fewer edges on "on"); the logic takes "on" as the direction of the
-       first departure from idle and never assumes it; oscillator current held between 0.25x and 4x.
-     - rx at tt (rows chips_tt, chips): the whole receiver with carrier-on chips slower; the logic's
-       Icarus bench has streams with counts falling and rising on carrier chips (tests/rtl).
-       The amplifier-plus-oscillator run stepping VDET by +1 mV is not built yet (pending).
+     - Sign stated in the plan; since R11 the control device is a PMOS and a carrier RAISES the ring's
+       frequency (more edges on "on"). The logic takes "on" as the direction of the first departure
+       from idle and never assumes it; the oscillator's current is held between a floor (about 0.3x)
+       and a ceiling (about 3.3x).
+     - rx at every corner (rows chips_tt, chips): the whole receiver, carrier-on chips now faster;
+       the logic's Icarus bench has streams with counts falling and rising on carrier chips
+       (tests/rtl); the step bench (VDET +1 mV through the amplifier and oscillator, signed
+       step_shift_pct_per_mv) at every corner.
    * - R2
      - The -60 dBm budget closed only at tt: 83 uV at fast_hot, integer counts, a 200-Hz
        high-pass sag, and a detector law that counted stage 1 twice.
@@ -101,8 +104,7 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - The settled frequency from the listening operating point (PD and PRESET low, pseudo-resistors
        settled), not from 400 us into the same run.
      - wake at every corner (row osc_settle) against the listening state's DC solution (see R13):
-       met at tt and fast_hot; at slow_cold the reference is not reproducible enough to decide, and
-       the row stands in ``signoff/pending``.
+       missed at every corner now (pending), the leakage shift of the listening point.
    * - S3
      - At -50 dBm and above the preamble search can lock one chip early with the sign inverted
        (sums ending at k read off,on,off,on with a larger raw difference).
@@ -149,7 +151,10 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        sensitivity to supply noise at the crossing are not simulated (the logic's DVDD power estimate
        must count them); the tap route's capacitance is part of the ring's node load, so f0 moves
        with the drawn route; the nodes start together at enable and rely on the odd loop to leave
-       the common mode (wake at every corner shows the ring running).
+       the common mode (wake at every corner shows the ring running). With R11 the port tables
+       changed again (wur_bias AVDD AVSS EN ENB IDET1 IDET2 IOSC VREF NBIAS PBIAS; wur_amp AVDD AVSS
+       VDET VCTRL VREF NBIAS PRESET ENB; wur_osc AVDD AVSS VCTRL IOSC PBIAS EN ENB TAP[4:0]): 88 MOS
+       instances, also with the drawn cells extracted (wur/reduce.py merges their fingers).
      - cpu_s and mos_count of every bench at every corner (README's CPU table, CI run); the CI wall
        time printed by .ci/run.
    * - R11
@@ -157,38 +162,58 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        cascode has no headroom, A0 14.5 dB and a closed-loop gain of 4 at fast_hot; the -50 dBm
        shift falls to 4.7% there against the 20% row.
      - serious
-     - Not fixed yet: a control rest level of 0.35 V or more at every corner with the chain's gain
-       kept (a unity-gain level shift with little spread, R20, or a PMOS control device).
-     - amp_loop at every corner (a0_db, gain_db), rx at fast_hot (row osc_shift, pending); the
-       amplifier-plus-oscillator VDET step is not built yet (pending: amp-step-run).
+     - Architecture change (recorded here, the plan's "Signal chain and its sign" otherwise
+       holds): the oscillator's control device is a PMOS (MCTL in wur_osc) and VREF its diode
+       replica from AVDD (MREP in wur_bias), so VCTRL rests at AVDD - Vsg: 0.72 / 0.91 / 1.11 V at
+       slow_cold / tt / fast_hot (amp_loop operating points), 0.35 V or more everywhere, with no
+       follower or level shift (R20). A carrier now raises the ring's frequency (R1). Failing cases
+       of the change: the OTA's pair must be NMOS at that common mode, and its PMOS loads leave the
+       pair about 0.2 V at fast_hot, where VREF is 0.21 V under AVDD; the control leg's ceiling
+       limiter sits in MCTL's drain (in the source it cost 26% of the gain), with a small gate (a
+       large one coupled into PBIAS and turned the amplifier's loop phase up); power-down needed a
+       header on the OTA, on the replica and a footer in the oscillator (1.2 uA at fast_hot
+       before; doc/design_notes.md, wur_amp 10 to 14, wur_osc 14, 15, wur_bias 5).
+     - amp_loop at every corner (a0_db, gain_db); the step bench (VDET +1 mV) at every corner; rx
+       at every corner (row osc_shift); pd at fast_hot.
    * - R12
      - The OTA is a five-transistor pair with a cascoded mirror load, not the specified current-mirror
        OTA.
      - moderate
-     - Not fixed yet (pending: budget-amp-gain).
-     - amp_loop at every corner, once rebuilt.
+     - The specified current-mirror OTA: NMOS pair MN1/MN2 into PMOS diodes MP1/MP2, mirrored 1:1 to
+       one output branch (MP4 sources, MP3 into the NMOS mirror MN3/MN4 sinks), the output's NMOS
+       side cascoded by a self-biased cascode (MN3C, MN4C). B = 1; tail 1 uA at tt.
+     - amp_loop at every corner (schematic, signoff sim): A0 49.2 / 51.3 / 39.6 dB, closed-loop
+       gain 25.4 / 25.5 / 24.3 dB, PM 103.7 / 107.1 / 105.0 deg (tt, slow_cold, fast_hot); on the
+       extracted core (signoff run of signoff/core.toml and signoff sim): A0 49.8 / 51.7 / 43.9 dB,
+       gain 25.4 / 25.5 / 24.9 dB, PM 103.3 / 106.4 / 103.6 deg. A0 at fast_hot stays under the
+       plan's 45 dB (pending: budget-amp-gain).
    * - R13
      - osc_settle has no settled reference: ngspice found no listening operating point for the whole
        receiver.
      - serious
-     - The listening state's DC solution (PRESET high, then low from that point, 1 TOhm aids at VX
-       and VP in the DC runs only) starts a 15-us listen deck of the whole receiver without XSPICE
-       (.ic on VX and VP, one ring node kicked); its frequency, by the same line fit, is the settled
-       reference. The error is the leakage shift through the pseudo-resistors (the preset release
-       moves VCTRL by 0 to 0.02 mV). The DC point is reproducible to 0.018 mV (tt), 0.098 mV
-       (slow_cold) and 0.006 mV (fast_hot) of VCTRL between two solver tolerances; past 0.2 mV the
-       bench would print the figure as undecided. Both decks run with a 2-ns largest step (the ring's
-       frequency otherwise moved with the solver's steps, up to 8%; doc/design_notes.md, whole
-       receiver 11). Open: at slow_cold VCTRL at 100 us sits 1.36 mV above its listening point, a
-       3.3% error against the 2% row.
-     - wake at every corner (row osc_settle): 0.77% at tt, 3.34% at slow_cold (missed, pending),
-       0.04% at fast_hot (signoff sim and the CI run of f799bf1, schematic).
+     - The listening state's DC solution (PRESET high, then low from that point, 0.1 TOhm aids at VX
+       and VP in the DC runs only; with 1 TOhm the point latched at slow_cold) starts a 15-us listen
+       deck of the whole receiver without XSPICE (.ic on VX and VP, one ring node kicked); its
+       frequency, by the same line fit, is the settled reference. The two errors, shown apart by
+       wake: the preset release moves VCTRL by 0.003 / 0.011 / 0.09 mV (tt / slow_cold / fast_hot,
+       vctrl_release_mv against vctrl_preset_mv); gate leakage through the pseudo-resistors moves the
+       listening point 5.9 / 4.1 / 1.5 mV under the preset's (vctrl_settled_mv against
+       vctrl_100_mv). The DC runs fail where ngspice could not solve the point and fell back to its
+       pseudo-transient (wur.netlist.op_fell_back). Both decks run with a 2-ns largest step.
+       Open (three attempts recorded in ``signoff/pending``): the leakage shift, from the input pair's
+       gate currents, which differ by 16% (doc/design_notes.md, wur_amp 14).
+     - wake at every corner (row osc_settle): 9.61 / 7.39 / 2.02% (signoff run, schematic; missed,
+       pending); the extracted core's figures in README.
    * - R14
      - High-pass 365 Hz at fast_hot against <= 100 Hz; noise at VDET 20.1 uV (detector) and 34.6 uV
        (amplifier) at tt against 15 uV for the chain.
      - moderate
-     - Not fixed yet (pending: budget-amp-highpass, budget-noise).
-     - amp_loop hp_hz at every corner; block .noise runs; per on the model (not built).
+     - High-pass: the pseudo-resistors' own conduction and the off switches' leakage set it, not the
+       pair's gate leakage (a 4x smaller pair changed nothing): pseudo-resistors 0.15u/12u with
+       wells on AVDD (reverse body bias), PMOS preset switches 0.3u/0.5u with wells on AVDD. Noise:
+       not rerun on the new amplifier (pending: budget-noise).
+     - amp_loop hp_hz: 0.29 / 0.012 / 76.7 Hz on the extracted core (tt, slow_cold, fast_hot;
+       0.32 / 0.016 / 72.5 Hz schematic); block .noise runs not rerun; per on the model (not built).
    * - R15
      - The four .sch files were written by a Python schematic writer as grids of labelled pins.
      - moderate
@@ -206,9 +231,11 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
    * - R17
      - rx's 40-minute target is below its own carrier's cost at the first cut's transistor count.
      - serious
-     - The transistor count is printed by the deck benches and wake (mos_count, 94 now); the
-       packet right after READY; rx minutes = 60.
-     - rx cpu_s at every corner and sample in CI (README).
+     - The transistor count is printed by the deck benches and wake (mos_count: 88 now, with the
+       drawn cells' parallel fingers and capacitor units merged into one instance each by
+       wur/reduce.py, which keeps the extracted circuit); the packet right after READY; rx
+       minutes = 60.
+     - rx cpu_s at every corner and sample (README): 2129 to 2282 s in the schematic signoff run.
    * - R18
      - The model's benches cost more than their budgets (agree on 8 chips about 45 CPU-minutes).
      - serious
@@ -224,5 +251,7 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
    * - R20
      - A follower ahead of the control device costs kappa and spreads with its Vgs over the corners.
      - serious
-     - To be kept when R11 is fixed: a unity-gain level shift with <= 0.1 V spread.
-     - The amplifier-plus-oscillator VDET step at every corner (not built yet).
+     - No follower or level shift: the control device is a PMOS whose rest bias is its own replica
+       (R11), so the ring's gain is MCTL's gm/I (1.84 / 1.97 / 1.51 %/mV in block runs at tt,
+       slow_cold, fast_hot) and VCTRL's rest level follows the replica, not a shifter.
+     - The step bench (VDET +1 mV, amplifier and oscillator with bias and detector) at every corner.

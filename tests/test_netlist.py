@@ -24,3 +24,16 @@ def test_kit_spiceinit_is_copied_and_a_missing_kit_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(MeasureError):
         put_kit_spiceinit(str(other))
+
+
+def test_op_fell_back_only_when_every_newton_method_failed():
+    from wur.netlist import op_fell_back
+    failed = ("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+              "Warning: True gmin stepping failed\nNote: Starting source stepping\n"
+              "Warning: source stepping failed\nNote: Transient op started\n"
+              "Note: Transient op finished successfully\n")
+    assert op_fell_back(failed)
+    assert not op_fell_back("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+    assert not op_fell_back("")
+    # a transient deck's own 'Transient op' note without failed stepping is not a failed DC point
+    assert not op_fell_back("Note: Transient op started\nNote: Transient op finished successfully\n")

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import os
+import re
 
 from . import MeasureError
 
@@ -27,3 +28,10 @@ def put_kit_spiceinit(d: str) -> None:
         with open(init) as src, open(os.path.join(d, ".spiceinit"), "w") as dst:
             dst.write(src.read())
     os.environ["PDK"] = "ihp-sg13g2"
+
+
+def op_fell_back(log: str) -> bool:
+    """True where an ngspice log shows that the DC operating point was not found by Newton, gmin or
+    source stepping and came from ngspice's last resort, the pseudo-transient ("Transient op"). That
+    point is where a ramp stopped, not a solution: nodes held by picoamperes are still moving there."""
+    return bool(re.search(r"source stepping failed", log)) and "Transient op" in log

@@ -27,7 +27,7 @@ N 480 80 3640 80 {lab=AVSS}
 T {beta multiplier core} 40 -760 0 0 0.3 0.3 {}
 T {start-up and power-down} -760 -760 0 0 0.3 0.3 {}
 T {outputs: PMOS copies of MPB; PBIAS to the amplifier} 900 -760 0 0 0.3 0.3 {}
-T {VREF: replica of the oscillator's MCTL} 2820 -760 0 0 0.3 0.3 {}
+T {VREF: PMOS replica of the oscillator's MCTL} 2820 -760 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 460 -600 0 0 {name=MPB w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPB: PMOS diode of the core; W/L = 0.5 puts 250 nA in
 moderate inversion (|Vgs| about 0.55 V) for a mirror that
@@ -40,7 +40,7 @@ N 40 -600 440 -600 {lab=PBIAS}
 N 240 -600 240 -550 {lab=PBIAS}
 N 240 -550 480 -550 {lab=PBIAS}
 N 480 -570 480 -500 {lab=PBIAS}
-N 480 -530 2820 -530 {lab=PBIAS}
+N 480 -530 2700 -530 {lab=PBIAS}
 C {lab_pin.sym} 860 -530 0 0 {name=l1 lab=PBIAS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 20 -600 0 1 {name=MPA w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MPA: copy of MPB feeding M1,
@@ -49,8 +49,8 @@ N 0 -700 0 -630 {lab=AVDD}
 N 0 -600 -20 -600 {lab=AVDD}
 N -20 -600 -20 -630 {lab=AVDD}
 N -20 -630 0 -630 {lab=AVDD}
-N 0 -570 0 -330 {lab=NG}
-C {lab_pin.sym} 0 -470 0 0 {name=l2 lab=NG}
+N 0 -570 0 -330 {lab=NBIAS}
+C {lab_pin.sym} 0 -470 0 0 {name=l2 lab=NBIAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 20 -300 0 1 {name=M1 w=4u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 T {M1: unit NMOS diode, W/L = 4 total:
 weak inversion at 250 nA (Vgs about
@@ -59,9 +59,9 @@ N 0 -270 0 80 {lab=AVSS}
 N 0 -300 -20 -300 {lab=AVSS}
 N -20 -300 -20 -270 {lab=AVSS}
 N -20 -270 0 -270 {lab=AVSS}
-N 40 -300 440 -300 {lab=NG}
-N 240 -300 240 -360 {lab=NG}
-N 240 -360 0 -360 {lab=NG}
+N 40 -300 440 -300 {lab=NBIAS}
+N 240 -300 240 -360 {lab=NBIAS}
+N 240 -360 0 -360 {lab=NBIAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -300 0 0 {name=M2 w=4u l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 T {M2: 8 x M1 (m copies share a
 draw, their sigma is that of the
@@ -112,8 +112,8 @@ N -220 -270 -220 80 {lab=AVSS}
 N -220 -300 -240 -300 {lab=AVSS}
 N -240 -300 -240 -270 {lab=AVSS}
 N -240 -270 -220 -270 {lab=AVSS}
-N 0 -360 -180 -360 {lab=NG}
-N -180 -360 -180 -300 {lab=NG}
+N 0 -360 -180 -360 {lab=NBIAS}
+N -180 -360 -180 -300 {lab=NBIAS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -480 -250 0 0 {name=MXR w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {MXR: holds X
 at AVSS while
@@ -157,11 +157,13 @@ N 1200 -630 1180 -630 {lab=AVDD}
 N 1140 -600 1140 -530 {lab=PBIAS}
 N 1180 -570 1180 -410 {lab=IDET2}
 N 1180 -470 1260 -470 {lab=IDET2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MDO w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MDO: IOSC source,
-1:1 copy of MPB,
-into the oscillator's
-NMOS diode} 1430 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -600 0 0 {name=MDO w=2u l=12u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MDO: IOSC, the ring's
+floor current: MPB's W
+at 3x its L (~85 nA at
+tt, a third of the
+control leg's rest
+current: floor f0/3)} 1430 -340 0 0 0.15 0.15 {}
 N 1420 -700 1420 -630 {lab=AVDD}
 N 1420 -600 1440 -600 {lab=AVDD}
 N 1440 -600 1440 -630 {lab=AVDD}
@@ -169,37 +171,27 @@ N 1440 -630 1420 -630 {lab=AVDD}
 N 1380 -600 1380 -530 {lab=PBIAS}
 N 1420 -570 1420 -410 {lab=IOSC}
 N 1420 -470 1500 -470 {lab=IOSC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -600 0 0 {name=MR w=1.43u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MR: replica feed: 0.375 x MPB = 93.75 nA, MCTL's rest
-share of the 125 nA control leg (the floor carries the rest);
-W trimmed from 1.5u, which read 5 percent high (narrow width)} 2910 -680 0 0 0.15 0.15 {}
-N 2860 -700 2860 -630 {lab=AVDD}
-N 2860 -600 2880 -600 {lab=AVDD}
-N 2880 -600 2880 -630 {lab=AVDD}
-N 2880 -630 2860 -630 {lab=AVDD}
-N 2820 -600 2820 -530 {lab=PBIAS}
-N 2860 -570 2860 -190 {lab=VREF}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -160 0 0 {name=MREP w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {MREP: replica of the
-oscillator's MCTL (same
-W/L, source at AVSS):
-its Vgs at 93.75 nA
-is VREF} 2870 -100 0 0 0.15 0.15 {}
-N 2820 -160 2820 -220 {lab=VREF}
-N 2820 -220 2860 -220 {lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -160 0 0 {name=MR w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -160 0 0 {name=l30 lab=NBIAS}
+T {MR: replica feed, 2u/4u
+on NBIAS (1/8 of M1's W/L):
+about 30 nA at tt; W/L 0.5
+so that it leaks little
+at fast_hot when off} 2870 -100 0 0 0.15 0.15 {}
 N 2860 -130 2860 80 {lab=AVSS}
 N 2860 -160 2880 -160 {lab=AVSS}
 N 2880 -160 2880 -130 {lab=AVSS}
 N 2880 -130 2860 -130 {lab=AVSS}
 N 2860 -400 3600 -400 {lab=VREF}
 C {sg13g2_pr/cap_cmim.sym} 3040 -160 0 1 {name=CVR model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-T {CVR: VREF filter, about
-0.6 pF against 1/gm(MREP)
-of about 370 kOhm: pole
-near 0.7 kHz, below the
-chip band} 3050 -100 0 0 0.15 0.15 {}
+T {CVR: VREF filter to
+AVDD (VREF is referred to
+AVDD), about 0.6 pF against
+1/gm(MREP) of about 160
+kOhm: pole near 1.7 kHz,
+below the chip band} 3050 -100 0 0 0.15 0.15 {}
 N 3040 -400 3040 -190 {lab=VREF}
-N 3040 -130 3040 80 {lab=AVSS}
+C {lab_pin.sym} 3040 -130 0 1 {name=l31 lab=AVDD}
 C {capa.sym} 800 -470 0 0 {name=CW1 value=4f m=1}
 T {CW1: wire-load
 estimate, 20 um,
@@ -212,7 +204,7 @@ T {CW2: wire-load
 estimate, 15 um,
 NG to M1, M2,
 MK, MS} 330 -160 0 0 0.15 0.15 {}
-N 320 -300 320 -240 {lab=NG}
+N 320 -300 320 -240 {lab=NBIAS}
 N 320 -180 320 80 {lab=AVSS}
 C {capa.sym} 400 -100 0 0 {name=CW3 value=1f m=1}
 T {CW3: wire-
@@ -255,5 +247,35 @@ estimate, 50 um
 to the amplifier} 3530 -100 0 0 0.15 0.15 {}
 N 3520 -400 3520 -190 {lab=VREF}
 N 3520 -130 3520 80 {lab=AVSS}
+C {opin.sym} 2700 -460 0 0 {name=p10 lab=NBIAS}
 C {opin.sym} 2700 -500 0 0 {name=p7 lab=PBIAS}
 N 2700 -530 2700 -500 {lab=PBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -640 0 0 {name=MPHR w=1u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2860 -700 2860 -670 {lab=AVDD}
+N 2860 -640 2880 -640 {lab=AVDD}
+N 2880 -640 2880 -670 {lab=AVDD}
+N 2880 -670 2860 -670 {lab=AVDD}
+C {lab_pin.sym} 2820 -640 0 0 {name=l32 lab=ENB}
+N 2860 -610 2860 -550 {lab=VRS}
+C {lab_pin.sym} 2860 -580 0 1 {name=l33 lab=VRS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -520 0 0 {name=MREP w=3.2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2860 -520 2880 -520 {lab=AVDD}
+C {lab_pin.sym} 2880 -520 0 1 {name=l34 lab=AVDD}
+N 2860 -490 2860 -190 {lab=VREF}
+N 2820 -520 2820 -470 {lab=VREF}
+N 2820 -470 2860 -470 {lab=VREF}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 -160 0 0 {name=MNVR w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3320 -400 3320 -190 {lab=VREF}
+C {lab_pin.sym} 3320 -130 0 1 {name=l35 lab=AVSS}
+C {lab_pin.sym} 3340 -160 0 1 {name=l36 lab=AVSS}
+N 3320 -160 3340 -160 {lab=AVSS}
+C {lab_pin.sym} 3280 -160 0 0 {name=l37 lab=ENB}
+T {MREP: replica of the oscillator's PMOS control device MCTL (same L, well on AVDD):
+its Vsg at MR's 30 nA sets VREF = AVDD - Vsg, MCTL's rest bias; 3.2u/1u, a fifth of
+MCTL's W (about 150 nA in MCTL at VCTRL = VREF, f0 near 5 MHz at tt); weak inversion} 2910 -690 0 0 0.15 0.15 {}
+T {MPHR: header, off in power-down
+(ENB): MREP then carries nothing} 2910 -610 0 0 0.12 0.12 {}
+T {MNVR: power-down: VREF to AVSS, so the
+amplifier's + input and cascode gates sit
+low (an NMOS gate at 1.1 V over a grounded
+channel leaked 15 nA at fast_hot)} 3150 -60 0 0 0.12 0.12 {}

@@ -17,8 +17,8 @@ C {ipin.sym} 1480 0 0 1 {name=p5 lab=IDET1}
 C {ipin.sym} 4030 0 0 1 {name=p6 lab=IDET2}
 C {ipin.sym} -1420 -300 0 0 {name=p7 lab=EN}
 C {ipin.sym} -1420 -400 0 0 {name=p8 lab=ENB}
-N -1500 -560 4960 -560 {lab=AVDD}
-N -1500 300 4960 300 {lab=AVSS}
+N -1500 -560 4760 -560 {lab=AVDD}
+N -1500 300 4760 300 {lab=AVSS}
 T {enable: EN and ENB (1 = off) both come from the level above (wur_afe), no local inverter:
 EN (AVDD when on, AVSS when off) is the stage-1 gate bias through R1;
 ENB drives the header MPH and the off pull-downs MOFF3, MOFF4} -1400 -530 0 0 0.25 0.25 {}
@@ -32,12 +32,6 @@ T {EN: stage-1 gate bias, AVDD when on;
 off, it holds R1's top and so M1's
 gate at AVSS} -760 -200 0 0 0.15 0.15 {}
 N -640 -260 -380 -260 {lab=RFIN}
-N -580 -260 -580 -240 {lab=RFIN}
-C {capa.sym} -580 -210 0 0 {name=CW1 value=10f m=1}
-T {CW1: wire-load estimate,
-50 um from pad to the
-two coupling caps} -570 -110 0 0 0.15 0.15 {}
-N -580 -180 -580 300 {lab=AVSS}
 N -470 -260 -470 -340 {lab=RFIN}
 N -470 -340 1970 -340 {lab=RFIN}
 N 1970 -340 1970 -260 {lab=RFIN}
@@ -55,13 +49,10 @@ C {sg13g2_pr/rppd.sym} 600 -170 2 0 {name=R1 w=0.5e-6 l=190e-6 b=0 m=1 body=AVSS
 T {R1: ~100 kOhm gate bias from EN: RF loss
 small against the coil (reflects
 ~25 Ohm series), thermal noise
-40 nV/rtHz, tau with 170 fF ~ 17 ns} 360 -110 0 0 0.15 0.15 {}
-N 700 -260 700 -200 {lab=G1}
-C {capa.sym} 700 -170 0 0 {name=CW2 value=2f m=1}
-T {CW2: wire-
-load estimate,
-10 um} 710 -120 0 0 0.15 0.15 {}
-N 700 -140 700 300 {lab=AVSS}
+40 nV/rtHz, tau with 170 fF ~ 17 ns;
+drawn as 19 straight 10-um segments
+in series, joined on Metal1: no bend,
+so b=0 and l is their sum} 360 -110 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -260 0 0 {name=M1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1: stage-1 self-mixing follower:
 W/L 16 keeps 1 uA in weak inversion
@@ -97,12 +88,6 @@ N 1020 90 1020 300 {lab=AVSS}
 N 1020 60 1040 60 {lab=AVSS}
 N 1040 60 1040 90 {lab=AVSS}
 N 1040 90 1020 90 {lab=AVSS}
-N 1380 0 1380 30 {lab=IDET1}
-C {capa.sym} 1380 60 0 0 {name=CW6 value=10f m=1}
-T {CW6: wire-load
-estimate, 50 um
-from the bias cell} 1390 110 0 0 0.15 0.15 {}
-N 1380 90 1380 300 {lab=AVSS}
 N 820 -120 3050 -120 {lab=VS1}
 C {lab_pin.sym} 1620 -120 0 0 {name=l6 lab=VS1}
 N 1640 -120 1640 30 {lab=VS1}
@@ -115,11 +100,6 @@ source: 0.4 kOhm at
 envelope pole
 gm/C ~ 10 MHz} 1650 110 0 0 0.15 0.15 {}
 N 1640 90 1640 300 {lab=AVSS}
-N 1780 -120 1780 30 {lab=VS1}
-C {capa.sym} 1780 60 0 0 {name=CW4 value=3f m=1}
-T {CW4: wire-load
-estimate, 15 um} 1790 110 0 0 0.15 0.15 {}
-N 1780 90 1780 300 {lab=AVSS}
 N 1960 -120 1960 30 {lab=VS1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 60 0 0 {name=MOFF3 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 60 0 0 {name=l7 lab=ENB}
@@ -142,14 +122,8 @@ C {sg13g2_pr/rppd.sym} 3050 -170 2 0 {name=R2 w=0.5e-6 l=190e-6 b=0 m=1 body=AVS
 T {R2: ~100 kOhm: biases stage 2
 from stage 1's output so the
 shifts add; same RF loss and
-noise as R1} 2810 -90 0 0 0.15 0.15 {}
+noise as R1; drawn as R1} 2810 -90 0 0 0.15 0.15 {}
 N 3050 -140 3050 -120 {lab=VS1}
-N 3150 -260 3150 -200 {lab=G2}
-C {capa.sym} 3150 -170 0 0 {name=CW3 value=2f m=1}
-T {CW3: wire-
-load estimate,
-10 um} 3160 -120 0 0 0.15 0.15 {}
-N 3150 -140 3150 300 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3350 -260 0 0 {name=M2 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M2: stage-2 follower, same
 as M1 so both shifts follow
@@ -177,12 +151,6 @@ N 3570 90 3570 300 {lab=AVSS}
 N 3570 60 3590 60 {lab=AVSS}
 N 3590 60 3590 90 {lab=AVSS}
 N 3590 90 3570 90 {lab=AVSS}
-N 3930 0 3930 30 {lab=IDET2}
-C {capa.sym} 3930 60 0 0 {name=CW7 value=10f m=1}
-T {CW7: wire-load
-estimate, 50 um
-from the bias cell} 3940 110 0 0 0.15 0.15 {}
-N 3930 90 3930 300 {lab=AVSS}
 N 3370 -120 4600 -120 {lab=VDET}
 N 4190 -120 4190 30 {lab=VDET}
 C {sg13g2_pr/cap_cmim.sym} 4190 60 0 0 {name=CS2 w=18e-6 l=18e-6 m=1 model=cap_cmim spiceprefix=X}
@@ -192,13 +160,6 @@ as CS1; the
 amplifier's C_in
 adds to it} 4200 110 0 0 0.15 0.15 {}
 N 4190 90 4190 300 {lab=AVSS}
-N 4330 -120 4330 30 {lab=VDET}
-C {capa.sym} 4330 60 0 0 {name=CW5 value=5f m=1}
-T {CW5: wire-load
-estimate, 25 um
-to the amplifier's
-C_in} 4340 110 0 0 0.15 0.15 {}
-N 4330 90 4330 300 {lab=AVSS}
 N 4510 -120 4510 30 {lab=VDET}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4490 60 0 0 {name=MOFF4 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4470 60 0 0 {name=l11 lab=ENB}
@@ -209,7 +170,7 @@ N 4510 90 4510 300 {lab=AVSS}
 N 4510 60 4530 60 {lab=AVSS}
 N 4530 60 4530 90 {lab=AVSS}
 N 4530 90 4510 90 {lab=AVSS}
-N 820 -420 4960 -420 {lab=NDD}
+N 820 -420 4760 -420 {lab=NDD}
 C {lab_pin.sym} 1000 -420 0 1 {name=l12 lab=NDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -490 0 0 {name=MPH w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2580 -490 0 0 {name=l13 lab=ENB}
@@ -232,10 +193,3 @@ detector lost 20% of its
 step and detuned the
 match)} 4770 -300 0 0 0.15 0.15 {}
 N 4760 -330 4760 300 {lab=AVSS}
-N 4960 -420 4960 -390 {lab=NDD}
-C {capa.sym} 4960 -360 0 0 {name=CW10 value=3f m=1}
-T {CW10: wire-load
-estimate, 15 um
-to both follower
-drains} 4970 -300 0 0 0.15 0.15 {}
-N 4960 -330 4960 300 {lab=AVSS}

@@ -6,74 +6,42 @@ S {}
 E {}
 C {iopin.sym} -3100 -660 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -3100 -20 0 1 {name=p2 lab=AVSS}
-C {ipin.sym} -940 -200 0 0 {name=p3 lab=VCTRL}
+C {ipin.sym} -940 -560 0 0 {name=p3 lab=VCTRL}
 C {ipin.sym} -2540 -390 0 0 {name=p4 lab=IOSC}
+C {ipin.sym} -940 -410 0 0 {name=p8 lab=PBIAS}
 C {ipin.sym} -3020 -420 0 0 {name=p5 lab=EN}
 C {ipin.sym} -3020 -340 0 0 {name=p7 lab=ENB}
 C {opin.sym} 4380 -215 0 0 {name=p6 lab=TAP[4:0]}
 N -3100 -660 4010 -660 {lab=AVDD}
 N -3100 -20 4200 -20 {lab=AVSS}
 T {wur_osc: five-stage current-starved ring oscillator with its control leg, floor, ceiling, power-down switches; its five nodes are the taps} -3100 -1000 0 0 0.6 0.6 {}
-T {VCTRL is the gate of MCTL (2u/2u, weak inversion), the one NMOS starving device. I(MCTL) + I(MFL) (93.75 + 31.25 nA at rest) flows through MCC and MPM into the PMOS diode MPD;
-PB starves each stage's PMOS (MPS, 2.4 x MPD) and, through MPN and the diode MNB, each stage's NMOS (MNS, 4.7 x MNB): about 300 nA a stage at rest; f0 = 5.34 MHz at tt
-(wake, schematic), the node loaded by the next stage, 1 fF of stage route, 4 fF of tap route and the logic's first stdcell input.
-f follows I(MCTL) + I(MFL), so df/f = 0.75 gm/I of MCTL at rest (2.3 %/mV at tt in a block run of the first cut's ring; not rerun on this one). MCTL's rest current is set by VREF, its diode replica in wur_bias.
-Floor: MFL, a fixed mirror of IOSC in parallel with MCTL (0.25 x rest current at any VCTRL). Ceiling: MPM in series under MPD, its gate VCP from the replica stack MPC1/MPC2
-at 1/8 of MPD's W/L fed about 64 nA: the leg saturates near 3.7 x rest (f = 4 f0) without degenerating MCTL (a series NMOS limiter at its source would have cost 20 percent of the gain).
-MCC (gate IOSC, a stacked diode) holds MCTL's drain near VREF, where its replica sits: this kit's NMOS read 25 to 40 percent more current at 0.7 V drain than at 0.2 V.
+T {VCTRL is the gate of MCTL (16u/1u PMOS, weak inversion), the control device; it sources the control current through the limiter MLIM into the NMOS
+diode MNB, together with the floor current IOSC from wur_bias. MNB's gate line (IOSC) starves each stage's NMOS (MNS, 1:2 of MNB) and, through MNP into the
+PMOS diode MPD, each stage's PMOS (MPS, 1:1 of MPD); f0 = 4.83 MHz at tt (block run, schematic). A carrier lowers VCTRL (the amplifier inverts), so it RAISES
+the frequency; the logic takes the sign from the preamble.
+f follows I(MCTL) + IOSC, so df/f = (I_MCTL / I_total) gm/I of MCTL at rest: 1.84 %/mV at tt, 1.45 %/mV at fast_hot (block runs, schematic).
+MCTL's rest current is set by VREF = AVDD - Vsg of its replica MREP in wur_bias; VCTRL rests at VREF, at least 0.7 V at every corner, so the amplifier's
+output stage has room.
+Floor: IOSC (a third of the control leg's rest current) flows whatever VCTRL does: f >= 0.31 f0. Ceiling: MLIM, a PMOS on wur_bias's PBIAS in MCTL's
+drain, saturates near 4 x the control leg's rest current (f <= 3.3 f0, block runs); below that it is a cascode: MCTL's source stays on AVDD, so
+the limiter costs no gain by degeneration (a source limiter cost about 25 percent).
 EN and its complement ENB (1 = off) both come from wur_afe: no local inverter. EN gates the pull-up MPBU, ENB the five node pull-downs MNR0..MNR4.
 Taps: the ring's nodes TAP[0..4] themselves, each loaded by its route (CWT, 4 fF) and the logic's first stdcell input, the crossing into DVDD; tap buffers
 inside the cell gave only fast edges (design review R10). Each node also drives the next stage's gates only, so the five loads are equal.
-EN low (ENB high): PB at AVDD (every PMOS starving device off); all five nodes and so every TAP low (MNR0..MNR4); with no bias current IOSC, NO1, NB, CTLD
-sit at AVSS through their diodes and VCM, VCP near AVDD; each node's path to AVDD holds its off starving PMOS MPS. At EN the nodes rise together from
-AVSS and the ring's odd loop leaves that common mode within a few stage delays.
-Wire loads CW*: 0.2 fF per um of route, estimates until layout. The reason for each size is listed under its column, below AVSS.} -3100 -930 0 0 0.3 0.3 {}
+EN low (ENB high): PB at AVDD (every PMOS starving device off); VCTRL at AVDD (wur_amp) and PBIAS at AVDD (wur_bias), so MCTL and MLIM are off; with no
+floor current IOSC sits at AVSS through MNB; all five nodes and so every TAP low (MNR0..MNR4). At EN the nodes rise together from AVSS and the ring's
+odd loop leaves that common mode within a few stage delays.} -3100 -930 0 0 0.3 0.3 {}
 T {Enable inputs EN and ENB (both from wur_afe)} -3080 40 0 0 0.3 0.3 {}
 T {EN (1 = on): gate of the PMOS pull-up MPBU} -3080 80 0 0 0.2 0.2 {}
 T {ENB (1 = off): gates of the node pull-downs MNR0..MNR4} -3080 112 0 0 0.2 0.2 {}
 T {CW9 4f: wire-load estimate, 20 um of ENB} -3080 144 0 0 0.2 0.2 {}
-T {IOSC input diodes} -2560 40 0 0 0.3 0.3 {}
-T {MNIO1 4u/2u x2: IOSC diode, the same device as M1 in wur_bias (Vgs about 0.16 V at 250 nA):
-gate line of the floor and of the ceiling's replica} -2560 80 0 0 0.2 0.2 {}
-T {MNIO2 4u/1u x2: stacked diode: IOSC = NO1 + Vgs, about 0.33 V, the gate of the cascodes MCC and MNCC} -2560 112 0 0 0.2 0.2 {}
-T {CW4 2f: wire-load estimate, 10 um of IOSC inside the cell} -2560 172 0 0 0.2 0.2 {}
-T {CW5 2f: wire-load estimate, 10 um of NO1} -2560 192 0 0 0.2 0.2 {}
-T {Ceiling replica MPC1/MPC2/MNCC/MNCS -> VCP} -1640 40 0 0 0.3 0.3 {}
-T {MPC1 0.5u/0.5u: ceiling replica of MPD at 1/8 of its W/L} -1640 80 0 0 0.2 0.2 {}
-T {MPC2 0.5u/0.5u: ceiling replica of MPM (same body effect: bulk at AVDD, source one Vsg down):
-VCP = AVDD - 2 Vsg at 1 uA density} -1640 100 0 0 0.2 0.2 {}
-T {MNCC 0.5u/0.25u: cascode of MNCS (W/L 2, near the current density of MNIO2):
-holds MNCS's drain near NO1 as in the IOSC diode} -1640 132 0 0 0.2 0.2 {}
-T {MNCS 2.7u/2u: ceiling replica current, about 64 nA: 2u gave 44 nA and a ceiling of 2.6x,
-3.2u gave 78 nA and 4.6x} -1640 164 0 0 0.2 0.2 {}
-T {CW8 1f: wire-load estimate, 5 um of VCP} -1640 256 0 0 0.2 0.2 {}
-T {Control leg: MPD diode, MPM ceiling, MCC cascode, MCTL (VCTRL) with the floor MFL} -960 40 0 0 0.3 0.3 {}
-T {MPD 2u/0.5u x2: PMOS diode of the control current (125 nA at rest), W/L = 8 for a low Vsg (0.30 V)
-so that two Vsg fit under AVDD at slow_cold} -960 80 0 0 0.2 0.2 {}
-T {MPM 2u/0.5u x2: ceiling: in series with MPD; saturates when the leg reaches about 8 x the replica current
-(3.7 x rest at tt, where f reaches 4 f0); below that a near-zero drop} -960 112 0 0 0.2 0.2 {}
-T {MCC 4u/1u: cascode, half of MNIO2 at half its current: holds CTLD near NO1, about VREF,
-so MCTL sees its replica's drain voltage} -960 144 0 0 0.2 0.2 {}
-T {MCTL 2u/2u: the VCTRL starving device: W/L = 1 keeps its quiescent 93.75 nA in weak inversion
-(gm/I = 29 /V at tt); VCTRL is its gate only; same W/L as MREP in wur_bias} -960 176 0 0 0.2 0.2 {}
-T {MFL 1.34u/2u: floor: 31.25 nA = 0.25 x the leg's rest current whatever VCTRL does;
-W/L 1/8 of the IOSC diode read 0.75 of that (narrow width), so W = 1.34u} -960 208 0 0 0.2 0.2 {}
-T {MPBU 0.3u/0.5u: power-down: PB to AVDD (all PMOS starving devices, MPM off)} -960 240 0 0 0.2 0.2 {}
-T {CW1 6f: wire-load estimate, 30 um, PB along the ring} -960 260 0 0 0.2 0.2 {}
-T {CW3 2f: wire-load estimate, 10 um of VCTRL} -960 280 0 0 0.2 0.2 {}
-T {CW6 1f: wire-load estimate, 5 um of CTLD} -960 300 0 0 0.2 0.2 {}
-T {CW7 1f: wire-load estimate, 5 um of CD} -960 320 0 0 0.2 0.2 {}
-T {Bias lines: PB (MPD's gate) and NB (MPN into MNB)} -260 40 0 0 0.3 0.3 {}
-T {MPN 2u/0.5u: half of MPD: 62.5 nA into the NMOS diode MNB} -260 80 0 0 0.2 0.2 {}
-T {MNB 0.5u/0.5u: NMOS diode of the ring's NMOS starving devices (1:4)} -260 100 0 0 0.2 0.2 {}
-T {CW2 6f: wire-load estimate, 30 um, NB along the ring} -260 152 0 0 0.2 0.2 {}
 T {Stage 0: TAP[4] -> TAP[0]} 460 40 0 0 0.3 0.3 {}
-T {MPS0 1u/0.37u x7: PMOS starving device, about 2.4 x MPD's W/L (about 300 nA at rest, sets f0 = 5.3 MHz
-with the node load; x6 gave 4.3 MHz once the tap route loaded the node) at short L: less drain charge shared into the node at each edge} 460 80 0 0 0.2 0.2 {}
+T {MPS0 1u/0.37u x7: PMOS starving device, 1:1 copy of MPD (its share of the leg, about 200 nA at rest at tt,
+sets f0 with MNS): charges the node} 460 80 0 0 0.2 0.2 {}
 T {MPW0 0.6u/0.2u: switching PMOS (ring sized for f0 near 5 MHz at tt); its gate and the NMOS's
 set most of the next node's load} 460 112 0 0 0.2 0.2 {}
 T {MNW0 0.3u/0.2u: switching NMOS} 460 144 0 0 0.2 0.2 {}
-T {MNS0 2.35u/0.5u: NMOS starving device, 4.7 x MNB (about 295 nA at rest, sets f0 with MPS, grown with it): discharges the node} 460 164 0 0 0.2 0.2 {}
+T {MNS0 2.35u/0.5u: NMOS starving device, one unit of MNB (half the leg's current; sets f0 with MPS): discharges the node} 460 164 0 0 0.2 0.2 {}
 T {CWR0 1f: wire-load estimate, 5 um, stage to stage}
 T {MNR0 0.15u/0.5u: power-down: TAP[0] low (as MNR1)} 460 288 0 0 0.2 0.2 {} 460 308 0 0 0.2 0.2 {}
 T {CWT0 4f: wire-load estimate, 20 um of tap route to the logic's first stdcell} 460 328 0 0 0.2 0.2 {}
@@ -97,147 +65,46 @@ N -3020 -340 -2800 -340 {lab=ENB}
 C {lab_pin.sym} -2900 -340 0 1 {name=l2 lab=ENB}
 C {capa.sym} -2800 -310 0 0 {name=CW9 value=4f m=1}
 N -2800 -280 -2800 -20 {lab=AVSS}
-N -2540 -390 -880 -390 {lab=IOSC}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2200 -300 0 0 {name=MNIO2 w=4u l=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-N -2180 -390 -2180 -330 {lab=IOSC}
-N -2220 -300 -2240 -300 {lab=IOSC}
-N -2240 -300 -2240 -360 {lab=IOSC}
-N -2240 -360 -2180 -360 {lab=IOSC}
-N -2180 -270 -2180 -190 {lab=NO1}
-C {sg13g2_pr/sg13_lv_nmos.sym} -2200 -160 0 0 {name=MNIO1 w=4u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-N -2220 -160 -2240 -160 {lab=NO1}
-N -2240 -160 -2240 -220 {lab=NO1}
-N -2240 -220 -2180 -220 {lab=NO1}
-N -2180 -130 -2180 -20 {lab=AVSS}
-N -2180 -300 -2140 -300 {lab=AVSS}
-N -2140 -300 -2140 -160 {lab=AVSS}
-N -2180 -160 -2140 -160 {lab=AVSS}
-N -2140 -160 -2140 -130 {lab=AVSS}
-N -2140 -130 -2180 -130 {lab=AVSS}
-N -2180 -240 -2100 -240 {lab=NO1}
-N -2100 -240 -2100 -100 {lab=NO1}
-N -2100 -100 -700 -100 {lab=NO1}
-C {lab_pin.sym} -2100 -170 0 1 {name=l3 lab=NO1}
-N -2100 -240 -2020 -240 {lab=NO1}
-C {capa.sym} -2020 -210 0 0 {name=CW5 value=2f m=1}
-N -2020 -180 -2020 -20 {lab=AVSS}
-N -1960 -390 -1960 -360 {lab=IOSC}
-C {capa.sym} -1960 -330 0 0 {name=CW4 value=2f m=1}
-N -1960 -300 -1960 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -560 0 0 {name=MPC1 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -1480 -660 -1480 -590 {lab=AVDD}
-N -1480 -560 -1450 -560 {lab=AVDD}
-N -1450 -560 -1450 -590 {lab=AVDD}
-N -1450 -590 -1480 -590 {lab=AVDD}
-N -1480 -530 -1480 -490 {lab=VCM}
-N -1480 -510 -1540 -510 {lab=VCM}
-N -1540 -510 -1540 -560 {lab=VCM}
-N -1540 -560 -1520 -560 {lab=VCM}
-C {sg13g2_pr/sg13_lv_pmos.sym} -1500 -460 0 0 {name=MPC2 w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-N -1480 -460 -1450 -460 {lab=AVDD}
-N -1450 -460 -1450 -560 {lab=AVDD}
-N -1480 -430 -1480 -370 {lab=VCP}
-N -1480 -410 -1540 -410 {lab=VCP}
-N -1540 -410 -1540 -460 {lab=VCP}
-N -1540 -460 -1520 -460 {lab=VCP}
-N -1480 -410 -860 -410 {lab=VCP}
-N -860 -410 -860 -460 {lab=VCP}
-N -860 -460 -820 -460 {lab=VCP}
-C {lab_pin.sym} -1000 -410 0 1 {name=l6 lab=VCP}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1500 -340 0 0 {name=MNCC w=0.5u l=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -1580 -390 -1580 -340 {lab=IOSC}
-N -1580 -340 -1520 -340 {lab=IOSC}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1500 -250 0 0 {name=MNCS w=2.7u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -1480 -310 -1480 -280 {lab=VCS}
-C {lab_pin.sym} -1480 -295 0 1 {name=l7 lab=VCS}
-N -1600 -100 -1600 -250 {lab=NO1}
-N -1600 -250 -1520 -250 {lab=NO1}
-N -1480 -220 -1480 -130 {lab=AVSS}
-N -1480 -130 -1480 -20 {lab=AVSS}
-N -1480 -340 -1440 -340 {lab=AVSS}
-N -1440 -340 -1440 -130 {lab=AVSS}
-N -1480 -250 -1440 -250 {lab=AVSS}
-N -1440 -130 -1480 -130 {lab=AVSS}
-N -1120 -410 -1120 -360 {lab=VCP}
-C {capa.sym} -1120 -330 0 0 {name=CW8 value=1f m=1}
-N -1120 -300 -1120 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -560 0 0 {name=MPD w=2u l=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+N -2540 -390 -780 -390 {lab=IOSC}
+N -860 -410 -860 -460 {lab=PBIAS}
+N -860 -460 -820 -460 {lab=PBIAS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -560 0 0 {name=MCTL w=16u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -780 -660 -780 -590 {lab=AVDD}
 N -780 -560 -750 -560 {lab=AVDD}
 N -750 -560 -750 -590 {lab=AVDD}
 N -750 -590 -780 -590 {lab=AVDD}
-N -780 -530 -780 -490 {lab=PB}
-N -780 -510 -840 -510 {lab=PB}
-N -840 -510 -840 -560 {lab=PB}
-N -840 -560 -820 -560 {lab=PB}
-N -840 -560 -840 -620 {lab=PB}
-N -840 -620 3500 -620 {lab=PB}
+N -780 -530 -780 -490 {lab=CS}
+N -420 -620 3500 -620 {lab=PB}
 C {lab_pin.sym} -500 -620 0 1 {name=l13 lab=PB}
-C {sg13g2_pr/sg13_lv_pmos.sym} -800 -460 0 0 {name=MPM w=2u l=0.5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
 N -780 -460 -750 -460 {lab=AVDD}
 N -750 -460 -750 -560 {lab=AVDD}
-N -780 -430 -780 -370 {lab=CD}
-N -780 -400 -500 -400 {lab=CD}
-C {lab_pin.sym} -700 -400 0 1 {name=l14 lab=CD}
-C {capa.sym} -500 -370 0 0 {name=CW7 value=1f m=1}
-N -500 -340 -500 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -340 0 0 {name=MCC w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -880 -390 -880 -340 {lab=IOSC}
-N -880 -340 -820 -340 {lab=IOSC}
-N -780 -340 -750 -340 {lab=AVSS}
-N -750 -340 -750 -200 {lab=AVSS}
-N -780 -310 -780 -230 {lab=CTLD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -800 -200 0 0 {name=MCTL w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N -780 -200 -750 -200 {lab=AVSS}
 N -750 -200 -750 -170 {lab=AVSS}
 N -750 -170 -780 -170 {lab=AVSS}
 N -780 -170 -780 -20 {lab=AVSS}
-N -940 -200 -820 -200 {lab=VCTRL}
-N -900 -200 -900 -180 {lab=VCTRL}
-C {capa.sym} -900 -150 0 0 {name=CW3 value=2f m=1}
-N -900 -120 -900 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -680 -200 0 0 {name=MFL w=1.34u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -780 -260 -560 -260 {lab=CTLD}
-N -660 -260 -660 -230 {lab=CTLD}
-C {lab_pin.sym} -720 -260 0 1 {name=l15 lab=CTLD}
-N -700 -200 -700 -100 {lab=NO1}
-N -660 -170 -660 -20 {lab=AVSS}
-N -660 -200 -630 -200 {lab=AVSS}
-N -630 -200 -630 -170 {lab=AVSS}
-N -630 -170 -660 -170 {lab=AVSS}
-C {capa.sym} -560 -230 0 0 {name=CW6 value=1f m=1}
-N -560 -200 -560 -20 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -620 -560 0 0 {name=MPBU w=0.3u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -600 -660 -600 -590 {lab=AVDD}
 N -600 -560 -570 -560 {lab=AVDD}
 N -570 -560 -570 -590 {lab=AVDD}
 N -570 -590 -600 -590 {lab=AVDD}
-N -600 -530 -600 -510 {lab=PB}
-N -600 -510 -780 -510 {lab=PB}
 C {lab_pin.sym} -640 -560 0 0 {name=l16 lab=EN}
 N -420 -620 -420 -590 {lab=PB}
 C {capa.sym} -420 -560 0 0 {name=CW1 value=6f m=1}
 N -420 -530 -420 -20 {lab=AVSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -560 0 0 {name=MPN w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -560 0 0 {name=MPD w=1u l=0.37u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
 N -240 -620 -240 -560 {lab=PB}
 N -240 -560 -220 -560 {lab=PB}
 N -180 -660 -180 -590 {lab=AVDD}
 N -180 -560 -150 -560 {lab=AVDD}
 N -150 -560 -150 -590 {lab=AVDD}
 N -150 -590 -180 -590 {lab=AVDD}
-N -180 -530 -180 -150 {lab=NB}
-C {lab_pin.sym} -180 -500 0 1 {name=l17 lab=NB}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 -120 0 0 {name=MNB w=0.5u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N -180 -170 -240 -170 {lab=NB}
-N -240 -170 -240 -120 {lab=NB}
-N -240 -120 -220 -120 {lab=NB}
-N -240 -120 -240 -60 {lab=NB}
-N -240 -60 3500 -60 {lab=NB}
-N -180 -90 -180 -20 {lab=AVSS}
+N -180 -530 -180 -150 {lab=PB}
+C {lab_pin.sym} -180 -500 0 1 {name=l17 lab=PB}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 -120 0 0 {name=MNP w=2.35u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -240 -120 -220 -120 {lab=IOSC}
+N -240 -120 -240 -60 {lab=IOSC}
+N -240 -60 3500 -60 {lab=IOSC}
 N -180 -120 -150 -120 {lab=AVSS}
-N -150 -120 -150 -90 {lab=AVSS}
-N -150 -90 -180 -90 {lab=AVSS}
-N -180 -450 40 -450 {lab=NB}
 C {capa.sym} 40 -420 0 0 {name=CW2 value=6f m=1}
 N 40 -390 40 -20 {lab=AVSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -560 0 0 {name=MPS0 w=1u l=0.37u ng=1 m=7 model=sg13_lv_pmos spiceprefix=X}
@@ -266,8 +133,8 @@ N 520 -120 560 -120 {lab=AVSS}
 N 560 -120 560 -90 {lab=AVSS}
 N 560 -90 520 -90 {lab=AVSS}
 N 520 -90 520 -20 {lab=AVSS}
-N 460 -60 460 -120 {lab=NB}
-N 460 -120 480 -120 {lab=NB}
+N 460 -60 460 -120 {lab=IOSC}
+N 460 -120 480 -120 {lab=IOSC}
 N 760 -410 760 -370 {lab=TAP[0]}
 C {capa.sym} 760 -340 0 0 {name=CWR0 value=1f m=1}
 N 760 -310 760 -20 {lab=AVSS}
@@ -302,8 +169,8 @@ N 1280 -120 1320 -120 {lab=AVSS}
 N 1320 -120 1320 -90 {lab=AVSS}
 N 1320 -90 1280 -90 {lab=AVSS}
 N 1280 -90 1280 -20 {lab=AVSS}
-N 1220 -60 1220 -120 {lab=NB}
-N 1220 -120 1240 -120 {lab=NB}
+N 1220 -60 1220 -120 {lab=IOSC}
+N 1220 -120 1240 -120 {lab=IOSC}
 N 1520 -410 1520 -370 {lab=TAP[1]}
 C {capa.sym} 1520 -340 0 0 {name=CWR1 value=1f m=1}
 N 1520 -310 1520 -20 {lab=AVSS}
@@ -345,8 +212,8 @@ N 2040 -120 2080 -120 {lab=AVSS}
 N 2080 -120 2080 -90 {lab=AVSS}
 N 2080 -90 2040 -90 {lab=AVSS}
 N 2040 -90 2040 -20 {lab=AVSS}
-N 1980 -60 1980 -120 {lab=NB}
-N 1980 -120 2000 -120 {lab=NB}
+N 1980 -60 1980 -120 {lab=IOSC}
+N 1980 -120 2000 -120 {lab=IOSC}
 N 2280 -410 2280 -370 {lab=TAP[2]}
 C {capa.sym} 2280 -340 0 0 {name=CWR2 value=1f m=1}
 N 2280 -310 2280 -20 {lab=AVSS}
@@ -381,8 +248,8 @@ N 2800 -120 2840 -120 {lab=AVSS}
 N 2840 -120 2840 -90 {lab=AVSS}
 N 2840 -90 2800 -90 {lab=AVSS}
 N 2800 -90 2800 -20 {lab=AVSS}
-N 2740 -60 2740 -120 {lab=NB}
-N 2740 -120 2760 -120 {lab=NB}
+N 2740 -60 2740 -120 {lab=IOSC}
+N 2740 -120 2760 -120 {lab=IOSC}
 N 3040 -410 3040 -370 {lab=TAP[3]}
 C {capa.sym} 3040 -340 0 0 {name=CWR3 value=1f m=1}
 N 3040 -310 3040 -20 {lab=AVSS}
@@ -424,8 +291,8 @@ N 3560 -120 3600 -120 {lab=AVSS}
 N 3600 -120 3600 -90 {lab=AVSS}
 N 3600 -90 3560 -90 {lab=AVSS}
 N 3560 -90 3560 -20 {lab=AVSS}
-N 3500 -60 3500 -120 {lab=NB}
-N 3500 -120 3520 -120 {lab=NB}
+N 3500 -60 3500 -120 {lab=IOSC}
+N 3500 -120 3520 -120 {lab=IOSC}
 N 3800 -410 3800 -370 {lab=TAP[4]}
 C {capa.sym} 3800 -340 0 0 {name=CWR4 value=1f m=1}
 N 3800 -310 3800 -20 {lab=AVSS}
@@ -465,5 +332,45 @@ N 1920 -410 1920 -215 {lab=TAP[1]}
 N 2680 -410 2680 -215 {lab=TAP[2]}
 N 3440 -410 3440 -215 {lab=TAP[3]}
 N 4200 -410 4200 -215 {lab=TAP[4]}
-C {lab_pin.sym} -1540 -510 0 0 {name=l11 lab=VCM}
 T {MNR2 0.15u/0.5u: as MNR1 (power-down: TAP[2] low)} 1980 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -800 -460 0 0 {name=MLIM w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -940 -560 -820 -560 {lab=VCTRL}
+N -940 -410 -860 -410 {lab=PBIAS}
+C {capa.sym} -900 -530 0 0 {name=CW3 value=2f m=1}
+C {lab_pin.sym} -900 -500 0 0 {name=l18 lab=AVSS}
+N -780 -430 -780 -230 {lab=IOSC}
+C {sg13g2_pr/sg13_lv_nmos.sym} -800 -200 0 0 {name=MNB w=2.35u l=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+N -820 -200 -840 -200 {lab=IOSC}
+N -840 -200 -840 -260 {lab=IOSC}
+N -840 -260 -780 -260 {lab=IOSC}
+N -840 -200 -840 -60 {lab=IOSC}
+N -840 -60 -240 -60 {lab=IOSC}
+C {lab_pin.sym} -600 -530 0 1 {name=l19 lab=PB}
+N -240 -560 -240 -520 {lab=PB}
+N -240 -520 -180 -520 {lab=PB}
+C {lab_pin.sym} 40 -450 0 0 {name=l20 lab=IOSC}
+C {lab_pin.sym} -780 -510 0 1 {name=l21 lab=CS}
+T {Control leg: MCTL (VCTRL), MLIM ceiling, MNB diode with the floor IOSC} -2560 40 0 0 0.3 0.3 {}
+T {MCTL 16u/1u: PMOS control device, W/L = 16 keeps its ~180 nA rest current in weak inversion (gm/Id 28/V at tt): the ring's gain; bulk at AVDD} -2560 80 0 0 0.2 0.2 {}
+T {MLIM 2u/1u: ceiling, on wur_bias's PBIAS: saturates near 4 x MCTL's rest current (f <= 3.3 f0 at every corner); at rest it leaves MCTL ~60 mV of Vsd;
+small gate: a 10u/4u limiter's Cgs coupled MCTL's drain into PBIAS, the beta multiplier's line, and turned the amplifier's loop phase up (listen PM lost)} -2560 100 0 0 0.2 0.2 {}
+T {MNB 2.35u/0.5u x2: NMOS diode of the control and floor currents (the net IOSC), twice each MNS, so each stage gets half the leg's current} -2560 120 0 0 0.2 0.2 {}
+T {CW3 2f: wire-load estimate, 10 um of VCTRL} -2560 140 0 0 0.2 0.2 {}
+T {PMOS bias line: MNP into MPD} -260 40 0 0 0.3 0.3 {}
+T {MNP 2.35u/0.5u: copy of one MNB unit: half the leg's current into MPD} -260 80 0 0 0.2 0.2 {}
+T {MPD 1u/0.37u x7: PMOS diode, the same device as MPS (1:1)} -260 100 0 0 0.2 0.2 {}
+T {MPBU 0.3u/0.5u: power-down: PB to AVDD (all PMOS starving devices off)} -260 120 0 0 0.2 0.2 {}
+T {CW1 6f: wire-load estimate, 30 um, PB along the ring} -260 140 0 0 0.2 0.2 {}
+T {CW2 6f: wire-load estimate, 30 um, IOSC along the ring} -260 160 0 0 0.2 0.2 {}
+C {lab_pin.sym} -150 -120 0 1 {name=l22 lab=AVSS}
+N -180 -90 -120 -90 {lab=NPS}
+N -120 -90 -120 -180 {lab=NPS}
+N -120 -180 120 -180 {lab=NPS}
+N 120 -180 120 -160 {lab=NPS}
+C {lab_pin.sym} 0 -180 0 1 {name=l23 lab=NPS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -130 0 0 {name=MNPF w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 -130 0 0 {name=l24 lab=EN}
+C {lab_pin.sym} 120 -100 0 1 {name=l25 lab=AVSS}
+N 120 -130 140 -130 {lab=AVSS}
+C {lab_pin.sym} 140 -130 0 1 {name=l26 lab=AVSS}
+T {MNPF 2u/0.13u: footer of MNP, on while EN: in power-down MPBU holds PB at AVDD and MNP alone (W/L 4.7, Vgs = 0) leaked 34 nA at fast_hot} -260 180 0 0 0.2 0.2 {}

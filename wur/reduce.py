@@ -1,0 +1,182 @@
+"""Fewer instances in an extracted leaf cell, for the benches that simulate it.
+
+Magic's netlist of a drawn cell holds each finger and each capacitor unit as its own instance, and
+the dummies. The whole-receiver benches pay per MOS instance (doc/design_notes.md, whole receiver 7
+and 10), so this rewrites the netlist with the same circuit in fewer instances:
+
+- MOS in parallel (the same drain/source pair, gate, bulk, model, W and L) become one instance with
+  m = their number and their mean junction areas and perimeters, source and drain kept with their own
+  (an instance with m = N is N devices in parallel in the kit's models);
+- a MOS with all four terminals on one net (a dummy on its own supply) goes; a dummy whose bulk is
+  another net is kept, for its junction capacitance;
+- cap_cmim units in parallel (the same two plates and size) become one instance with m = their
+  number; a unit with both plates on one net (a dummy) goes;
+- parasitic capacitors between the same two nets are summed; one between a net and itself goes.
+
+Every other line is kept as it is. Nothing is merged that is not exactly in parallel.
+
+    python3 -m wur.reduce IN.spice OUT.spice
+"""
+from __future__ import annotations
+
+import re
+import sys
+from collections import OrderedDict
+
+from . import MeasureError
+from .netlist import logical_lines
+
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+SWAP = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+
+
+def _params(tokens):
+    out = OrderedDict()
+    for t in tokens:
+        if "=" not in t:
+            raise MeasureError(f"unparsed parameter {t!r}")
+        k, v = t.split("=", 1)
+        out[k.lower()] = v
+    return out
+
+
+def _num(v: str) -> float:
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", v)
+    if not m:
+        raise MeasureError(f"unparsed number {v!r}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    unit = m.group(2).lower()
+    if unit not in scale:
+        raise MeasureError(f"unknown unit in {v!r}")
+    return float(m.group(1)) * scale[unit]
+
+
+def reduce_cell(text: str) -> tuple[list[str], dict[str, int]]:
+    """The reduced netlist lines and a count of what was merged or dropped."""
+    lines = logical_lines(text)
+    head, body, tail = [], [], []
+    state = "head"
+    for ln in lines:
+        low = ln.strip().lower()
+        if state == "head":
+            head.append(ln)
+            if low.startswith(".subckt"):
+                state = "body"
+        elif state == "body":
+            if low.startswith(".ends"):
+                tail.append(ln)
+                state = "tail"
+            else:
+                body.append(ln)
+        else:
+            tail.append(ln)
+    if state != "tail":
+        raise MeasureError("no .subckt ... .ends in the netlist")
+    mos: "OrderedDict[tuple, list]" = OrderedDict()
+    caps: "OrderedDict[tuple, list]" = OrderedDict()
+    cw: "OrderedDict[tuple, float]" = OrderedDict()
+    other, order = [], []
+    count = {"mos_in": 0, "mos_out": 0, "dummy_mos": 0, "cmim_in": 0, "cmim_out": 0, "dummy_cmim": 0,
+             "c_in": 0, "c_out": 0}
+    for ln in body:
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            other.append(ln)
+            continue
+        name = tok[0]
+        low = [t.lower() for t in tok]
+        if name[0] in "xX" and len(tok) >= 6 and low[5] in MOS:
+            count["mos_in"] += 1
+            d, g, s, b = tok[1:5]
+            p = _params(tok[6:])
+            if "m" in p and _num(p["m"]) != 1:
+                raise MeasureError(f"{name}: m = {p['m']} is not expected in an extracted netlist")
+            if d.lower() == g.lower() == s.lower() == b.lower():
+                count["dummy_mos"] += 1
+                continue
+            if s.lower() < d.lower():                       # one orientation for parallel fingers
+                d, s = s, d
+                p = OrderedDict((SWAP.get(k, k), v) for k, v in p.items())
+            key = ("mos", d.lower(), g.lower(), s.lower(), b.lower(), low[5], p.get("w"), p.get("l"),
+                   p.get("pre_layout"))
+            if key not in mos:
+                order.append(key)
+                mos[key] = [name, (d, g, s, b), low[5], []]
+            mos[key][3].append(p)
+        elif name[0] in "xX" and len(tok) >= 4 and low[3] == "cap_cmim":
+            count["cmim_in"] += 1
+            a, c = tok[1], tok[2]
+            p = _params(tok[4:])
+            if a.lower() == c.lower():
+                count["dummy_cmim"] += 1
+                continue
+            key = ("cmim", a.lower(), c.lower(), p.get("l"), p.get("w"))
+            if key not in caps:
+                order.append(key)
+                caps[key] = [name, (a, c), p, 0]
+            caps[key][3] += int(round(_num(p.get("m", "1"))))
+        elif name[0] in "cC" and len(tok) == 4:
+            count["c_in"] += 1
+            a, c = tok[1], tok[2]
+            if a.lower() == c.lower():
+                continue
+            key = ("c",) + tuple(sorted((a, c), key=str.lower))
+            if key not in cw:
+                order.append(key)
+                cw[key] = 0.0
+            cw[key] += _num(tok[3])
+        else:
+            other.append(ln)
+    out = list(head)
+    for key in order:
+        if key[0] == "mos":
+            name, (d, g, s, b), model, ps = mos[key]
+            n = len(ps)
+            merged = OrderedDict()
+            for k in ps[0]:
+                if k in ("ad", "as", "pd", "ps"):
+                    merged[k] = "%.6g" % (sum(_num(p[k]) for p in ps) / n)
+                else:
+                    merged[k] = ps[0][k]
+            if n > 1:
+                merged["m"] = str(n)
+            out.append(" ".join([name, d, g, s, b, model] + ["%s=%s" % kv for kv in merged.items()]))
+            count["mos_out"] += 1
+        elif key[0] == "cmim":
+            name, (a, c), p, n = caps[key]
+            p = OrderedDict((k, v) for k, v in p.items() if k != "m")
+            if n > 1:
+                p["m"] = str(n)
+            out.append(" ".join([name, a, c, "cap_cmim"] + ["%s=%s" % kv for kv in p.items()]))
+            count["cmim_out"] += 1
+        else:
+            out.append("C%d %s %s %.6g" % (count["c_out"], key[1], key[2], cw[key]))
+            count["c_out"] += 1
+    out += other + tail
+    return out, count
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 2:
+        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        return 2
+    try:
+        text = open(argv[0]).read()
+        out, count = reduce_cell(text)
+    except (OSError, MeasureError) as e:
+        print("reduce: error: %s" % e, file=sys.stderr)
+        return 1
+    with open(argv[1], "w") as f:
+        f.write("* %s: the extracted netlist of %s with parallel instances merged and dummies dropped "
+                "(generated by python3 -m wur.reduce)\n" % (argv[1], argv[0]))
+        f.write("\n".join(out) + "\n")
+    print("reduce: %s -> %s: MOS %d -> %d (%d dummies dropped), cap_cmim %d -> %d (%d dummies), "
+          "capacitors %d -> %d" % (argv[0], argv[1], count["mos_in"], count["mos_out"], count["dummy_mos"],
+                                   count["cmim_in"], count["cmim_out"], count["dummy_cmim"],
+                                   count["c_in"], count["c_out"]))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -11,17 +11,21 @@ oscillator.
  50 ohm  coil    RF pad  | analog front end, spice/wur_afe.spice (AVDD)                 |
  source--(Q=15)--(ESD)---+-RFIN-[wur_det]-VDET-[wur_amp]-VCTRL-[wur_osc]-TAP[4:0]--------+--> first stdcell
                          |  two stacked self-     C_in/C_fb = 20      5-stage current-   |    input of the
-                         |  mixing NMOS followers  PMOS-input OTA      starved ring       |    logic (DVDD)
-                         |        ^ IDET1,2          ^ PBIAS, VREF       ^ IOSC           |       |
-                         |        +--------[wur_bias] beta multiplier on rppd-+           |       v
-                         +------------------------------------------------------------+  wur_logic
-  PD (1 = off) -> stdcell buffer -> ENB of every block, and EN (one inv_1); PD -> logic CLK_REF 1 MHz -> logic  (RTL)
+                         |  mixing NMOS followers  NMOS-input         starved ring,      |    logic (DVDD)
+                         |                         current-mirror OTA PMOS control       |       |
+                         |        ^ IDET1,2          ^ NBIAS, VREF       ^ IOSC, PBIAS    |       v
+                         |        +--------[wur_bias] beta multiplier on rppd-+           |  wur_logic
+                         +-------------------------------------------------------------+   (RTL)
+  PD (1 = off) -> stdcell buffer -> ENB of every block, and EN (one inv_1); CLK_REF 1 MHz -> logic
   PRESET <- logic (through a stdcell buffer)                     CHIP, CHIP_STB, READY, WAKE <-
 ```
 
-A carrier raises VDET, the inverting amplifier lowers VCTRL, and VCTRL drives the ring's NMOS
-starving device, so **a carrier lowers the oscillator frequency**: fewer edges on an "on" chip. The
-logic takes "on" as the direction of the first departure from its idle count and never assumes it.
+A carrier raises VDET; the inverting amplifier lowers VCTRL; VCTRL drives the ring's PMOS control
+device (its rest level, VREF, is that device's replica: AVDD - Vsg, 0.72 to 1.11 V over the corners),
+so **a carrier raises the oscillator frequency**: more edges on an "on" chip. The logic takes "on" as
+the direction of the first departure from its idle count and never assumes it. The detector and the
+amplifier are drawn (layout/core.tcl) and every bench simulates them as extracted; the bias and the
+oscillator are schematic.
 
 ## Status
 

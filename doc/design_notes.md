@@ -165,6 +165,12 @@ schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one
    and M2, off in power-down; every other branch has an off PMOS or two stacked off NMOS (MAS under MAC,
    the NAND footers and MNCF in the oscillator).
 
+5. **VREF is a PMOS replica now (design review R11).** VREF = AVDD - Vsg of MREP (16u/1u, the oscillator's
+   MCTL) fed by MR, one unit of M1 (4u/2u) on the NMOS line, now a port (NBIAS) that also biases the
+   amplifier's tail: about 210 nA at tt (block run), VREF 0.91 V at tt, 0.72 V at slow_cold, 1.08 V at
+   fast_hot (amp_loop operating points). CVR goes to AVDD, to which VREF is referred. The floor copy
+   MDO is MPB's width at three times its length (2u/12u, about 85 nA at tt).
+
 ### wur_osc
 
 5. **A series ceiling at MCTL's source costs a fifth of the gain.** A weak-inversion NMOS limiter in series
@@ -231,6 +237,22 @@ schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one
    (wake f100, signoff sim; 5.34 MHz with the 2-ns largest step of whole receiver 11).
    The IOSC, NO1 and NB pull-downs, the ceiling replica's pull-ups and footer went (no current
    flows in them with the bias off). 61 -> 39 MOS instances.
+
+14. **PMOS control device, drain limiter, unit mirrors (design review R11).** The control leg is MCTL
+   (PMOS 16u/1u, gate VCTRL, source AVDD) into the NMOS diode MNB (2 x 2.35u/0.5u) with the floor IOSC;
+   MNB's line feeds the ring's MNS (one unit each) and, through MNP into MPD (the same device as MPS),
+   the PMOS side. 39 -> 31 MOS instances. First try: mirrors of unequal W and L read far from their
+   ratios (a 1u/6u floor copy of MPB's 2u/4u gave 0.37 instead of 0.17; 1u/0.5u NMOS mirrors read 76%
+   high at 0.6 V more drain): f0 15.9 MHz at tt. Fix: the same W or the same device on both sides of
+   each mirror. Block runs (VCTRL = VREF +- 1 mV, 24 us, 2-ns largest step): f0 4.83 / 3.62 / 6.68 MHz,
+   gain 1.84 / 1.97 / 1.51 %/mV, floor 0.31 / 0.34 / 0.31 f0 (tt, slow_cold, fast_hot).
+15. **A limiter in MCTL's source cost 26% of the gain; one in its drain coupled into PBIAS.** A PMOS
+   limiter between AVDD and MCTL's source degenerated it (gain 1.32 %/mV at fast_hot where gm/I gave
+   1.85; MCTL's own gds behind the limiter took the rest). In the drain (a cascode until it saturates)
+   MCTL keeps its source on AVDD. A 10u/4u drain limiter's gate capacitance then coupled MCTL's drain
+   into PBIAS, the beta multiplier's line, and amp_loop's listen phase rose to +147 deg at the crossing
+   (PM read 320 deg). Fix: MLIM 2u/1u on PBIAS: listen PM 103 deg; ceiling 3.21 / 3.33 / 2.97 f0 (block
+   runs), under the plan's 4 f0 at every corner.
 
 ## Detector, pad and amplifier (wur_det, spice/wur_rfpad.spice, wur_amp)
 
@@ -324,6 +346,75 @@ Schematic simulations in ngspice with the kit's models; corners as in the specif
 - Consequence: the whole-receiver rx bench (<= 15 min) cannot afford this front end at T/15 on top of
   the oscillator and logic; a coarser step (T/10) or the model for the carrier-on stretch is needed.
 
+### 10. The control level starved the OTA (design review R11, R12, R20): PMOS control, NMOS-input current-mirror OTA
+- Seen: with the NMOS control device, VCTRL rested at VREF = 0.109 V at fast_hot and the OTA's NMOS
+  cascode had no headroom: A0 14.7 dB, closed-loop gain 4.1, rx shift 4.7% (design review R11).
+- Fix (architecture change, design review R11): the oscillator's control device is a PMOS (MCTL,
+  16u/1u, weak inversion) and VREF is its diode replica from AVDD (MREP in wur_bias), so VCTRL rests at
+  AVDD - Vsg: 0.72 V at slow_cold, 0.91 V at tt, 1.08 V at fast_hot (amp_loop operating points). A
+  carrier now raises the frequency (the logic takes the sign from the preamble). The OTA is the
+  specified current-mirror OTA (R12) with an NMOS pair at that common mode: MN1/MN2 16u/1u into PMOS
+  diodes MP1/MP2 (32u/2u, W/L 16 so their Vsg of ~0.3 V leaves the pair 0.2 V at fast_hot), mirrored
+  1:1 to the output, the output's NMOS mirror cascoded by two devices with their gates on VREF (no bias
+  branch). Tail 4 x 8u/2u on the beta multiplier's NMOS line (NBIAS, a new port).
+- First try: an uncascoded output gave A0 37.9 / 36.9 / 30.6 dB (tt, slow_cold, fast_hot) and
+  closed-loop gain 23.9 / 23.7 / 21.9 dB; with 8u/4u loads (Vsg 0.445 V at 2.7 uA) the pair sat at
+  Vds 0.03 to 0.05 V at fast_hot (block runs).
+- Result (amp_loop, signoff sim, schematic): A0 49.2 / 51.0 / 43.8 dB; closed-loop gain 25.4 / 25.5 /
+  24.9 dB (18.6x, 18.8x, 17.6x); PM 103.3 / 107.4 / 103.2 deg; high-pass 7.3 / 6.3 / 80.8 Hz; low-pass
+  0.92 / 0.68 / 1.1 MHz. A0 at fast_hot stays 1.2 dB under the plan's 45 dB (pending budget-amp-gain).
+- No follower or level shift (R20): the ring's gain is MCTL's own gm.
+
+### 11. Pseudo-resistors and switches leaked past 100 Hz at fast_hot (design review R14)
+- Seen: 775 Hz high-pass at fast_hot with 0.15u/4u pseudo-resistors with their wells on their own
+  nodes and 0.6u/0.13u PMOS switches; 312 Hz with wells on AVDD, 200 Hz with L = 12u (block runs of
+  amp_loop). The input pair's size did not matter (8u/0.5u and 16u/1u gave the same).
+- Cause: the PMOS pseudo-resistor's own subthreshold conduction at fast_hot and the off switch's
+  leakage, not the gate leakage of the pair.
+- Fix: pseudo-resistors 0.15u/12u with wells on AVDD (0.24 V of reverse body bias at fast_hot), preset
+  switches 0.3u/0.5u with wells on AVDD: 68 Hz at fast_hot (block run), 80.8 Hz in amp_loop.
+- The half-size dummies went: with PMOS switches their channels (gate low) leaked picoamperes into
+  VX and VP; the + side's matched switch cancels the charge as before.
+
+### 12. The listen point latched at slow_cold with a 1-TOhm aid
+- Seen: amp_loop's listen point at slow_cold had VCTRL at AVDD, VX 0.53 V, VP 0.90 V; the AC figures
+  were those of a latched amplifier.
+- Cause: at slow_cold the pseudo-resistors carry far below 1 pA at zero bias; the inputs' leakage
+  (about 0.2 pA: VP 18 mV under VREF with a 0.1 TOhm aid) moved VX and VP by 0.2 V through the 1 TOhm
+  aid, where the solver found a second state.
+- Fix: the aid is 0.1 TOhm in amp_loop and in wake's DC runs: the points sit within 20 mV of the preset
+  point; the aid puts a floor of about 7 Hz under the high-pass at tt and slow_cold (measured 7.3 and
+  6.3 Hz there). On the chip the 0.2 pA moves VX by 0.04 mV in a millisecond (4.5 pF).
+
+### 13. Power-down current of 1.2 uA at fast_hot after the change to an NMOS tail
+- Seen: pd at fast_hot read 1219 nA (signoff run of the first PMOS-control cut, schematic).
+- Cause (device currents at the end of the pd run): the NMOS tail (4 x 8u/2u, Vgs = 0) leaks 0.4 uA
+  at fast_hot, and the current mirrors copy it into the output branch, fed by VCTRL's pull-up
+  (1.2 uA in all); with a PMOS header alone, the pull-up fed the OTA backwards through MP4. Next:
+  the VREF replica (MREP from AVDD into MR) 53 nA, the + input's NMOS gate at 1.1 V over a grounded
+  channel about 15 nA, and MNP (W/L 4.7, Vgs = 0) under MPBU's pull-up 34 nA.
+- Fix: a PMOS header MPHO (ENB) on the OTA's PMOS side; MOFFO pulls VCTRL to AVSS (the oscillator's
+  control leg is cut by its limiter, off with PBIAS); a header MPHR on the replica and a pull-down
+  MNVR on VREF (ENB); MR at W/L 0.5 (2u/4u); a footer MNPF under MNP (EN). A pd run with these
+  changes (at 95 us, VREF still falling) read 51 nA at fast_hot.
+
+### 14. The output mirror's cascodes on VREF gave the OTA 9 mV of offset; the listen point then moved
+- Seen: in preset (unity feedback) VCTRL sat 9 mV under VREF at tt, 33 mV at fast_hot; wake's settled
+  listening point sat 15 mV under the point left by the preset at tt (osc_error 21% in that run).
+- Cause: with the cascode gates on VREF (0.9 V) the diode side's cascode MN3C ran in triode (its drain
+  is the mirror's gate, 0.24 V), so MN4 saw 0.36 V more drain than MN3; this kit's NMOS draws 25 to 40%
+  more current there. The OTA's input offset then makes the two input gates' tunnelling currents
+  differ (0.44 and 0.57 pA at tt), and the pseudo-resistors turn the difference into a VCTRL shift.
+- Fix: a self-biased cascode (MN3C's gate on its own drain N3, MN4C's gate on N3; MN3, MN4 on S3):
+  offset 1.1 / 0.3 / 2.4 mV at tt / slow_cold / fast_hot (amp_loop preset points, block runs).
+- Open: the listen point still moves: VCTRL 6.0 / 4.1 / 1.3 mV under its preset value with the 0.1-TOhm
+  aid (amp_loop listen points, block runs): the gate currents still differ by 16% because MP3 (drain
+  at N3, about 0.5 V) and MP4 (drain at VCTRL, about 0.9 V) see different Vds.
+- Tried: a 4x smaller pair (8u/0.5u): the listen point at tt then had no DC solution (gmin and source
+  stepping failed at a 0.1-TOhm aid, found at 30 GOhm); the pseudo-transient fallback had left VX
+  moving at 3 V/ms with VCTRL at AVDD. amp_loop and wake's DC runs now fail where ngspice falls back
+  to that pseudo-transient (wur.netlist.op_fell_back).
+
 ## Detection logic (rtl/wur_logic.sv)
 
 
@@ -405,3 +496,93 @@ noise is white from cycle to cycle, not the front end's spectrum: an estimate on
   `sy1` as asynchronous; none of this has been run through the stock flow yet.
 - The design holds about 1040 flops (a 30-deep delay line of chip counts is half of them); they
   are all reset. Their power on DVDD has not been estimated.
+
+## Drawn detector (layout/core.tcl, wur_det)
+
+The detector is drawn with the kit's Magic device generators and checked by `make drc lvs pex`
+(signoff/core.toml). The five MIM caps lie in one row over the devices; the cell is 82.4 x 21.1 um
+(1738 um^2) against 1582 um^2 of cap row alone.
+
+1. **The generator's bent rppd does not extract.** Seen: Magic extracted the kit generator's snake
+   rppd (10 segments of 19 um) as one resistor with both terminals on one node and w = -3.9; two
+   segments gave l = 78.8 um, w = 0.37 um. No LVS can match that. Fix: each 190-um gate resistor is
+   drawn as 19 straight rppd of 10 um (the generator's array) joined at alternate ends on Metal1;
+   LVS merges the series into l = 190 um, so the schematic keeps b = 0. Cost: the 18 extra contact
+   heads make 99.1 kOhm against 96.6 kOhm for one straight 190-um rppd (tt, ngspice), 2.6% more; the
+   extracted netlist carries the drawn value.
+2. **Via4 under the MIM's bottom plate.** Seen: Magic's MIM.i (Via4 at least 0.81 um from a MIM) on
+   the first cut's Via4 to the plates' 0.6-um Metal5 margin. Fix: the bottom plates are reached
+   through Metal5 tabs beyond the plates, Via4 0.85 to 0.95 um from the MIM; the caps moved 0.6 um
+   up for the AVSS tabs.
+3. **Metal2 under minimum area on the resistor heads.** Seen: the generator's Via1 on each rppd head
+   leaves a 0.133-um^2 Metal2 pad (M2.d, 0.144 um^2). Fix: heads without vias (`vias 0`); the two
+   ends that need Metal2 get vias with 0.4-um pads.
+4. **No EXTBlock on the resistors.** The kit's Magic rules write rppd without EXTBlock (Rppd.d).
+   Fix: layout/extblock.py adds it, 0.18 um around the resistor's poly, merged over the segments.
+
+Wiring capacitance (signoff pex, C only), against the schematic's former wire-load estimates:
+G1, G2 5.4 fF each (2 fF; 1.0 fF of it to RFIN, in parallel with CC1/CC2), RFIN 16.7 fF (10 fF;
+mostly the coupling caps' own bottom plates), IDET1/IDET2 18 fF (10 fF), VS1 24 fF (3 fF), VDET
+17 fF (5 fF), NDD 15 fF (3 fF); 162 fF in all. 67 fF of that sits on the resistors' inner joints:
+Magic lumps each rppd body's capacitance to the substrate on one end, and the kit's rppd model
+holds its own (ca, cp: about 20 fF a resistor), so the extracted gate networks count the bodies
+twice (open).
+
+## Drawn amplifier (layout/core.tcl, wur_amp)
+
+The amplifier is drawn in the same way as the detector and checked by `make drc lvs pex`
+(signoff/core.toml). One array of 12 x 12 um cap_cmim units on a 14-um pitch covers the cell,
+118 x 126.6 um (14,939 um^2); the devices take about 70 x 42 um of it under rows 1 to 3.
+
+Matching as drawn:
+- Caps: 42 identical active units in two halves of 3 x 7 on either side of the mirror axis: CIN
+  (20) and CFB (1) with their top plates on VX on the left, CFB the centre unit, at CIN's centroid;
+  CP (21) with its top plates on VP on the right. C_in/C_fb = 20 and CP = CIN + CFB by unit count.
+  A ring of 30 dummy units (both plates on AVSS) gives every active unit a unit on each side; it
+  costs about 6,300 um^2 (without it the cell would be about 88 x 98 um). Each half's top plates
+  are one TopMetal1 mesh, its bottom plates one Metal5 plate (VDET left, AVDD right); CFB's plate
+  sits in a 0.8-um moat and reaches VCTRL by Via4 in a corner gap.
+- VX and VP: a 6-um spine between the halves; each node leaves its half by a TopMetal1 tab to a
+  TopVia1/Via4 island, the two islands mirror images at the same height above the input pair.
+  Extracted: VX 67.3 fF, VP 68.3 fF of wiring.
+- Input pair: one row D A B B A D (A = MN1, B = MN2, 8u/1u units; D dummies with gate, source and
+  drain on AVSS) on the axis, between two substrate ties; TAIL joins the four inner and outer
+  sources on Metal1 under the row. Tail MNT (4 fingers) on the axis below it.
+- Loads: one row D 2 4 1 3 | 3 1 4 2 D of 2 x 8u/2u units (each MPn four fingers of 8u), common
+  centroid for all four; D dummies on VDDO. The output mirror MN3/MN4 side by side, with its
+  cascodes MN3C/MN4C at its ends.
+- The pseudo-resistors and preset switches: the VX group (MPR1, MPR2, MSW) and its mirror, the VP
+  group (MPR3, MPR4, MSWP), with the VX and VP ends nearest the axis.
+- LVS: signoff drops a device whose gate, source and drain (or both plates) are on one net before
+  netgen, and merges parallel units: the 30 dummy caps and the 4 dummy transistors are dropped,
+  the units of CIN, CP and the split transistors merged; 24 devices and 8 ports match.
+
+1. **PRESETB under VDET's plate.** Seen: with the PRESET inverter at the left end, PRESETB ran on
+   Metal4 under VDET's Metal5 plate: 7.0 fF from PRESETB to VDET. The edge that opens MSW then
+   kicks VDET; the part of the kick frozen on VX as the switch opens comes back through CIN when
+   the detector restores VDET, so VCTRL moves by C_in/C_fb times it. Fix: the inverter moved to
+   the right end, under CP's plate, and PRESETB reaches MSW on Metal3: 0.19 fF.
+2. **PRESETB beside the VCTRL bus.** Seen: 3.4 fF from PRESETB to VCTRL (Metal3 lines 0.34 um
+   apart over 38 um) against 0.6 fF to VREF. While MSW is closed VCTRL is VX, so the edge put
+   about 4 fC on the VX side that the VP side did not see, more than MSW's own channel charge
+   (0.15 um^2 of gate), which MSWP's copy is there to cancel. Fix: an AVDD line between PRESETB
+   and the VCTRL bus: 0.11 fF to VCTRL, 0.10 fF to VX, 0.17 fF to VP.
+3. **VCTRL bus beside D2.** Seen: 8.2 fF from VCTRL to D2 (Metal3 buses 0.3 um apart), in
+   parallel with MP4's own gate-drain capacitance. Fix: an AVDD line between the two buses: 2.5 fF.
+4. **Metal2 under minimum area at stacked vias.** Seen: Magic's M2.d at 8 places where Via1 and
+   Via2 stack on a 0.3-um pad (0.09 um^2 against 0.144). Fix: a 0.42-um Metal2 pad at each.
+
+Wiring capacitance (signoff pex, C only), 405 fF in all: VX 67.3 fF (38.5 to VDET, which adds
+0.9% to CIN; 18.0 to AVSS; 2.3 to VCTRL, which adds 1.1% to CFB; 2.5 to VP), VP 68.3 fF (44.4 to
+AVDD, 17.5 to AVSS), VCTRL 38.6 fF (15.5 to AVDD, 7.7 to VDET), VDET 99.8 fF (41.3 to AVSS, mostly
+its plate to the substrate and the dummy ring), TAIL 11.1 fF, PRESETB 15.6 fF (11.4 to AVDD).
+
+5. **amp_loop could not read the extracted core.** Seen: the bench found the feedback devices by their
+   schematic names (CFB, MPR1, MPR2, MSW), which the extracted netlist does not keep (X0 ... Xn); with
+   them renamed in a copy, the listen point at tt had no DC solution (gmin and source stepping
+   failed) with the extraction's pre_layout=0, and did with pre_layout=1. Fix (benches/amp_loop.py):
+   the feedback network is found by connection (every element with terminals on VX and VCTRL, the
+   wiring capacitance between them included), and VX and VP are tied at DC by 1e15 H in place of
+   the 0.1-TOhm resistors, so the listen point is the one the preset leaves and the solver always
+   reaches it. signoff run of signoff/core.toml: phase margin 103.3 / 106.4 / 103.6 deg (tt,
+   slow_cold, fast_hot), high-pass 0.29 / 0.012 / 76.7 Hz on the extracted core.
