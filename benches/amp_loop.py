@@ -27,7 +27,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import logical_lines, op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env, logical_lines, op_fell_back, put_kit_spiceinit  # noqa: E402
 from wur.loopgain import band_edges, gain_at, phase_margin, tian_loop_gain, worst  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
 
@@ -173,12 +173,10 @@ def deck(mode, hdr, amp_file, net_files, stdcell, d, nodeset=""):
 
 
 def main():
-    env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
-    for k, v in env.items():
-        if not v:
-            die("%s is not set" % k)
-    hdr, net, d = (os.path.abspath(env[k]) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    os.makedirs(d, exist_ok=True)
+    try:
+        hdr, net, d = bench_env()
+    except MeasureError as e:
+        die(str(e))
     try:
         text = open(net).read()
     except OSError as e:

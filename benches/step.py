@@ -37,7 +37,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import logical_lines, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env, logical_lines, put_kit_spiceinit  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
 from wur.step import half_drift, level_step, step_shift  # noqa: E402
@@ -121,13 +121,11 @@ def deck(hdr, net, stdcell, parts):
 
 
 def main():
-    env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
-    for k, v in env.items():
-        if not v:
-            die("%s is not set" % k)
-    hdr, net, d = (os.path.abspath(env[k]) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    try:
+        hdr, net, d = bench_env()
+    except MeasureError as e:
+        die(str(e))
     root = os.getcwd()
-    os.makedirs(d, exist_ok=True)
     stdcell_path = os.path.join(os.environ.get("PDK_ROOT", ""),
                                 "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
     try:

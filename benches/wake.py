@@ -42,7 +42,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env, op_fell_back, put_kit_spiceinit  # noqa: E402
 from wur.packet import PD_FALL_S  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
@@ -263,13 +263,11 @@ def listening_point(d, hdr, net_aid, receiver):
 
 
 def main():
-    env = {k: os.environ.get(k) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")}
-    for k, v in env.items():
-        if not v:
-            die("%s is not set" % k)
-    hdr, net, d = (os.path.abspath(env[k]) for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    try:
+        hdr, net, d = bench_env()
+    except MeasureError as e:
+        die(str(e))
     root = os.getcwd()
-    os.makedirs(d, exist_ok=True)
     if not os.path.isfile(os.path.join(root, "build/rtl/wur_logic_cosim.vvp")):
         die("build/rtl/wur_logic_cosim.vvp is missing (make rtl)")
     try:

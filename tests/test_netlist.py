@@ -37,3 +37,17 @@ def test_op_fell_back_only_when_every_newton_method_failed():
     assert not op_fell_back("")
     # a transient deck's own 'Transient op' note without failed stepping is not a failed DC point
     assert not op_fell_back("Note: Transient op started\nNote: Transient op finished successfully\n")
+
+
+def test_bench_env_gives_absolute_paths_and_a_missing_one_fails(tmp_path, monkeypatch):
+    from wur.netlist import bench_env
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "n.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "run/x")
+    hdr, net, d = bench_env()
+    assert (hdr, net, d) == (str(tmp_path / "h.spice"), str(tmp_path / "n.spice"), str(tmp_path / "run/x"))
+    assert (tmp_path / "run" / "x").is_dir()
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(MeasureError):
+        bench_env()

@@ -5,17 +5,17 @@ from wur import MeasureError
 from wur.reduce import reduce_cell
 
 CELL = """* test cell
-.subckt t A B G VDD VSS
-X1 A G B VSS sg13_lv_nmos ad=1p as=2p pd=4u ps=6u w=8u l=1u pre_layout=0
-X2 B G A VSS sg13_lv_nmos ad=3p as=1p pd=8u ps=4u w=8u l=1u pre_layout=0
-X3 A G B VSS sg13_lv_nmos ad=1p as=1p pd=4u ps=4u w=4u l=1u pre_layout=0
-X4 VSS VSS VSS VSS sg13_lv_nmos ad=1p as=1p pd=4u ps=4u w=8u l=1u pre_layout=0
-X5 VDD VDD VDD VSS sg13_lv_pmos ad=1p as=1p pd=4u ps=4u w=8u l=1u pre_layout=0
+.subckt t A B G VDD AVSS
+X1 A G B AVSS sg13_lv_nmos ad=1p as=2p pd=4u ps=6u w=8u l=1u pre_layout=0
+X2 B G A AVSS sg13_lv_nmos ad=3p as=1p pd=8u ps=4u w=8u l=1u pre_layout=0
+X3 A G B AVSS sg13_lv_nmos ad=1p as=1p pd=4u ps=4u w=4u l=1u pre_layout=0
+X4 AVSS AVSS AVSS AVSS sg13_lv_nmos ad=1p as=1p pd=4u ps=4u w=8u l=1u pre_layout=0
+X5 VDD VDD VDD AVSS sg13_lv_pmos ad=1p as=1p pd=4u ps=4u w=8u l=1u pre_layout=0
 X6 A B cap_cmim l=12u w=12u
 X7 A B cap_cmim l=12u w=12u
 X8 A B cap_cmim l=12u w=12u
-X9 VSS VSS cap_cmim l=12u w=12u
-X10 A VSS rppd l=10u w=0.5u
+X9 AVSS AVSS cap_cmim l=12u w=12u
+X10 A AVSS rppd l=10u w=0.5u
 C1 A B 1f
 C2 B A 2f
 C3 A A 5f
@@ -33,7 +33,7 @@ def test_parallel_fingers_merge_with_their_junctions_and_others_stay():
     assert "ad=1e-12" in merged[0] and "as=2.5e-12" in merged[0]
     assert any("w=4u" in l and "m=" not in l for l in mos)          # other W: not merged
     assert any(l.startswith("X5 ") for l in mos)                     # bulk on another net: kept
-    assert not any(l.startswith("X4 ") for l in mos)                 # all four on VSS: dropped
+    assert not any(l.startswith("X4 ") for l in mos)                 # all four on AVSS: dropped
 
 
 def test_cap_units_merge_dummies_go_and_parasitics_sum():
@@ -54,3 +54,42 @@ def test_garbled_or_missing_input_fails():
         reduce_cell(".subckt t A\nX1 A A B B sg13_lv_nmos w=1u l=1u junk\n.ends\n")
     with pytest.raises(MeasureError):
         reduce_cell(".subckt t A\nC1 A B 1x\n.ends\n")
+
+
+SERIES = """* resistor segments
+.subckt r A B G AVSS
+X1 A j1 AVSS rppd l=10u w=0.5u
+X2 j2 j1 AVSS rppd l=10u w=0.5u
+X3 j2 j3 AVSS rppd l=10u w=0.5u
+X4 j3 B AVSS rppd l=10u w=0.5u
+X5 B G AVSS rppd l=10u w=1u
+X6 G AVSS AVSS rppd l=10u w=0.5u
+X7 G A B AVSS sg13_lv_nmos w=1u l=1u
+C1 j1 AVSS 1f
+C2 j3 AVSS 2f
+C3 j1 j2 5f
+.ends r
+"""
+
+
+def test_series_segments_merge_and_joint_caps_go_to_the_nearer_end():
+    out, n = reduce_cell(SERIES)
+    res = [l for l in out if " rppd " in l]
+    assert n["res_in"] == 6 and n["res_out"] == 3
+    assert "X1 A B AVSS rppd l=40u w=0.5u" in res
+    assert any(l.startswith("X5 B G") for l in res)           # other width: not in the chain
+    assert any(l.startswith("X6 G AVSS") for l in res)         # G has a MOS on it: not a joint
+    caps = sorted(l.split()[1:] for l in out if l.startswith("C"))
+    # j1 (at 10 of 40 um) goes to A; j2 (at the middle, 20 um) and j3 (30 um) to B
+    assert caps == [["A", "AVSS", "1e-15"], ["A", "B", "5e-15"], ["AVSS", "B", "2e-15"]]
+
+
+def test_small_couplings_go_to_ground_at_both_ends_and_a_cell_without_ground_fails():
+    cell = ".subckt t A B AVSS\nC1 A B 0.2f\nC2 A B 0.3f\nC3 A AVSS 1f\nC4 A B 0.6f\n.ends t\n"
+    out, n = reduce_cell(cell)
+    caps = sorted(tuple(l.split()[1:]) for l in out if l.startswith("C"))
+    # 0.2f and 0.3f each under 0.5 fF: to ground from A and from B; 0.6f stays a coupling
+    assert caps == [("A", "AVSS", "1.5e-15"), ("A", "B", "6e-16"), ("AVSS", "B", "5e-16")]
+    assert n["c_grounded"] == 2
+    with pytest.raises(MeasureError):
+        reduce_cell(".subckt t A B GND\nC1 A B 0.2f\n.ends t\n")

@@ -35,3 +35,16 @@ def op_fell_back(log: str) -> bool:
     source stepping and came from ngspice's last resort, the pseudo-transient ("Transient op"). That
     point is where a ramp stopped, not a solution: nodes held by picoamperes are still moving there."""
     return bool(re.search(r"source stepping failed", log)) and "Transient op" in log
+
+
+def bench_env() -> tuple[str, str, str]:
+    """A command bench's SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR as absolute paths, the run
+    folder made; raises MeasureError if one is not set."""
+    paths = []
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        v = os.environ.get(k)
+        if not v:
+            raise MeasureError("%s is not set" % k)
+        paths.append(os.path.abspath(v))
+    os.makedirs(paths[2], exist_ok=True)
+    return paths[0], paths[1], paths[2]

@@ -11,7 +11,17 @@ and 10), so this rewrites the netlist with the same circuit in fewer instances:
   another net is kept, for its junction capacitance;
 - cap_cmim units in parallel (the same two plates and size) become one instance with m = their
   number; a unit with both plates on one net (a dummy) goes;
-- parasitic capacitors between the same two nets are summed; one between a net and itself goes.
+- resistor segments in series (rppd or rhigh of one width and body net, joined at a net that only
+  other segments' ends and capacitors touch) become one resistor of their summed length, as the
+  schematic draws it; each joint's capacitors move to the nearer end of the chain. The kit's model
+  gives each segment its two contact heads, so the merged resistor loses the inner heads' share
+  (about 2.6% of R for 19 segments of 10 um), and each segment is an r3_cmc device as costly to
+  simulate as a MOS instance;
+- parasitic capacitors between the same two nets are summed; one between a net and itself goes;
+- a coupling capacitor under COUPLE_MIN (0.5 fF) between two nets that are not ground becomes one of
+  its value from each net to ground (the cell's AVSS): each net keeps its total capacitance. With the
+  detector's hundreds of such couplings kept, a 2-us run with a -50 dBm carrier took about twice
+  the time steps of the schematic's; grounded, about as many (doc/design_notes.md, drawn amplifier 6).
 
 Every other line is kept as it is. Nothing is merged that is not exactly in parallel.
 
@@ -51,6 +61,101 @@ def _num(v: str) -> float:
     return float(m.group(1)) * scale[unit]
 
 
+RES = ("rppd", "rhigh", "rsil")
+COUPLE_MIN = 0.5e-15
+GROUND = "avss"
+
+
+def _merge_resistor_chains(body):
+    """Body lines with series resistor segments merged (see the module's note) and a count."""
+    segs = {}                      # index -> (name, a, b, bulk, model, l, other params)
+    touch = {}                     # net -> list of (index, kind) of every instance terminal on it
+    for i, ln in enumerate(body):
+        tok = ln.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        low = [t.lower() for t in tok]
+        if tok[0][0] in "xX" and len(tok) >= 5 and low[4] in RES:
+            p = _params(tok[5:])
+            segs[i] = (tok[0], tok[1], tok[2], tok[3], low[4], _num(p["l"]), p)
+            for n in tok[1:3]:
+                touch.setdefault(n.lower(), []).append((i, "r"))
+            touch.setdefault(tok[3].lower(), []).append((i, "bulk"))
+        elif tok[0][0] in "cC" and len(tok) == 4:
+            for n in tok[1:3]:
+                touch.setdefault(n.lower(), []).append((i, "c"))
+        else:
+            nodes = tok[1:]
+            for t in nodes:
+                if "=" in t:
+                    break
+                touch.setdefault(t.lower(), []).append((i, "x"))
+    def is_joint(net):
+        t = touch.get(net, [])
+        rs = [i for i, k in t if k == "r"]
+        if len(rs) != 2 or any(k not in ("r", "c") for _, k in t):
+            return False
+        sa, sb = segs[rs[0]], segs[rs[1]]
+        return sa[3].lower() == sb[3].lower() and sa[4] == sb[4] and sa[6].get("w") == sb[6].get("w")
+    used, chains = set(), []
+    for i in segs:
+        if i in used:
+            continue
+        chain = [i]
+        used.add(i)
+        for side in (1, 2):                     # grow the chain through joints on each side
+            cur, far = i, segs[i][side].lower()
+            while is_joint(far):
+                nxt = [j for j, k in touch[far] if k == "r" and j != cur][0]
+                if nxt in used:
+                    break
+                used.add(nxt)
+                chain = [nxt] + chain if side == 1 else chain + [nxt]
+                far = segs[nxt][2].lower() if segs[nxt][1].lower() == far else segs[nxt][1].lower()
+                cur = nxt
+        chains.append(chain)
+    drop, out_lines, moved = set(), {}, {}
+    merged = 0
+    for chain in chains:
+        if len(chain) == 1:
+            continue
+        # order the chain's nets: ends and joints with their positions along it
+        first = segs[chain[0]]
+        second_nets = {segs[chain[1]][1].lower(), segs[chain[1]][2].lower()}
+        a = first[1] if first[2].lower() in second_nets else first[2]
+        nets, pos, x = [a], [0.0], 0.0
+        cur = a
+        for j in chain:
+            sj = segs[j]
+            nxt = sj[2] if sj[1].lower() == cur.lower() else sj[1]
+            x += sj[5]
+            nets.append(nxt); pos.append(x)
+            cur = nxt
+        total = x
+        for n, xp in zip(nets[1:-1], pos[1:-1]):
+            moved[n.lower()] = nets[0] if xp < total / 2 else nets[-1]
+        name, _, _, bulk, model, _, p = first
+        p = OrderedDict(p)
+        p["l"] = "%.6gu" % (total * 1e6)
+        out_lines[chain[0]] = " ".join([name, nets[0], nets[-1], bulk, model] + ["%s=%s" % kv for kv in p.items()])
+        drop.update(chain[1:])
+        merged += len(chain) - 1
+    out = []
+    for i, ln in enumerate(body):
+        if i in drop:
+            continue
+        if i in out_lines:
+            out.append(out_lines[i])
+            continue
+        tok = ln.split()
+        if tok and tok[0][0] in "cC" and len(tok) == 4 and moved:
+            tok[1] = moved.get(tok[1].lower(), tok[1])
+            tok[2] = moved.get(tok[2].lower(), tok[2])
+            ln = " ".join(tok)
+        out.append(ln)
+    return out, {"res_in": len(segs), "res_out": len(segs) - merged}
+
+
 def reduce_cell(text: str) -> tuple[list[str], dict[str, int]]:
     """The reduced netlist lines and a count of what was merged or dropped."""
     lines = logical_lines(text)
@@ -72,12 +177,18 @@ def reduce_cell(text: str) -> tuple[list[str], dict[str, int]]:
             tail.append(ln)
     if state != "tail":
         raise MeasureError("no .subckt ... .ends in the netlist")
+    body, count_r = _merge_resistor_chains(body)
     mos: "OrderedDict[tuple, list]" = OrderedDict()
     caps: "OrderedDict[tuple, list]" = OrderedDict()
     cw: "OrderedDict[tuple, float]" = OrderedDict()
     other, order = [], []
     count = {"mos_in": 0, "mos_out": 0, "dummy_mos": 0, "cmim_in": 0, "cmim_out": 0, "dummy_cmim": 0,
-             "c_in": 0, "c_out": 0}
+             "c_in": 0, "c_out": 0, "c_grounded": 0}
+    count.update(count_r)
+    ports = head[-1].split()[2:]
+    ground = next((p for p in ports if p.lower() == GROUND), None)
+    if ground is None:
+        raise MeasureError("the cell has no port %s to ground small couplings to" % GROUND.upper())
     for ln in body:
         tok = ln.split()
         if not tok or tok[0].startswith("*"):
@@ -120,11 +231,18 @@ def reduce_cell(text: str) -> tuple[list[str], dict[str, int]]:
             a, c = tok[1], tok[2]
             if a.lower() == c.lower():
                 continue
-            key = ("c",) + tuple(sorted((a, c), key=str.lower))
-            if key not in cw:
-                order.append(key)
-                cw[key] = 0.0
-            cw[key] += _num(tok[3])
+            v = _num(tok[3])
+            if v < COUPLE_MIN and GROUND not in (a.lower(), c.lower()):
+                pairs = [(a, ground), (c, ground)]
+                count["c_grounded"] += 1
+            else:
+                pairs = [(a, c)]
+            for x, y in pairs:
+                key = ("c",) + tuple(sorted((x, y), key=str.lower))
+                if key not in cw:
+                    order.append(key)
+                    cw[key] = 0.0
+                cw[key] += v
         else:
             other.append(ln)
     out = list(head)
@@ -172,9 +290,10 @@ def main(argv=None):
                 "(generated by python3 -m wur.reduce)\n" % (argv[1], argv[0]))
         f.write("\n".join(out) + "\n")
     print("reduce: %s -> %s: MOS %d -> %d (%d dummies dropped), cap_cmim %d -> %d (%d dummies), "
-          "capacitors %d -> %d" % (argv[0], argv[1], count["mos_in"], count["mos_out"], count["dummy_mos"],
-                                   count["cmim_in"], count["cmim_out"], count["dummy_cmim"],
-                                   count["c_in"], count["c_out"]))
+          "resistors %d -> %d, capacitors %d -> %d (%d couplings under 0.5 fF grounded)" % (
+              argv[0], argv[1], count["mos_in"], count["mos_out"], count["dummy_mos"], count["cmim_in"],
+              count["cmim_out"], count["dummy_cmim"], count["res_in"], count["res_out"], count["c_in"],
+              count["c_out"], count["c_grounded"]))
     return 0
 
 

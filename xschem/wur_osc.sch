@@ -17,9 +17,9 @@ N -3100 -20 4200 -20 {lab=AVSS}
 T {wur_osc: five-stage current-starved ring oscillator with its control leg, floor, ceiling, power-down switches; its five nodes are the taps} -3100 -1000 0 0 0.6 0.6 {}
 T {VCTRL is the gate of MCTL (16u/1u PMOS, weak inversion), the control device; it sources the control current through the limiter MLIM into the NMOS
 diode MNB, together with the floor current IOSC from wur_bias. MNB's gate line (IOSC) starves each stage's NMOS (MNS, 1:2 of MNB) and, through MNP into the
-PMOS diode MPD, each stage's PMOS (MPS, 1:1 of MPD); f0 = 4.83 MHz at tt (block run, schematic). A carrier lowers VCTRL (the amplifier inverts), so it RAISES
+PMOS diode MPD, each stage's PMOS (MPS, 1:1 of MPD); f0 = 4.56 MHz at tt (wake, schematic). A carrier lowers VCTRL (the amplifier inverts), so it RAISES
 the frequency; the logic takes the sign from the preamble.
-f follows I(MCTL) + IOSC, so df/f = (I_MCTL / I_total) gm/I of MCTL at rest: 1.84 %/mV at tt, 1.45 %/mV at fast_hot (block runs, schematic).
+f follows I(MCTL) + IOSC, so df/f = (I_MCTL / I_total) gm/I of MCTL at rest: 1.90 %/mV at tt, 1.48 %/mV at fast_hot (step bench, schematic).
 MCTL's rest current is set by VREF = AVDD - Vsg of its replica MREP in wur_bias; VCTRL rests at VREF, at least 0.7 V at every corner, so the amplifier's
 output stage has room.
 Floor: IOSC (a third of the control leg's rest current) flows whatever VCTRL does: f >= 0.31 f0. Ceiling: MLIM, a PMOS on wur_bias's PBIAS in MCTL's

@@ -108,15 +108,17 @@ plan's 2,400 s.
                             # the open rows of signoff/pending (this is what CI runs: .ci/run)
 
 Other targets: `make netlist` (xschem schematics to SPICE in build/xschem), `make rtl` (the logic for
-d_cosim),
-`make rtl_test` (the logic's Icarus benches), `make rtl_synth` (Yosys), `make corners` (every bench
-at every corner). `make model`, `make layout`, `make drc`, `make lvs`, `make pex` and `make datasheet`
-are not built yet and fail saying so; `make mc SEED=7` likewise.
+d_cosim), `make rtl_test` (the logic's Icarus benches), `make rtl_synth` (Yosys), `make corners`
+(every bench at every corner), `make layout` (the drawn detector and amplifier, layout/core.tcl in
+Magic, to build/layout), `make extract` (their extracted netlists, reduced for the benches by
+wur/reduce.py), `make drc`, `make lvs`, `make pex` (signoff/core.toml, one check each),
+`make layout-png` (doc/layout_det.png, doc/layout_amp.png), `make crossings` and `make mc SEED=7`
+(outside CI: doc/crossings.md). `make model` and `make datasheet` are not built yet and fail saying so.
 
 The project needs the `signoff` command, the sign-off tool of this kind of machine, with ngspice 45
-(d_cosim with Icarus), Icarus Verilog, xschem and Yosys, and the kit under `$PDK_ROOT/ihp-sg13g2`.
-The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
-everything that failed stands in `signoff/pending`; it is not a sign-off.
+(d_cosim with Icarus), Icarus Verilog, xschem, Yosys, Magic and KLayout, and the kit under
+`$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off.
+SIGNOFF OPEN means that everything that failed stands in `signoff/pending`; it is not a sign-off.
 
 ## Port contract
 
@@ -149,12 +151,17 @@ load RFIN with a 6.5 kOhm parallel loss. The coil (spice/coil.spice) is 227 nH w
 ## Files
 
     xschem/       leaf cells: wur_bias, wur_det, wur_amp, wur_osc (drawn by hand; the source)
+    layout/       core.tcl (Magic: the drawn wur_det and wur_amp), extblock.py, plot.py
     spice/        wur_afe (the front end), wur_xing (stdcell crossings), coil, wur_rfpad
     rtl/          wur_logic.sv, wur_logic_cosim.sv (one input and one output vector for d_cosim)
     benches/      rx.sp, start.sp, pd.sp (decks, figures by wur/post.py); wake.py (with wake.sp and its
-                  listen and DC decks), amp_loop.py (command benches); receiver.inc and logic.inc
+                  listen and DC decks), amp_loop.py, step.py (command benches); receiver.inc and logic.inc
                   hold the whole receiver and the logic as every bench drives them
-    wur/          measurements (Python, numpy): raw files, edges, line-fit frequency, chips, loop gain
+    wur/          measurements (Python, numpy): raw files, edges, line-fit frequency, chips, loop gain;
+                  reduce.py (the extracted cells for the benches), step, crossings and mismatch sweeps
     tests/        pytest cases of the measurements; tests/rtl: the logic's Icarus benches
-    signoff/      wur.toml, the locked wur.limits.toml and core.limits.toml, pending
-    doc/          design_review.rst (the review table), design_notes.md (failures, causes, fixes)
+    signoff/      wur.toml (the whole receiver), core.toml (the drawn core), the locked wur.limits.toml
+                  and core.limits.toml, pending
+    tests/faults/ the planted faults' patches (signoff/core.toml)
+    doc/          design_review.rst (the review table), design_notes.md (failures, causes, fixes),
+                  crossings.md (step bench, crossings, mismatch sweep), the layout pictures

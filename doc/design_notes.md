@@ -165,11 +165,14 @@ schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one
    and M2, off in power-down; every other branch has an off PMOS or two stacked off NMOS (MAS under MAC,
    the NAND footers and MNCF in the oscillator).
 
-5. **VREF is a PMOS replica now (design review R11).** VREF = AVDD - Vsg of MREP (16u/1u, the oscillator's
-   MCTL) fed by MR, one unit of M1 (4u/2u) on the NMOS line, now a port (NBIAS) that also biases the
-   amplifier's tail: about 210 nA at tt (block run), VREF 0.91 V at tt, 0.72 V at slow_cold, 1.08 V at
-   fast_hot (amp_loop operating points). CVR goes to AVDD, to which VREF is referred. The floor copy
-   MDO is MPB's width at three times its length (2u/12u, about 85 nA at tt).
+5. **VREF is a PMOS replica now (design review R11).** VREF = AVDD - Vsg of MREP (3.2u/1u, the oscillator's
+   MCTL's L at a fifth of its W) fed by MR (2u/4u, 1/8 of M1's W/L, about 30 nA at tt) on the NMOS
+   line, now a port (NBIAS) that also biases the amplifier's tail. VREF 0.91 V at tt, 0.72 V at
+   slow_cold, 1.11 V at fast_hot (wake, signoff run, schematic). CVR goes to AVDD, to which VREF is
+   referred. In power-down the header MPHR cuts MREP and MNVR pulls VREF to AVSS (wur_amp 13). The
+   floor copy MDO is MPB's width at three times its length (2u/12u, about 85 nA at tt). A first
+   replica of MCTL's size (16u/1u on one unit of M1, about 210 nA) leaked 53 nA at fast_hot in
+   power-down.
 
 ### wur_osc
 
@@ -245,7 +248,9 @@ schematic simulations (ngspice, kit corners as in "Amble-wake architecture", one
    ratios (a 1u/6u floor copy of MPB's 2u/4u gave 0.37 instead of 0.17; 1u/0.5u NMOS mirrors read 76%
    high at 0.6 V more drain): f0 15.9 MHz at tt. Fix: the same W or the same device on both sides of
    each mirror. Block runs (VCTRL = VREF +- 1 mV, 24 us, 2-ns largest step): f0 4.83 / 3.62 / 6.68 MHz,
-   gain 1.84 / 1.97 / 1.51 %/mV, floor 0.31 / 0.34 / 0.31 f0 (tt, slow_cold, fast_hot).
+   gain 1.84 / 1.97 / 1.51 %/mV, floor 0.31 / 0.34 / 0.31 f0 (tt, slow_cold, fast_hot). With the final replica
+   (wur_bias 5): f0 4.56 / 3.53 / 6.32 MHz (wake f100, signoff run), ring gain 1.90 / 2.06 / 1.48 %/mV
+   (step bench, signoff sim), all schematic.
 15. **A limiter in MCTL's source cost 26% of the gain; one in its drain coupled into PBIAS.** A PMOS
    limiter between AVDD and MCTL's source degenerated it (gain 1.32 %/mV at fast_hot where gm/I gave
    1.85; MCTL's own gds behind the limiter took the rest). In the drain (a cascode until it saturates)
@@ -586,3 +591,13 @@ its plate to the substrate and the dummy ring), TAIL 11.1 fF, PRESETB 15.6 fF (1
    the 0.1-TOhm resistors, so the listen point is the one the preset leaves and the solver always
    reaches it. signoff run of signoff/core.toml: phase margin 103.3 / 106.4 / 103.6 deg (tt,
    slow_cold, fast_hot), high-pass 0.29 / 0.012 / 76.7 Hz on the extracted core.
+6. **The extracted core cost a third more CPU than the schematic.** Seen: wake took 295 / 278 / 311 s
+   of CPU on the extracted core against 232 / 222 / 246 s on the schematic (tt, slow_cold, fast_hot,
+   signoff runs); with Magic's netlist as written, 368 / 343 / 377 s. Cause: each finger, capacitor
+   unit and resistor segment is an instance (the detector's two 190-um resistors are 38 segments,
+   each an r3_cmc device as costly as a MOS), and the detector's couplings under 0.5 fF (216 of
+   them) made a 2-us run of coil, pad and detector with a -50 dBm carrier take 2.5 times the
+   progress reports of the schematic's. Fix (wur/reduce.py, `make extract`): parallel fingers and
+   units merged (m), dummies dropped, series segments merged into one resistor of the drawn length
+   (each joint's capacitance to the nearer end), couplings under 0.5 fF moved to AVSS at both ends:
+   the same 2-us run then reported about as often as the schematic (49 against 46).
