@@ -174,7 +174,9 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        header on the OTA, on the replica and a footer in the oscillator (1.2 uA at fast_hot
        before; doc/design_notes.md, wur_amp 10 to 14, wur_osc 14, 15, wur_bias 5).
      - amp_loop at every corner (a0_db, gain_db); the step bench (VDET +1 mV) at every corner; rx
-       at every corner (row osc_shift); pd at fast_hot.
+       at every corner (row osc_shift: 71.4 / 92.0 / 35.7% on the schematic, 29.2 / 41.5 / 13.9% on
+       the extracted core in the CI run of a6dfcf9, missed at fast_hot: the drawn detector detunes
+       the match, pending); pd at fast_hot (37.3 nA).
    * - R12
      - The OTA is a five-transistor pair with a cascoded mirror load, not the specified current-mirror
        OTA.
@@ -235,7 +237,9 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        drawn cells' parallel fingers and capacitor units merged into one instance each by
        wur/reduce.py, which keeps the extracted circuit); the packet right after READY; rx
        minutes = 60.
-     - rx cpu_s at every corner and sample (README): 2129 to 2282 s in the schematic signoff run.
+     - rx cpu_s at every corner and sample (README): 2129 to 2282 s in the schematic signoff run;
+       2787 to 2874 s on the extracted core in the CI run of a6dfcf9, over the 2,400 s target
+       (pending: budget-cpu).
    * - R18
      - The model's benches cost more than their budgets (agree on 8 chips about 45 CPU-minutes).
      - serious

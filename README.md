@@ -33,73 +33,82 @@ The whole receiver exists at transistor level at every corner: the four leaf cel
 schematics drawn by hand on the kit's devices, the front end and crossing cells in hand-written SPICE,
 the detection logic in SystemVerilog (preset and ready timing, edge counting, preamble search, chip
 decisions; Manchester bits, the address match and WAKE are not built yet), and a bench for every
-transistor row of the specification. rx, the whole receiver deciding a packet, decides 8 of 8 chips at
-tt, slow_cold, fast_hot and three mismatch samples in about 2,300 s of CPU each. It is not signed off:
-the amplifier's closed-loop gain falls to 4 at fast_hot (design review R11), so the shift there misses
-its row; at slow_cold the oscillator is 3.3% off its settled frequency 100 us after enable; nothing is
-drawn yet; there is no model yet. Every row not met, and every part of the specification not built,
-stands in `signoff/pending`, which CI prints.
+transistor row of the specification. The detector and the amplifier are drawn (layout/core.tcl):
+`signoff run signoff/core.toml` passes DRC, LVS and extraction for both, the amplifier's stability
+row on the extracted core at every corner, and catches both planted faults (SIGNOFF PASS). Every
+bench of signoff/wur.toml simulates that extracted core with the schematic bias and oscillator. rx,
+the whole receiver deciding a packet, decides 8 of 8 chips at tt, slow_cold, fast_hot and three
+mismatch samples. It is not signed off: on the extracted core the frequency shift at -50 dBm falls to
+13.9% at fast_hot against the 20% row (the drawn detector detunes the coil's match; the coil is not
+retuned yet), the oscillator 100 us after enable is 7 to 10% off its settled frequency at tt and
+slow_cold (row osc_settle; the input pair's gate leakage moves the listening point), rx costs about
+2,800 s of CPU on the extracted core against the plan's 2,400 s, there is no model yet, and the
+logic's bits, address and WAKE, the flow and the datasheet are not built. Every row not met, and every part of the
+specification not built, stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-Every figure below is from ngspice on the **schematic** netlists (xschem) of the four leaf cells, with
-the kit's stdcells at the crossings, the coil and the RF pad; nothing is drawn or extracted yet, and
-there is no model yet. "signoff sim" runs are single runs of one bench (`signoff sim signoff/wur.toml
-BENCH --corner C`, `--samples N` for the mismatch samples) on the cells and benches of this commit,
-several side by side on the eight cores. The CI run on a clean clone is recorded below the table.
+"extracted" figures: the CI run of commit a6dfcf9 (`bash .ci/run` on a clean clone with an empty
+HOME: `signoff run signoff/wur.toml` with the drawn detector and amplifier as extracted by Magic,
+capacitance only, reduced by wur/reduce.py; bias and oscillator schematic). "schematic" figures: a
+`signoff run signoff/wur.toml` of the same cells and benches with all four cells from their xschem
+netlists (before the layout keys were set; amp_loop then still held VX and VP by 0.1-TOhm resistors,
+which moved its tt figure by 0.6 deg). "core": `signoff run signoff/core.toml` in the same CI run.
 
-| row (limit) | bench | corner | figure | source, run |
+| row (limit) | bench | corner | extracted | schematic |
 |---|---|---|---|---|
-| analog supply power (<= 24 uW) | wake | tt | 8.69 uW (budget 19.2 uW); slow_cold 5.78, fast_hot 14.01 uW | schematic; signoff sim |
-| power-down current (<= 100 nA) | pd | fast_hot | 37.8 nA (budget 50 nA met) | schematic; signoff sim |
-| oscillator frequency 100 us after enable (within 2% of settled) | wake | tt, slow_cold, fast_hot | 0.77%, 3.34% (missed), 0.04% (f100 5.338, 5.445, 5.888 MHz; settled 5.298, 5.269, 5.890 MHz; VCTRL 100 us after enable 185.57, 242.30, 108.76 mV against 185.22, 240.94, 108.79 mV settled) | schematic; signoff sim |
-| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 1.40, 1.67, 1.15 us | schematic; signoff sim |
-| reference start-up, 5 mismatch samples (<= 20 us) | start | tt | 1.36 to 1.45 us | schematic; signoff sim |
-| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 108.1, 110.7, 111.9 deg | schematic; signoff sim (the bench adds 1 TOhm at the amplifier's two pA-held inputs to define its operating point; doc/design_notes.md) |
-| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 42.1, 54.0, 14.7 dB | schematic; signoff sim |
-| amplifier closed-loop gain (budget 20 +-3 = 24.6 to 27.2 dB) | amp_loop | tt, slow_cold, fast_hot | 24.68, 25.65, 12.23 dB; high-pass 94, 27, 337 Hz | schematic; signoff sim |
-| chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | 8 of 8 at each (chips read 10101001) | schematic; signoff sim |
-| chips correct, 3 mismatch samples (8 of 8) | rx | tt | 8 of 8 in each sample | schematic; signoff sim |
-| frequency shift, carrier on against off (>= 20%) | rx | tt, slow_cold, fast_hot | 34.9%, 51.0%, 4.7% (missed at fast_hot: design review R11); carrier-on chips 3.479, 2.667, 5.621 MHz against 5.343, 5.447, 5.899 MHz off; mismatch samples 35.5 to 36.2% | schematic, the same runs (the row asks for the extracted core) |
+| analog supply power (<= 24 uW) | wake | tt | 11.30 uW (budget 19.2); slow_cold 7.20, fast_hot 19.15 uW | 11.33 uW; 7.23, 19.19 |
+| power-down current (<= 100 nA; stretch 20 nA) | pd | fast_hot | 37.26 nA (budget 50 met, stretch missed) | 37.20 nA |
+| oscillator 100 us after enable (within 2% of settled) | wake | tt, slow_cold, fast_hot | 9.86%, 7.34% (missed), fast_hot undecided (1.76%, the settled point reproducible to 0.21 mV of VCTRL against the bench's 0.2 mV); f100 4.559, 3.526, 6.196 MHz against settled 5.057, 3.806, 6.307 MHz; VCTRL at 100 us 904.81, 724.42, 1110.76 mV against 898.74, 720.31, 1109.49 mV settled; the preset release moved it by 0.008, 0.012, 0.025 mV | 9.61%, 7.39%, 2.02% (missed) |
+| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 1.06, 1.47, 0.90 us | 1.07, 1.47, 0.90 us |
+| reference start-up, 5 mismatch samples (<= 20 us) | start | tt | 1.035 to 1.111 us | 1.042 to 1.118 us |
+| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 103.4, 106.4, 103.6 deg (core_amp_pm: 103.3, 106.4, 103.6 deg) | 103.1, 106.8, 105.0 deg |
+| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 49.8, 51.6, 43.8 dB (missed at fast_hot) | 49.2, 51.3, 39.6 dB |
+| amplifier closed-loop gain (budget 24.6 to 27.2 dB); high-pass (budget <= 100 Hz) | amp_loop | tt, slow_cold, fast_hot | 25.42, 25.53, 24.88 dB; 0.29, 0.012, 76.7 Hz | 25.40, 25.53, 24.27 dB (missed at fast_hot); 0.32, 0.016, 72.5 Hz |
+| chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | 8 of 8 at each (chips read 10101001) | 8 of 8 at each (chips read 10101001) |
+| chips correct, 3 mismatch samples (8 of 8) | rx | tt | 8 of 8 in each | 8 of 8 in each |
+| frequency shift, carrier on against off (>= 20%) | rx | tt, slow_cold, fast_hot | 29.2%, 41.5%, 13.9% (missed at fast_hot); carrier-on chips 5.90, 4.99, 7.06 MHz against 4.56, 3.53, 6.20 MHz off; samples 28.2, 29.0, 30.8% | 71.4%, 92.0%, 35.7%; carrier-on chips 7.84, 6.78, 8.62 MHz against 4.58, 3.53, 6.35 MHz off; samples 64.9, 68.8, 77.5% |
+| VDET +1 mV through amplifier and oscillator (no row; plan: chain gain) | step | tt, slow_cold, fast_hot | - | +35.4, +39.0, +24.5 %/mV (amplifier 18.7, 18.9, 16.5; ring 1.90, 2.06, 1.48 %/mV): doc/crossings.md |
+| drawn core: DRC, LVS, extraction | core | - | pass, pass, pass; wur_det 1,738 um^2 and 162 fF of wiring, wur_amp 14,939 um^2 and 405 fF | - |
+| planted faults (core) | core | - | both caught: C_in and C_fb swapped (phase margin under 55 deg), a pair finger on the other branch (LVS) | - |
 | packet miss rate at -60 dBm (<= 1%) | per | tt | no bench: the model is not built | - |
 | model agreement (<= 10%) | agree | tt | no bench: the model is not built | - |
-| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns | Icarus RTL; CI run of f799bf1 |
+| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns (Icarus RTL) | - |
 | flow violations and slack | flow | - | no flow script yet | - |
 
-Stretch rows (printed, gating nothing): power-down current 20 nA: 37.8 nA at fast_hot, missed; -65 dBm
-sensitivity: no model yet.
+The crossings (ss 1.08 V 0 C, ff 1.08 V 85 C, ss with bcs passives, ff with wcs passives) and a
+20-sample mismatch sweep of the short benches, on the schematic: doc/crossings.md. Every locked row
+holds there; the amplifier's open-loop gain is 36.8 dB at the fast, hot, low-supply crossing.
 
-CI run: `bash .ci/run` on a clean clone of commit f799bf1 (these cells and benches) with an empty
-HOME: exit 0, SIGNOFF OPEN, 10 of 17 rows met (power, pd_current, amp_pm, chips, chips_tt,
-chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset), the seven others in
-`signoff/pending` (osc_settle missed at slow_cold, osc_shift missed at fast_hot, and the five rows
-whose bench is not built); 48 pytest cases passed; 2560 s of wall time on 8 cores. Its row figures
-(values.csv of the run) equal the signoff sim figures in the table; its CPU times are below. A second
-CI run, on commit 8107d03 (notes and bench comments changed, the same cells and decks), gave the same
-row figures and exit 0 in 3149 s of wall time, with the host taking more of the machine: rx 2464 to
-2528 s of CPU, wake 237 to 241 s, pd 82 s.
+CI run: `bash .ci/run` on a clean clone of commit a6dfcf9 with an empty HOME (the shared lock beside
+it, read-only): 94 pytest cases passed; `signoff run signoff/core.toml` SIGNOFF PASS; `signoff run
+signoff/wur.toml` SIGNOFF FAIL, because osc_shift missed at fast_hot on the extracted core (13.9%)
+had no pending row in that commit (it has one now: with it every failed row of that run stands in
+`signoff/pending`, the verdict OPEN; not rerun); exit 2; 5,861 s of wall time on 8 cores, the host
+giving each ngspice 39 to 60% of a core (rx took about 95 minutes of wall time for about 47 minutes
+of CPU), against the plan's 60 minutes. Rows met there: power, pd_current, amp_pm, chips, chips_tt,
+chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset.
 
 ### CPU time
 
 One thread, this machine, each bench's cpu_s (ngspice's own CPU time; wall time is longer when the
-machine is shared); mos_count is the MOS instances in the whole simulated netlist (94 in every bench
-of the whole receiver), which set the cost of a time point. signoff sim runs as in the table above.
+machine is shared); mos_count is the MOS instances in the whole simulated netlist (88 in every bench
+of the whole receiver, schematic or extracted). Figures of the CI run and of the schematic run above.
 
 | bench | what it simulates | tt | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|
-| rx | 202 us of the receiver, 40 us of it -50 dBm carrier, 2-ns largest step | 2289 s; 2324 to 2335 s in 3 mismatch samples; CI 2220 s, samples 2188 to 2241 s | 2275 s; CI 2134 s | 2346 s; CI 2324 s | 2,400 s |
-| wake | listening DC point, 15 us listen deck, 112 us wake deck | 179 s (2 + 21 + 156); CI 235 s | 195 s; CI 254 s | 198 s; CI 266 s | 540 s |
-| start | 25 us of the receiver powering up | 21 to 24 s in 5 mismatch samples; CI 15 to 22 s | - | - | 120 s |
-| pd | 95 us of the receiver, 50 us enabled | - | - | 91 s; CI 79 s | 180 s |
-| amp_loop | the amplifier's loop AC in two modes | 3.1 s; CI 3.5 s | 2.0 s; CI 3.5 s | 3.4 s; CI 4.3 s | 60 s |
-| logic | the Icarus benches of the RTL | 33 s (`sh tests/rtl/run.sh` under /usr/bin/time, once; the bench prints no cpu_s) | - | - | 120 s |
+| rx | 202 us of the receiver, 40 us of it -50 dBm carrier, 2-ns largest step | 2824 s (CI); samples 2858, 2874, 2870 s (CI); schematic 2206 s, samples 2224 to 2271 s | 2787 s (CI); schematic 2129 s | 2859 s (CI); schematic 2282 s | 2,400 s |
+| wake | listening DC point, 15 us listen deck, 112 us wake deck | 246 s (CI); schematic 232 s | 235 s (CI); schematic 222 s | 261 s (CI); schematic 246 s | 540 s |
+| start | 25 us of the receiver powering up | 26 to 29 s in 5 mismatch samples (CI); schematic 19 to 28 s | - | - | 120 s |
+| pd | 95 us of the receiver, 50 us enabled | - | - | 84 s (CI); schematic 83 s | 180 s |
+| amp_loop | the amplifier's loop AC in two modes | 3.2 s (CI) | 2.8 s | 2.3 s | 60 s |
+| step | 21 us of bias, detector, amplifier and oscillator (outside CI: no row) | 37 s | 37 s | 41 s | - |
+| logic | the Icarus benches of the RTL | 33 s (an earlier timed run; the bench prints no cpu_s) | - | - | 120 s |
 
-The rx runs were seven side by side on the eight cores (each got 91 to 95% of a core). The carrier
-costs about 0.5 s of CPU a MOS instance a microsecond (about 19,000 time points a microsecond, 2.65
-Newton iterations a point), about 1,900 s of rx at 94 instances; the rest is the 160 us without
-carrier at a largest step of 2 ns (doc/design_notes.md, whole receiver 7, 10 and 11). rx's CPU time
-moves by about a tenth with the machine's load (2134 to 2528 s over the two CI runs), across the
-plan's 2,400 s.
+Six rx runs went side by side with the other benches on the eight cores; the host gave each ngspice
+56 to 100% of a core. The extracted core costs
+no more than the schematic once its fingers, units and resistor segments are merged and its couplings
+under 0.5 fF grounded (doc/design_notes.md, drawn amplifier 6).
 
 ## Use
 

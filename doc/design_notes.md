@@ -601,3 +601,12 @@ its plate to the substrate and the dummy ring), TAIL 11.1 fF, PRESETB 15.6 fF (1
    units merged (m), dummies dropped, series segments merged into one resistor of the drawn length
    (each joint's capacitance to the nearer end), couplings under 0.5 fF moved to AVSS at both ends:
    the same 2-us run then reported about as often as the schematic (49 against 46).
+7. **The drawn detector detuned the RF match (open).** Seen: rx on the extracted core (CI run of
+   a6dfcf9) shifted 29.2 / 41.5 / 13.9% at tt / slow_cold / fast_hot against 71.4 / 92.0 / 35.7% on the
+   schematic, with the amplifier and ring unchanged (the step bench: 35.5 %/mV of VDET at tt on both).
+   Cause, as far as read: the coil (227 nH) resonates in series with RFIN's capacitance; the drawn
+   detector adds capacitance there (RFIN 16.7 fF of wiring against the schematic's 10 fF estimate, 5.4
+   against 2 fF at each gate) and wur/reduce.py lumps each gate resistor's 33 fF half at its gate end,
+   more than a distributed line shows at 868 MHz; with Q = 15 a few percent of detuning halves the
+   RF at the gates. Not yet done: retune the coil to the extracted RFIN, and keep the resistors in a
+   few segments in the reduced netlist.
