@@ -365,7 +365,8 @@ Schematic simulations in ngspice with the kit's models; corners as in the specif
 - First try: an uncascoded output gave A0 37.9 / 36.9 / 30.6 dB (tt, slow_cold, fast_hot) and
   closed-loop gain 23.9 / 23.7 / 21.9 dB; with 8u/4u loads (Vsg 0.445 V at 2.7 uA) the pair sat at
   Vds 0.03 to 0.05 V at fast_hot (block runs).
-- Result (amp_loop, signoff sim, schematic): A0 49.2 / 51.0 / 43.8 dB; closed-loop gain 25.4 / 25.5 /
+- Result (amp_loop, signoff sim, schematic, on the cells before notes 13 and 14 and with the 0.1-TOhm
+  aid of note 12; the final figures, schematic and extracted, are in README): A0 49.2 / 51.0 / 43.8 dB; closed-loop gain 25.4 / 25.5 /
   24.9 dB (18.6x, 18.8x, 17.6x); PM 103.3 / 107.4 / 103.2 deg; high-pass 7.3 / 6.3 / 80.8 Hz; low-pass
   0.92 / 0.68 / 1.1 MHz. A0 at fast_hot stays 1.2 dB under the plan's 45 dB (pending budget-amp-gain).
 - No follower or level shift (R20): the ring's gain is MCTL's own gm.
@@ -387,7 +388,8 @@ Schematic simulations in ngspice with the kit's models; corners as in the specif
 - Cause: at slow_cold the pseudo-resistors carry far below 1 pA at zero bias; the inputs' leakage
   (about 0.2 pA: VP 18 mV under VREF with a 0.1 TOhm aid) moved VX and VP by 0.2 V through the 1 TOhm
   aid, where the solver found a second state.
-- Fix: the aid is 0.1 TOhm in amp_loop and in wake's DC runs: the points sit within 20 mV of the preset
+- Fix: the aid is 0.1 TOhm in wake's DC runs (and was in amp_loop until drawn amplifier 5 replaced it
+  there by inductors): the points sit within 20 mV of the preset
   point; the aid puts a floor of about 7 Hz under the high-pass at tt and slow_cold (measured 7.3 and
   6.3 Hz there). On the chip the 0.2 pA moves VX by 0.04 mV in a millisecond (4.5 pF).
 
