@@ -422,6 +422,29 @@ Schematic simulations in ngspice with the kit's models; corners as in the specif
   moving at 3 V/ms with VCTRL at AVDD. amp_loop and wake's DC runs now fail where ngspice falls back
   to that pseudo-transient (wur.netlist.op_fell_back).
 
+### 15. What the next osc_settle attempt must meet (design review R22; analysis, nothing run)
+The row stays pending with its three attempts (signoff/pending) until the specification's other parts
+are built. The analysis for the attempt that follows:
+- The pseudo-resistors (MPR1 to MPR4) carry only the input gates' tunnelling current I, and sit in
+  their exponential region, so the drop across each is about n U_T ln(I / I0). The two sides differ
+  by (dI / I) n U_T whatever the leakage's size: with dI / I = 16% (MP3 and MP4 at unequal Vds), n
+  about 1.3, U_T = 25.9 mV, that is 5.4 mV at VCTRL at tt, against the 6.1 mV measured (wake, CI run
+  of a6dfcf9). Making the leakage smaller or larger changes nothing.
+- The bound is set by the high-pass instead. A pseudo-resistor conductance g leaves an offset dI / g,
+  and g may rise to 2 pi f_HP C_fb before the high-pass passes 100 Hz: with today's C_fb (218 fF)
+  g <= 0.137 nS (7.3 GOhm). The offset is then dI / (2 pi f_HP C_fb) at best: 0.58 mV for today's
+  0.08 pA of imbalance at f_HP = 100 Hz, 1.9 mV at 30 Hz; under 1 mV needs dI <= 0.14 pA at 100 Hz.
+  Today's high-pass is 0.29 Hz at tt (amp_loop, extracted core), 345 times under that bound, which is
+  why the offset follows the exponential law above.
+- So the attempt needs both: dI small (MP3 and MP4 at equal Vds, so that the pair's gates leak
+  alike, e.g. a replica of VCTRL's level on MP3's drain) and g large within the high-pass at every
+  corner (pseudo-resistors whose conductance a bias sets, near 2 pi x 30 to 100 Hz x C_fb, rather
+  than the leakage they carry; or a larger C_fb with C_in at the same ratio, at the cost of area and
+  the detector's load). With g fixed by a bias, the high-pass must still hold <= 100 Hz at fast_hot.
+  Wake's DC aid (0.1 TOhm, 10 pS, from VX to VCTRL and from VP to VREF, benches/wake.py) pulls the
+  settled reference about a seventh of the way back (design review R22): the aid must stay far under
+  the circuit's own g at its listening point, or go.
+
 ## Detection logic (rtl/wur_logic.sv)
 
 
