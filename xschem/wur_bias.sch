@@ -4,11 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {wur_bias: weak-inversion beta multiplier on rppd, 250 nA references} -800 -1000 0 0 0.6 0.6 {}
-T {I_REF = VR / RB = 250 nA at tt (VR = 72 mV across RB, 290 kOhm at typ). M2 (8 x M1) has its bulk at AVSS and its source at VR, so ideally
+T {wur_bias: weak-inversion beta multiplier on rppd, 1 uA core, 250 nA references} -800 -1000 0 0 0.6 0.6 {}
+T {I_REF = VR / RB = 1 uA at tt (VR = 72 mV across RB, about 70 kOhm at typ); the core runs at 4x its outputs' 250 nA so that its own noise, which every
+copy carries, is a quarter in power (design review R25: the core led the noise at VDET). M2 (8 x M1) has its bulk at AVSS and its source at VR, so ideally
 VR = U_T ln 8 = 54 mV; M2's higher drain voltage (DIBL) and M1's moderate inversion add 18 mV. MSB breaks the M2 branch in power-down.
 Start-up: CS couples the EN edge (or the supply ramp with EN high) onto X; MS then drives current from PBIAS into NG; MK discharges X as
-soon as NG rises, so the start-up carries no current once started. Outputs: IDET1, IDET2 and IOSC source 250 nA (PMOS copies of MPB);
+soon as NG rises, so the start-up carries no current once started. Outputs: IDET1, IDET2 and IOSC source 250 nA (PMOS copies of an MPB unit);
 PBIAS, the core's PMOS gate line, goes out to the amplifier, whose tail and cascode bias are PMOS copies of MPB at its 4u length; VREF is
 the diode replica of the oscillator's VCTRL device MCTL fed 93.75 nA.
 EN low / ENB high: PBIAS at AVDD turns every PMOS copy off; NG, X and VREF then sit at AVSS through their diodes and MXR; every current
@@ -28,10 +29,13 @@ T {beta multiplier core} 40 -760 0 0 0.3 0.3 {}
 T {start-up and power-down} -760 -760 0 0 0.3 0.3 {}
 T {outputs: PMOS copies of MPB; PBIAS to the amplifier} 900 -760 0 0 0.3 0.3 {}
 T {VREF: PMOS replica of the oscillator's MCTL} 2820 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -600 0 0 {name=MPB w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MPB: PMOS diode of the core; W/L = 0.5 puts 250 nA in
-moderate inversion (|Vgs| about 0.55 V) for a mirror that
-matches to about 1% sigma; L = 4u for low Early error} 60 -690 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -600 0 0 {name=MPB w=2u l=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {MPB: PMOS diode of the core, four 2u/4u units (the
+copies' unit): 1 uA at the copies' Vsg (W/L 0.5 at
+250 nA), so PBIAS is unchanged for the oscillator;
+4x current: its noise at PBIAS, which MD1 and MD2
+copy in step, a quarter in power (leading source at
+VDET at 1x); L = 4u for low Early error} 60 -690 0 0 0.15 0.15 {}
 N 480 -700 480 -630 {lab=AVDD}
 N 480 -600 500 -600 {lab=AVDD}
 N 500 -600 500 -630 {lab=AVDD}
@@ -42,19 +46,20 @@ N 240 -550 480 -550 {lab=PBIAS}
 N 480 -570 480 -500 {lab=PBIAS}
 N 480 -530 2700 -530 {lab=PBIAS}
 C {lab_pin.sym} 860 -530 0 0 {name=l1 lab=PBIAS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 20 -600 0 1 {name=MPA w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 20 -600 0 1 {name=MPA w=2u l=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 T {MPA: copy of MPB feeding M1,
-same size for a 1:1 mirror} -300 -660 0 0 0.15 0.15 {}
+same four units for a 1:1 mirror} -300 -660 0 0 0.15 0.15 {}
 N 0 -700 0 -630 {lab=AVDD}
 N 0 -600 -20 -600 {lab=AVDD}
 N -20 -600 -20 -630 {lab=AVDD}
 N -20 -630 0 -630 {lab=AVDD}
 N 0 -570 0 -330 {lab=NBIAS}
 C {lab_pin.sym} 0 -470 0 0 {name=l2 lab=NBIAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 20 -300 0 1 {name=M1 w=4u l=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {M1: unit NMOS diode, W/L = 4 total:
-weak inversion at 250 nA (Vgs about
-0.18 V); L = 2u keeps DIBL small} -200 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 20 -300 0 1 {name=M1 w=4u l=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+T {M1: unit NMOS diode, W/L = 16 total:
+weak inversion at 1 uA, the same NBIAS
+as W/L 4 at 250 nA (amplifier tail, MR);
+L = 2u keeps DIBL small} -200 -110 0 0 0.15 0.15 {}
 N 0 -270 0 80 {lab=AVSS}
 N 0 -300 -20 -300 {lab=AVSS}
 N -20 -300 -20 -270 {lab=AVSS}
@@ -62,29 +67,31 @@ N -20 -270 0 -270 {lab=AVSS}
 N 40 -300 440 -300 {lab=NBIAS}
 N 240 -300 240 -360 {lab=NBIAS}
 N 240 -360 0 -360 {lab=NBIAS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -300 0 0 {name=M2 w=4u l=2u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-T {M2: 8 x M1 (m copies share a
-draw, their sigma is that of the
-whole area); bulk at AVSS gives
-VR = U_T ln 8 = 54 mV} 490 -250 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -300 0 0 {name=M2 w=4u l=2u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+T {M2: 8 x M1, W/L 128 (m copies
+share a draw, their sigma is that
+of the whole area); bulk at AVSS
+gives VR = U_T ln 8 = 54 mV} 490 -250 0 0 0.15 0.15 {}
 N 480 -300 540 -300 {lab=AVSS}
 C {lab_pin.sym} 540 -300 0 1 {name=l3 lab=AVSS}
 N 480 -270 480 20 {lab=VR}
 C {lab_pin.sym} 480 -200 0 0 {name=l4 lab=VR}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 -470 0 0 {name=MSB w=2u l=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 -470 0 0 {name=MSB w=2u l=0.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -470 0 0 {name=l5 lab=ENB}
 T {MSB: series switch in the M2 branch: on
-(Vsd < 10 mV) when enabled; off in power-
-down so the leaky M2 (W/L = 32) sees no
-drain voltage} 20 -540 0 0 0.15 0.15 {}
+(Vsd < 10 mV at 1 uA, four units) when
+enabled; off in power-down so the leaky
+M2 (W/L = 128) sees no drain voltage} 20 -540 0 0 0.15 0.15 {}
 N 480 -470 540 -470 {lab=AVDD}
 C {lab_pin.sym} 540 -470 0 1 {name=l6 lab=AVDD}
 N 480 -440 480 -330 {lab=PGD}
 C {lab_pin.sym} 480 -380 0 0 {name=l7 lab=PGD}
-C {sg13g2_pr/rppd.sym} 480 50 0 0 {name=RB w=0.5u l=55.5u model=rppd body=AVSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 480 50 0 0 {name=RB w=0.5u l=13.5u model=rppd body=AVSS spiceprefix=X b=9 m=1}
 T {RB: beta-multiplier resistor, 10 segments of
-0.5u x 55.5u (about 1100 squares, 290 kOhm at
-typ): sets I_REF = VR/RB; the bench reads VR} 490 -130 0 0 0.15 0.15 {}
+0.5u x 13.5u (about 270 squares, about 70 kOhm
+at typ): sets I_REF = VR/RB = 1 uA; its thermal
+noise in I_REF is 4kT/(VR I_REF): a quarter of
+that at 250 nA; the bench reads VR} 490 -130 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} -600 -390 1 0 {name=CS model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
 T {CS: start-up kick, about 75 fF:
 couples the EN edge (or the
@@ -135,11 +142,13 @@ N 700 -570 700 -530 {lab=PBIAS}
 N 700 -600 720 -600 {lab=AVDD}
 N 720 -600 720 -630 {lab=AVDD}
 N 720 -630 700 -630 {lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -600 0 0 {name=MD1 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {MD1: IDET1 source, 1:1 copy
-of MPB, 250 nA into the
-detector's NMOS diode
-(0.2 to 0.4 V)} 950 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -600 0 0 {name=MD1 w=4u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {MD1: IDET1 source, 4u/8u: the
+W/L of one MPB unit (250 nA into
+the detector's NMOS diode, 0.2 to
+0.4 V) at 4x its area, so a quarter
+of its flicker power (its noise is
+mirrored 4x into the sink)} 950 -340 0 0 0.15 0.15 {}
 N 940 -700 940 -630 {lab=AVDD}
 N 940 -600 960 -600 {lab=AVDD}
 N 960 -600 960 -630 {lab=AVDD}
@@ -147,9 +156,9 @@ N 960 -630 940 -630 {lab=AVDD}
 N 900 -600 900 -530 {lab=PBIAS}
 N 940 -570 940 -410 {lab=IDET1}
 N 940 -470 1020 -470 {lab=IDET1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -600 0 0 {name=MD2 w=2u l=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -600 0 0 {name=MD2 w=4u l=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {MD2: IDET2 source,
-1:1 copy of MPB} 1190 -340 0 0 0.15 0.15 {}
+as MD1: 4u/8u} 1190 -340 0 0 0.15 0.15 {}
 N 1180 -700 1180 -630 {lab=AVDD}
 N 1180 -600 1200 -600 {lab=AVDD}
 N 1200 -600 1200 -630 {lab=AVDD}
@@ -174,7 +183,7 @@ N 1420 -470 1500 -470 {lab=IOSC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 -160 0 0 {name=MR w=2u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -160 0 0 {name=l30 lab=NBIAS}
 T {MR: replica feed, 2u/4u
-on NBIAS (1/8 of M1's W/L):
+on NBIAS (1/32 of M1's W/L):
 about 30 nA at tt; W/L 0.5
 so that it leaks little
 at fast_hot when off} 2870 -100 0 0 0.15 0.15 {}
