@@ -29,7 +29,10 @@ cap_cmim units to AVSS), with the header's step control (trapezoidal, reltol 1e-
 VDET averaged over OFF (no carrier) and over ON (the carrier on since T_ON), checked settled.
 Prints d_uv, sigma_uv, dsigma = D / sigma, sigma_chip_uv, the shares, gain_mid, density_*k_nv (VDET-
 referred, nV/rtHz at 1, 10, 100 kHz), the leading devices, cpu_s and the transient's points.
-Exits non-zero when a simulation or a measurement fails.
+Exits non-zero when a simulation or a measurement fails, when the devices' noise does not add up to
+ngspice's total, or when the bias, the gate resistors, the followers, the sinks or the amplifier make
+no noise (the kit's rppd does make thermal noise: 40 nV/rtHz for the detector's 190-um resistor at tt,
+4kTR of about 97 kOhm).
 """
 import os
 import re
@@ -265,6 +268,7 @@ def group_of(path, det):
 
 
 GROUPS = ("bias", "gateres", "followers", "sinks", "detother", "amp", "osc", "other")
+MUST_NOISE = ("bias", "gateres", "followers", "sinks", "amp")
 
 
 def main():
@@ -332,6 +336,12 @@ def main():
         sig_pair = group_sigmas(f, {"total": total}, pair_weight, g_mid)["total"]
         sig_chip = group_sigmas(f, {"total": total}, lambda x: chip_weight(x) * hp(x, HP_CHIP), g_mid)["total"]
         shares = group_sigmas(f, by_group, pair_weight, g_mid)
+        # every part that must make noise does: a silent group means a model or a grouping that
+        # failed (the kit's rppd must make thermal noise, its MOS channel and flicker noise)
+        silent = [k for k in MUST_NOISE if not shares[k] > 0]
+        if silent:
+            raise MeasureError("no noise from %s: a model without noise or a grouping that found nothing"
+                               % ", ".join(silent))
         devs = group_sigmas(f, {re.sub(r"[^a-z0-9_]", "_", k): v for k, v in by_dev.items()}, pair_weight, g_mid)
         dens = {fx: float(np.sqrt(np.exp(np.interp(np.log(fx), np.log(f), np.log(total))))) / g_mid
                 for fx in DENS_AT}
