@@ -1,6 +1,6 @@
 # Amble-wake drawn core: the leaf cells drawn with the kit's Magic device generators, wired with
 # paint and box commands.  One proc a cell; each writes CELL.mag (with its generated devices) and
-# magic/CELL.gds in build/layout.  The rppd resistors still lack EXTBlock in that GDS:
+# magic/CELL.gds in build/layout.  The poly resistors still lack EXTBlock in that GDS:
 # layout/extblock.py adds it and writes build/layout/CELL.gds, the layout that sign-off reads.
 #
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/core.tcl
@@ -178,12 +178,17 @@ proc wur_det {} {
         r m2 18.94 17.9 19.24 18.7
         via 1 19.09 18.05                       ;# R's gate end
 
-        # gate resistor R: 19 rppd segments of 10 um in series, joined by Metal1 at alternate ends
-        dev rppd [expr {$::mir ? "R2" : "R1"}] 1.2 7.38 18.14 w 0.5 l 10 nx 19 bar 0 guard 0 vias 0
-        for {set i 0} {$i < 18} {incr i} {
-            set a [expr {1.22 + 0.98 * $i}]; set b [expr {$a + 1.44}]
+        # gate resistor R: 3 rhigh segments of 10 um in series (about 98 kOhm), joined by Metal1 at
+        # alternate ends, the last one under the follower's gate contact.  rhigh, not rppd: five times
+        # rppd's sheet resistance, so a fifth of the body and its capacitance for the same R (Amble-wake
+        # design review R25).  Its far end (the first segment's lower head) reaches EN (VS1) along the
+        # Metal1 line at y 7.57 where rppd's 19 segments lay.
+        dev rhigh [expr {$::mir ? "R2" : "R1"}] 16.88 7.38 2.46 w 0.5 l 10 nx 3 bar 0 guard 0 vias 0
+        for {set i 0} {$i < 2} {incr i} {
+            set a [expr {16.90 + 0.98 * $i}]; set b [expr {$a + 1.44}]
             if {$i % 2 == 0} { r m1 $a 17.905 $b 18.195 } else { r m1 $a 7.425 $b 7.715 }
         }
+        r m1 1.2 7.425 17.36 7.715
 
         # shunt cap CS's stack down to the output bus
         r m3 17.27 [expr {$ys - 0.31}] 20.4 $ys

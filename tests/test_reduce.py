@@ -59,29 +59,46 @@ def test_garbled_or_missing_input_fails():
 SERIES = """* resistor segments
 .subckt r A B G AVSS
 X1 A j1 AVSS rppd l=10u w=0.5u
-X2 j2 j1 AVSS rppd l=10u w=0.5u
+X2 j2 j1 AVSS rppd l=30u w=0.5u
 X3 j2 j3 AVSS rppd l=10u w=0.5u
-X4 j3 B AVSS rppd l=10u w=0.5u
-X5 B G AVSS rppd l=10u w=1u
-X6 G AVSS AVSS rppd l=10u w=0.5u
-X7 G A B AVSS sg13_lv_nmos w=1u l=1u
+X4 j3 j4 AVSS rppd l=5u w=0.5u
+X5 j5 j4 AVSS rppd l=10u w=0.5u
+X6 j5 B AVSS rppd l=15u w=0.5u
+X7 B G AVSS rppd l=10u w=1u
+X8 G AVSS AVSS rppd l=10u w=0.5u
+X9 G A B AVSS sg13_lv_nmos w=1u l=1u
 C1 j1 AVSS 1f
 C2 j3 AVSS 2f
-C3 j1 j2 5f
+C3 j5 AVSS 4f
+C4 j1 j2 5f
 .ends r
 """
 
 
-def test_series_segments_merge_and_joint_caps_go_to_the_nearer_end():
+def test_a_long_chain_becomes_three_pieces_and_inner_joint_caps_go_to_the_nearer_end():
     out, n = reduce_cell(SERIES)
     res = [l for l in out if " rppd " in l]
-    assert n["res_in"] == 6 and n["res_out"] == 3
-    assert "X1 A B AVSS rppd l=40u w=0.5u" in res
-    assert any(l.startswith("X5 B G") for l in res)           # other width: not in the chain
-    assert any(l.startswith("X6 G AVSS") for l in res)         # G has a MOS on it: not a joint
+    assert n["res_in"] == 8 and n["res_out"] == 5
+    # six segments, three pieces of two: A-j2 (10 + 30 um), j2-j4 (10 + 5), j4-B (10 + 15)
+    assert "X1 A j2 AVSS rppd l=40u w=0.5u" in res
+    assert "X3 j2 j4 AVSS rppd l=15u w=0.5u" in res
+    assert "X5 j4 B AVSS rppd l=25u w=0.5u" in res
+    assert any(l.startswith("X7 B G") for l in res)           # other width: not in the chain
+    assert any(l.startswith("X8 G AVSS") for l in res)         # G has a MOS on it: not a joint
     caps = sorted(l.split()[1:] for l in out if l.startswith("C"))
-    # j1 (at 10 of 40 um) goes to A; j2 (at the middle, 20 um) and j3 (30 um) to B
-    assert caps == [["A", "AVSS", "1e-15"], ["A", "B", "5e-15"], ["AVSS", "B", "2e-15"]]
+    # j1 (10 of A..j2's 0..40 um) goes to A; j3 (50 of 40..55) to j4; j5 (65 of 55..80) to j4;
+    # the coupling j1-j2 becomes A-j2
+    assert caps == [["A", "AVSS", "1e-15"], ["A", "j2", "5e-15"], ["AVSS", "j4", "6e-15"]]
+
+
+def test_a_chain_of_three_segments_stays_as_drawn():
+    cell = (".subckt r A B AVSS\nX1 A j1 AVSS rppd l=10u w=0.5u\nX2 j2 j1 AVSS rppd l=30u w=0.5u\n"
+            "X3 j2 B AVSS rppd l=10u w=0.5u\nX9 B A B AVSS sg13_lv_nmos w=1u l=1u\nC1 j1 AVSS 1f\n.ends r\n")
+    out, n = reduce_cell(cell)
+    res = [l for l in out if " rppd " in l]
+    assert n["res_in"] == 3 and n["res_out"] == 3
+    assert "X2 j2 j1 AVSS rppd l=30u w=0.5u" in res
+    assert [l.split()[1:] for l in out if l.startswith("C")] == [["AVSS", "j1", "1e-15"]]
 
 
 def test_small_couplings_go_to_ground_at_both_ends_and_a_cell_without_ground_fails():

@@ -12,11 +12,17 @@ and 10), so this rewrites the netlist with the same circuit in fewer instances:
 - cap_cmim units in parallel (the same two plates and size) become one instance with m = their
   number; a unit with both plates on one net (a dummy) goes;
 - resistor segments in series (rppd or rhigh of one width and body net, joined at a net that only
-  other segments' ends and capacitors touch) become one resistor of their summed length, as the
-  schematic draws it; each joint's capacitors move to the nearer end of the chain. The kit's model
-  gives each segment its two contact heads, so the merged resistor loses the inner heads' share
-  (about 2.6% of R for 19 segments of 10 um), and each segment is an r3_cmc device as costly to
-  simulate as a MOS instance;
+  other segments' ends and capacitors touch) become PIECES (3) resistors in series, each of its
+  segments' summed length; a chain of PIECES segments or fewer stays as drawn. Each joint inside a
+  piece has its capacitors moved to the nearer end of that piece. A long poly resistor behind a
+  small coupling capacitor is a distributed RC line at the carrier (omega R C about 20 for the first
+  cut's 190-um rppd gate resistors): merged into one resistor with its capacitance lumped at its
+  ends, it read RFIN's conductance 62% low against Magic's full extraction (Amble-wake design review
+  R25). Three sections keep the line's loss; the detector's rhigh gate resistors are drawn as three
+  10-um segments and stay as they are (RFIN's C and G at 868.3 MHz within 0.1% and 0.4% of the full
+  extraction, rfin bench, tt). The kit's model gives each segment its two contact heads, so a merged
+  piece loses the inner heads' share of R, and each piece is an r3_cmc device as costly to simulate
+  as a MOS instance;
 - parasitic capacitors between the same two nets are summed; one between a net and itself goes;
 - a coupling capacitor under COUPLE_MIN (0.5 fF) between two nets that are not ground becomes one of
   its value from each net to ground (the cell's AVSS): each net keeps its total capacitance. With the
@@ -62,6 +68,7 @@ def _num(v: str) -> float:
 
 
 RES = ("rppd", "rhigh", "rsil")
+PIECES = 3                     # a long series chain becomes this many resistors (see the module's note)
 COUPLE_MIN = 0.5e-15
 GROUND = "avss"
 
@@ -117,7 +124,7 @@ def _merge_resistor_chains(body):
     drop, out_lines, moved = set(), {}, {}
     merged = 0
     for chain in chains:
-        if len(chain) == 1:
+        if len(chain) <= PIECES:
             continue
         # order the chain's nets: ends and joints with their positions along it
         first = segs[chain[0]]
@@ -131,15 +138,19 @@ def _merge_resistor_chains(body):
             x += sj[5]
             nets.append(nxt); pos.append(x)
             cur = nxt
-        total = x
-        for n, xp in zip(nets[1:-1], pos[1:-1]):
-            moved[n.lower()] = nets[0] if xp < total / 2 else nets[-1]
-        name, _, _, bulk, model, _, p = first
-        p = OrderedDict(p)
-        p["l"] = "%.6gu" % (total * 1e6)
-        out_lines[chain[0]] = " ".join([name, nets[0], nets[-1], bulk, model] + ["%s=%s" % kv for kv in p.items()])
-        drop.update(chain[1:])
-        merged += len(chain) - 1
+        n = len(chain)
+        bounds = [int(round(k * n / PIECES)) for k in range(PIECES + 1)]   # segment index of each piece's start
+        for k in range(PIECES):
+            lo, hi = bounds[k], bounds[k + 1]
+            for m in range(lo + 1, hi):                                    # joints inside the piece
+                mid = (pos[lo] + pos[hi]) / 2
+                moved[nets[m].lower()] = nets[lo] if pos[m] < mid else nets[hi]
+            name, _, _, bulk, model, _, p = segs[chain[lo]]
+            p = OrderedDict(p)
+            p["l"] = "%.6gu" % ((pos[hi] - pos[lo]) * 1e6)
+            out_lines[chain[lo]] = " ".join([name, nets[lo], nets[hi], bulk, model] + ["%s=%s" % kv for kv in p.items()])
+            drop.update(chain[lo + 1:hi])
+            merged += hi - lo - 1
     out = []
     for i, ln in enumerate(body):
         if i in drop:

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {wur_det: two stacked self-mixing NMOS source followers (envelope detector)} -1500 -860 0 0 0.6 0.6 {}
-T {Each follower gate takes RF from RFIN through a cap_cmim and DC through an rppd; stage 2 is biased from stage 1's source,
+T {Each follower gate takes RF from RFIN through a cap_cmim and DC through three rhigh segments; stage 2 is biased from stage 1's source,
 so the rectified shifts add: dV = (1 + kappa) kappa^2 Vg^2 / (4 U_T). VDET = AVDD - Vgs(M1) - Vgs(M2), about 0.65 V at tt.
 Supply current ~2 x 1.4 uA + the two 250 nA mirror inputs. EN low: header MPH off; gates, VS1 and VDET at AVSS; the mirror diodes, fed nothing, rest at AVSS.
 EN and ENB (1 = off) both come from the level above (wur_afe); the cell has no inverter of its own.} -1500 -790 0 0 0.3 0.3 {}
@@ -25,8 +25,9 @@ ENB drives the header MPH and the off pull-downs MOFF3, MOFF4} -1400 -530 0 0 0.
 N -1420 -400 -1200 -400 {lab=ENB}
 C {lab_pin.sym} -1200 -400 0 1 {name=l1 lab=ENB}
 N -1420 -300 -780 -300 {lab=EN}
-N -780 -300 -780 -140 {lab=EN}
-N -780 -140 600 -140 {lab=EN}
+N -780 -300 -780 70 {lab=EN}
+N -780 70 600 70 {lab=EN}
+N 600 70 600 40 {lab=EN}
 C {lab_pin.sym} -780 -220 0 1 {name=l2 lab=EN}
 T {EN: stage-1 gate bias, AVDD when on;
 off, it holds R1's top and so M1's
@@ -45,14 +46,23 @@ on RFIN} -310 -330 0 0 0.15 0.15 {}
 N -320 -260 780 -260 {lab=G1}
 C {lab_pin.sym} 760 -260 0 0 {name=l3 lab=G1}
 N 600 -200 600 -260 {lab=G1}
-C {sg13g2_pr/rppd.sym} 600 -170 2 0 {name=R1 w=0.5e-6 l=190e-6 b=0 m=1 body=AVSS model=rppd spiceprefix=X}
-T {R1: ~100 kOhm gate bias from EN: RF loss
-small against the coil (reflects
-~25 Ohm series), thermal noise
-40 nV/rtHz, tau with 170 fF ~ 17 ns;
-drawn as 19 straight 10-um segments
-in series, joined on Metal1: no bend,
-so b=0 and l is their sum} 360 -110 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 600 -170 2 0 {name=R1c w=0.5e-6 l=10e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+N 600 -140 600 -110 {}
+C {sg13g2_pr/rhigh.sym} 600 -80 2 0 {name=R1b w=0.5e-6 l=10e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+N 600 -50 600 -20 {}
+C {sg13g2_pr/rhigh.sym} 600 10 2 0 {name=R1a w=0.5e-6 l=10e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+T {R1a-c: ~98 kOhm gate bias from EN
+(3 x 32.7 kOhm at tt): thermal noise
+40 nV/rtHz, tau with 170 fF ~ 17 ns.
+rhigh, not rppd: 5x the sheet, so a
+fifth of the body's capacitance for
+this R; at 868 MHz the resistor is an
+RC line (omega R C ~ 4, rppd's ~ 20)
+whose loss, seen through CC1, loads
+RFIN (design review R25). Drawn as in
+the layout: 3 straight 10-um segments
+joined on Metal1, so the schematic
+carries the line's distributed C} 330 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -260 0 0 {name=M1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1: stage-1 self-mixing follower:
 W/L 16 keeps 1 uA in weak inversion
@@ -88,7 +98,7 @@ N 1020 90 1020 300 {lab=AVSS}
 N 1020 60 1040 60 {lab=AVSS}
 N 1040 60 1040 90 {lab=AVSS}
 N 1040 90 1020 90 {lab=AVSS}
-N 820 -120 3050 -120 {lab=VS1}
+N 820 -120 2990 -120 {lab=VS1}
 C {lab_pin.sym} 1620 -120 0 0 {name=l6 lab=VS1}
 N 1640 -120 1640 30 {lab=VS1}
 C {sg13g2_pr/cap_cmim.sym} 1640 60 0 0 {name=CS1 w=18e-6 l=18e-6 m=1 model=cap_cmim spiceprefix=X}
@@ -118,12 +128,18 @@ for stage 2, as CC1} 2140 -330 0 0 0.15 0.15 {}
 N 2130 -260 3330 -260 {lab=G2}
 C {lab_pin.sym} 3310 -260 0 0 {name=l8 lab=G2}
 N 3050 -200 3050 -260 {lab=G2}
-C {sg13g2_pr/rppd.sym} 3050 -170 2 0 {name=R2 w=0.5e-6 l=190e-6 b=0 m=1 body=AVSS model=rppd spiceprefix=X}
-T {R2: ~100 kOhm: biases stage 2
+C {sg13g2_pr/rhigh.sym} 3050 -170 2 0 {name=R2c w=0.5e-6 l=10e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+N 3050 -140 3050 -110 {}
+C {sg13g2_pr/rhigh.sym} 3050 -80 2 0 {name=R2b w=0.5e-6 l=10e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+N 3050 -50 3050 -20 {}
+C {sg13g2_pr/rhigh.sym} 3050 10 2 0 {name=R2a w=0.5e-6 l=10e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+T {R2a-c: ~98 kOhm: bias stage 2
 from stage 1's output so the
 shifts add; same RF loss and
-noise as R1; drawn as R1} 2810 -90 0 0 0.15 0.15 {}
-N 3050 -140 3050 -120 {lab=VS1}
+noise as R1a-c; drawn as they are} 2810 -200 0 0 0.15 0.15 {}
+N 2990 -120 2990 70 {lab=VS1}
+N 2990 70 3050 70 {lab=VS1}
+N 3050 70 3050 40 {lab=VS1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3350 -260 0 0 {name=M2 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M2: stage-2 follower, same
 as M1 so both shifts follow
