@@ -16,7 +16,9 @@ of wur_afe. The copies differ in the detector only:
 Prints, at 868.3 MHz: RFIN's C (fF) and G (uS) into the detector for each copy, the simulated
 netlist's errors against the full extraction in percent (rfin_c_err_pct, rfin_g_err_pct; positive
 when the simulated one reads high), the RF at each gate (G1, G2) per volt of source and in mV peak at
--60 dBm, each copy's peak gate RF and its frequency over 700 to 1050 MHz, the bias's detector current
+-60 dBm, each copy's peak gate RF and its frequency over 700 to 1050 MHz, the schematic's G1 RF against
+the full extraction's in percent at 868.3 MHz and at each one's own peak (g1_sch_err_pct,
+g1_sch_peak_err_pct: the schematic of a drawn cell has no wiring, so its match peaks higher), the bias's detector current
 (a check that the operating point is the listening one), instance counts of each copy, cpu_s.
 Writes rfin_sweep.csv (gate RF against frequency, every copy) for `python3 -m wur.rfin plot`.
 Exits non-zero when a simulation or a measurement fails.
@@ -175,6 +177,8 @@ def main():
                 sweep["%s_%s" % (gate, k)] = ra[vec]
         res["c_err"] = err_pct(res["sim"]["c"], res["full"]["c"])
         res["g_err"] = err_pct(res["sim"]["g"], res["full"]["g"])
+        res["sch_err"] = err_pct(res["sch"]["g1"], res["full"]["g1"])
+        res["sch_peak_err"] = err_pct(res["sch"]["g1_peak"][1], res["full"]["g1_peak"][1])
     except (MeasureError, KeyError) as e:
         die(str(e))
     write_sweep(os.path.join(d, "rfin_sweep.csv"), fa, sweep)
@@ -205,6 +209,8 @@ def main():
             fp, vp = res[k][gate + "_peak"]
             print("%s_peak_vv_%s = %.3f" % (gate, k, vp))
             print("%s_peak_mhz_%s = %.1f" % (gate, k, fp / 1e6))
+    print("g1_sch_err_pct = %.2f" % res["sch_err"])
+    print("g1_sch_peak_err_pct = %.2f" % res["sch_peak_err"])
     for k in COPIES:
         print("idet_na_%s = %.1f" % (k, res[k]["idet"] * 1e9))
         print("vdet_v_%s = %.4f" % (k, res[k]["vdet"]))

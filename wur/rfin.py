@@ -12,8 +12,11 @@ figures:
   Vpk = sqrt(8 R P)            the open-circuit peak voltage of a source of resistance R that
                                delivers P into a matched load (-60 dBm, 50 Ohm: 0.632 mV)
 
+draws the gates' RF against frequency (800 to 940 MHz) from the sweeps (rfin_sweep.csv) of rfin runs;
+doc/gate_rf.png is the tt, slow_cold and fast_hot runs of `signoff sim signoff/wur.toml rfin --corner C
+--samples 0 --out build/signoff/rfin_C`:
+
     python3 -m wur.rfin plot OUT.png RUN_DIR [RUN_DIR ...]
-draws the gates' RF against frequency from the sweeps (rfin_sweep.csv) of rfin runs.
 """
 from __future__ import annotations
 
@@ -164,19 +167,24 @@ def plot(out: str, runs: list[str]) -> None:
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=100)
-    for d in runs:
+    fig, ax = plt.subplots(figsize=(6.0, 3.6), dpi=90)
+    lo, hi, top = 800e6, 940e6, 0.0
+    for n, d in enumerate(runs):
         f, cols = read_sweep(os.path.join(d, "rfin_sweep.csv"))
         corner = open(os.path.join(d, "rfin_corner.txt")).read().strip() if os.path.isfile(
             os.path.join(d, "rfin_corner.txt")) else os.path.basename(os.path.normpath(d))
         for key, style in (("g1_sim", "-"), ("g2_sim", "--")):
             if key not in cols:
                 raise MeasureError("sweep of %s has no %s" % (d, key))
-            ax.plot(f / 1e6, cols[key], style, label="%s %s" % (corner, "G1" if key == "g1_sim" else "G2"))
+            ax.plot(f / 1e6, cols[key], style, color="C%d" % n, lw=1.2,
+                    label="%s %s" % (corner, "G1" if key == "g1_sim" else "G2"))
+            top = max(top, float(np.max(cols[key][(f >= lo) & (f <= hi)])))
+    ax.set_ylim(0, 1.1 * top)
     ax.axvline(868.3, color="0.6", lw=0.8)
+    ax.set_xlim(lo / 1e6, hi / 1e6)
     ax.set_xlabel("frequency (MHz)")
     ax.set_ylabel("gate RF per volt of source (V/V)")
-    ax.set_title("wur_det gates' RF, coil + pad + bias + detector (reduced extraction)", fontsize=9)
+    ax.set_title("wur_det gates' RF: coil, pad, bias, detector (reduced extraction, rfin bench)", fontsize=9)
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
