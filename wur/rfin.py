@@ -194,7 +194,7 @@ def plot(out: str, runs: list[str]) -> None:
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) < 3 or argv[0] != "plot":
-        print(__doc__.strip().splitlines()[-2].strip(), file=sys.stderr)
+        print("usage: " + next(ln.strip() for ln in __doc__.splitlines() if "-m wur.rfin plot" in ln), file=sys.stderr)
         return 2
     try:
         plot(argv[1], argv[2:])
