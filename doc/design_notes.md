@@ -556,7 +556,46 @@ mostly the coupling caps' own bottom plates), IDET1/IDET2 18 fF (10 fF), VS1 24 
 17 fF (5 fF), NDD 15 fF (3 fF); 162 fF in all. 67 fF of that sits on the resistors' inner joints:
 Magic lumps each rppd body's capacitance to the substrate on one end, and the kit's rppd model
 holds its own (ca, cp: about 20 fF a resistor), so the extracted gate networks count the bodies
-twice (open).
+twice (open; answered in 7 below: they do not).
+
+Since then (design review R21) the gate resistors are rhigh, each 3 straight 10-um segments joined on
+Metal1 (the generator's rhigh has rppd's footprint for the same w, l and nx, so only the resistors and
+their joins changed); entries 5 to 8. Wiring of the present cell: 119.5 fF (signoff pex).
+
+5. **The gate resistors loaded RFIN as RC lines (design review R21).** Seen (rfin bench, tt, coil
+   227 nH, the rppd cell): RFIN 53.5 fF and 40.7 uS on Magic's full extraction against 42.1 fF and
+   16.0 uS on the schematic; the gates got 5.30 V/V of source, 3.35 mV at -60 dBm against the 3.7 mV
+   budget. Cause: each 190-um rppd (99 kOhm) is a distributed RC line at 868 MHz (omega R C about 20);
+   seen through the 150-fF coupling cap, its capacitance is a loss at RFIN. Fix: rhigh, 5.2 times
+   rppd's sheet, at the same R (98.1 kOhm at tt): about a fifth of the body, omega R C about 4. The
+   full extraction then reads 47.9 fF and 18.2 uS, the gates 6.86 V/V and 4.34 mV at -60 dBm at tt
+   (rfin bench, signoff sim). rhigh spreads more than rppd: 130 kOhm at slow_cold and 64.5 kOhm at
+   fast_hot (rppd 105.8 and 87.9 kOhm), so its thermal noise at slow_cold is about 11% higher and its
+   loss at fast_hot larger (RFIN 25.2 uS); it carries no DC current, so its flicker noise is idle.
+6. **The reduced netlist hid the line's loss (design review R21).** Seen: wur/reduce.py merged each
+   19-segment resistor and lumped its joints' capacitance at the ends: RFIN 63.3 fF and 15.4 uS
+   against 53.5 fF and 40.7 uS on the full extraction (+18% in C, -62% in G), and the benches' gates
+   4.95 V/V against 5.30. Fix: a long series chain becomes three sections, and a chain of three
+   segments or fewer stays as drawn, so the rhigh resistors are not merged at all: the reduced
+   netlist is within 0.1% in C and 0.6% in G of the full extraction at every corner (rfin bench).
+   Cost: six r3_cmc resistors in the detector instead of two (and 36 wiring capacitors instead of 64).
+7. **The resistor bodies are not counted twice.** Seen in the rppd and rhigh extractions: Magic
+   writes each resistor body as a floating net of its own (tied to ground by 1e15 Ohm); its
+   capacitance to the substrate and its couplings land on that net, not on the resistor's terminals,
+   while the kit's model carries the body's capacitance at its heads. So the gate networks count the
+   body once, and what is lost is the bodies' coupling to other nets: about 0.6 fF for the six rhigh
+   bodies (0.23 fF to VS1, 0.21 fF to VDET, 0.04 fF to each gate). The floating nets hold 8.9 fF of the
+   cell's 119.5 fF. The earlier "67 fF on the inner joints" was likely in part those floating nets;
+   the old layout was not extracted again to confirm it.
+8. **The schematic does not match the extraction at 868.3 MHz (open).** Seen (rfin bench): the gates'
+   RF on the schematic is 25.8%, 29.9% and 15.8% under the full extraction's at tt, slow_cold and
+   fast_hot with the coil tuned on the extraction; at each netlist's own peak it is 5.5%, 6.1% and
+   4.4% over it (tt: 7.24 V/V at 929 MHz against 6.86 at 870 MHz). Cause: the drawn cell's wiring,
+   16.7 fF at RFIN (mostly the coupling caps' bottom plates and the feed under them) and 5.4 fF at
+   each gate, exists only in the extraction, since a drawn cell's schematic carries no wire loads
+   (Amble-wake tool notes, signoff): the schematic's match peaks about 60 MHz high. The resistor's own
+   capacitance is in the schematic (three segments as drawn). A side run needed at least 7 fF more at
+   RFIN on the schematic to come within 10% at 868.3 MHz. Every bench simulates the extracted core.
 
 ## Drawn amplifier (layout/core.tcl, wur_amp)
 
