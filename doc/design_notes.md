@@ -445,6 +445,54 @@ are built. The analysis for the attempt that follows:
   settled reference about a seventh of the way back (design review R22): the aid must stay far under
   the circuit's own g at its listening point, or go.
 
+## The chain's noise against the -60 dBm step (noise bench; design review R25, R26)
+
+The noise bench (benches/noise.py, a command bench of signoff/wur.toml with no row) gives sigma, the
+chain's noise at VDET per chip as a Manchester bit sees it (the difference of two adjacent 10-us chip
+windows over the square root of 2), each part's share, D (the VDET step at -60 dBm from a 4-us carrier
+run of coil, pad, bias and detector) and D / sigma, against the target 6.5 at every corner. Figures
+below are `signoff sim` runs on the extracted detector and amplifier with the schematic bias and
+oscillator.
+
+1. **The bias core led the chain's noise.** Seen (noise bench on the cells of commit 9559ddb, tt):
+   36.8 uV per chip (pair), of it the bias 28.0 uV: wur_bias's MPB 21.3 uV (white 16.0, flicker 11.0),
+   RB 10.9, MD2 8.3, MD1 7.2. Cause: every copy carries the core's relative noise; MPB's reaches the
+   copies about 1.5 times (the loop's 1 + n U_T / V_R), and both detector copies take it in step, so
+   it adds coherently at VDET. Fix: the beta multiplier's core at 1 uA (four units of MPB and MPA, M1
+   and M2 four times, RB a quarter) with PBIAS and NBIAS unchanged, and the detector's current sources
+   MD1, MD2 in wur_bias at four times their area: bias share 16.3 uV, sigma 29.0 uV at tt, for
+   +1.54 uW at tt (wake: 12.84 uW). The bias now draws about 2 uA with its copies, over the plan's
+   1 uA for the bias block (pending: budget-block-currents).
+2. **ngspice's per-device noise with the kit's OSDI models.** Seen: in the noise1 plot the
+   per-device vector holds another device's figure. Fix: the bench sums each device's noise sources
+   (they add up to onoise_spectrum, checked within 2% in every run) and reads the raw file with its
+   own reader (source names hold spaces and repeat: two "flicker" vectors a MOS). KLU is the default
+   solver and breaks .noise: the bench runs with `.options sparse` and fails if the log shows another.
+   The kit's rppd does make thermal noise: 40.0 nV/rtHz for the 190-um resistor at tt, 4kTR of
+   96.6 kOhm.
+3. **D depends on the step control.** Seen: at -60 dBm, rx's step control (trapezoidal, reltol 1e-3,
+   trtol 1) reads D 12.6% low at tt and 8.3% low at fast_hot against reltol 1e-4 (81 to 83 CPU-s a
+   run). The bench keeps rx's control, so D / sigma as printed is on the low side.
+4. **High-value filters on thin-oxide gates fail from gate leakage** (design-aid copies, not kept).
+   10 GOhm on the bias's MD1 and MD2 gates left their line 72 mV off (about 7 pA of gate current);
+   about 10 GOhm on the detector sinks' gates (one PMOS 0.15u/12u and a 36 x 36 um cap_cmim a stage)
+   gave sigma 22.1 / 22.4 / 24.2 uV but offsets of 0.6 and 2.9 mV at tt, and VDET at equilibrium
+   moved +2.5 mV (tt), +6.9 mV (slow_cold) and -2.9 mV (fast_hot). A bypass switch (NMOS 0.15u/0.13u)
+   opened at 32 us put a 102-uV step on VDET and 36 uV of drift between 42 and 102 us. To work it needs
+   thick-oxide sinks and diodes, a bypass released about 10 us before PRESET (a logic output) and a
+   dummy switch: not designed.
+5. **More amplifier current cost its gain (attempts, not kept).** Doubling the tail through NBIAS
+   (M1 m = 4, M2 m = 32, MR 1.2u/4u): sigma 27.6 uV at tt, amplifier share 14.6 uV, but the closed-loop
+   gain fell to 16.6x (24.41 dB, A0 40.5 dB) at fast_hot, under the 17x floor, and at slow_cold the
+   listen-mode loop gain could not be measured (|T| <= 1 at the lowest frequency). A tail at 1.33x:
+   2% less noise for about 0.8 uW and 2% of gain margin. The amplifier's 17.3 uV comes from eight
+   devices at 0.5 uA each in weak inversion (loads about 6.2 uV each, pair 5.7, MN3 and MN4 6.1;
+   flicker about 10.8 of it, white 13.4): in an edited-netlist copy with every signal device at four
+   times the area, the share fell to 14.7 uV (sigma -5%), which needs the amplifier redrawn.
+6. **MPB and MPA as 4u/8u units (attempt, not kept).** sigma 28.7 / 29.2 / 28.9 uV and amp_loop
+   passed, but wake at tt found no listening DC point (gmin and source stepping failed, then
+   "timestep too small"): reverted.
+
 ## Detection logic (rtl/wur_logic.sv)
 
 
