@@ -4,8 +4,9 @@ Design review of the plan
 The plan ("Amble-wake architecture") was reviewed before design work by reviewers who had no part in
 it; the findings and their fixes are in "Amble-wake design review of the plan". A second review of the
 plan and the specification, again by reading only (nothing simulated), added cases S1 to S4. A review
-of the first cut (R10 to R15) and a review of the revised plan (R16 to R20) follow in the same
-document ("Review of the first cut", "Review of the revised plan"). This
+of the first cut (R10 to R15), a review of the revised plan (R16 to R20) and a review of the drawn
+core (R21 to R27) follow in the same document ("Review of the first cut", "Review of the revised
+plan", "Review of the drawn core"). This
 table keeps, for each finding, the failing case, its severity, the fix (or the reason for none), and
 the test or run that covers it now, or that none does yet and what will. "Covered" names a run that
 exists in this project; rows whose cover is not built yet stand in ``signoff/pending``.
@@ -57,7 +58,9 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - serious
      - Power from the wake bench; once drawn, every bench runs the extracted core and the schematic
        figure is kept from ``signoff sim --schematic``.
-     - wake at tt (row power). The drawn core is not built yet (pending).
+     - wake at tt (row power; on the extracted core in signoff/wur.toml, the schematic figure from
+       ``signoff sim --schematic`` in README); rx on the extracted core at every corner and sample
+       (row osc_shift).
    * - R6
      - A -20 dBm packet deafens the receiver for milliseconds (seconds when cold).
      - serious
@@ -259,3 +262,72 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        (R11), so the ring's gain is MCTL's gm/I (1.84 / 1.97 / 1.51 %/mV in block runs at tt,
        slow_cold, fast_hot) and VCTRL's rest level follows the replica, not a shifter.
      - The step bench (VDET +1 mV, amplifier and oscillator with bias and detector) at every corner.
+   * - R21
+     - The reduced extraction misstated the RF input (RFIN 63.2 fF and 15.1 uS against Magic's full
+       53.5 fF and 40.3 uS at tt), and the two 190-um rppd gate resistors, distributed RC lines at
+       868 MHz, cost the gates 20% of their RF against the schematic: osc_shift 13.9% at fast_hot on
+       the extracted core against the 20% row.
+     - serious
+     - Gate resistors in rhigh (5.2 times rppd's sheet, a fifth of the body at the same 98 kOhm),
+       three straight 10-um segments a gate in schematic and layout; wur/reduce.py keeps chains of
+       three or fewer segments as drawn (a longer one as three sections); the coil retuned on the
+       faithful netlist (225.5 nH, 82.0 Ohm, Q = 15). RFIN of the simulated netlist within 0.1% (C)
+       and 0.6% (G) of the full extraction at every corner; gates 6.86 / 7.16 / 6.21 V/V (4.34 / 4.53
+       / 3.93 mV at -60 dBm; budget 3.7 mV) at tt / slow_cold / fast_hot (rfin bench,
+       doc/design_notes.md "Drawn detector" 5 to 8). Open: the schematic's gates read 16 to 30%
+       under the extraction's at 868.3 MHz (its match peaks about 60 MHz high without the drawn
+       wiring; 4 to 6% over at each one's own peak).
+     - The rfin bench at every corner (RFIN's C and G against the full extraction, printed as
+       rfin_c_err_pct and rfin_g_err_pct; the gates' RF on the three netlists); rx shift_pct at
+       every corner and sample (row osc_shift); doc/gate_rf.png.
+   * - R22
+     - The listening point is set by the input pair's leakage imbalance (16%, MP3 and MP4 at unequal
+       Vds) through the pseudo-resistors' exponential law, about 5.4 mV at VCTRL at tt whatever the
+       leakage's size: osc_settle 9.86% at tt.
+     - serious
+     - Not fixed yet: the row stays pending with its three attempts until the specification's other
+       parts are built. The analysis for the next attempt (the offset is dI / (2 pi f_HP C_fb) at
+       best; equal Vds on MP3 and MP4, and a pseudo-resistor conductance set by a bias) is in
+       doc/design_notes.md, wur_amp 15.
+     - wake at every corner (row osc_settle, pending).
+   * - R23
+     - CI's time depended on the machine more than on the design: CPU seconds of the same commit
+       differed about twofold between an idle and a loaded machine.
+     - serious
+     - Every transistor bench prints the simulator's own work beside cpu_s: newton_iters,
+       accepted_points and rejected_points from ngspice's rusage (wur/rusage.py); .ci/run prints its
+       wall time, the CPU time of everything it ran and their ratio (effective cores).
+     - Each bench's points and iterations in CI (README, CPU time); CI's printed wall, CPU and cores.
+   * - R24
+     - The crossings runner (wur/crossings.py) wrote its own model header as signoff does.
+     - moderate
+     - crossings/wur_crossings.toml includes signoff/wur.toml and adds the four crossings as
+       [[corner]] entries; `make crossings` runs `signoff sim` on it (amp_loop, step, start, pd on
+       the extracted core). The runner and its tests are gone.
+     - make crossings (doc/crossings.md).
+   * - R25
+     - No margin at -60 dBm after layout: about 82 uV of VDET step against about 40 uV of chain noise
+       in a chip.
+     - serious
+     - R21's RF first; then the noise bench measures the chain at every corner and the bias, which
+       led, was quietened: the beta multiplier's core at 1 uA and the detector's current sources at
+       four times their area (doc/design_notes.md, "The chain's noise" 1).
+     - The noise bench at every corner (sigma_uv and its shares).
+   * - R26
+     - The -60 dBm row needs a signal-to-noise target at every corner: a bit fails with
+       Q(0.53 D / sigma), so D / sigma >= 6.1 (6.5 to show it on 500 packets).
+     - serious
+     - The noise bench prints D (a -60 dBm carrier run of coil, pad, bias and detector), sigma per
+       chip as a bit sees it (the chip-pair difference over the square root of 2) with the shares
+       of the bias, the gate resistors, the followers, the sinks and the amplifier, and D / sigma.
+       Met at tt and slow_cold, short at fast_hot (README; pending: budget-noise, with its
+       attempts).
+     - The noise bench at every corner (dsigma); per at -60 dBm on the model (not built).
+   * - R27
+     - CI's budget in CPU seconds does not hold on a loaded machine once the model's benches arrive
+       (about 3.1 effective cores there).
+     - serious
+     - .ci/run prints its effective cores; rx's points are held at or under the drawn core's
+       review figure (667,837 at tt); the new benches are short (rfin about 3 CPU-s a corner,
+       noise about 35).
+     - CI's printed wall, CPU and effective cores; rx's accepted_points at every corner and sample.
