@@ -18,11 +18,11 @@ high-pass shape it as they shape the signal; then weighted (wur/noise.py):
                  sees it
   sigma_chip_uv  one 10-us chip window, sinc^2(f T), with a 100-Hz high-pass (the plan's band)
 and the shares (pair weighting): sigma_bias_uv (wur_bias), sigma_gateres_uv (the detector's gate bias
-resistors, rppd), sigma_followers_uv (its two follower transistors), sigma_sinks_uv (its NMOS current
+resistors, rhigh), sigma_followers_uv (its two follower transistors), sigma_sinks_uv (its NMOS current
 mirrors, diodes and sinks), sigma_detother_uv (its other devices), sigma_amp_uv (wur_amp),
 sigma_osc_uv (wur_osc), sigma_other_uv (source, coil, pad, stdcells). The detector's devices are told
-apart by connection (the extracted netlist numbers them): rppd; a MOS whose gate takes RF through a
-cap_cmim from RFIN; a MOS whose gate is IDET1 or IDET2.
+apart by connection (the extracted netlist numbers them): a gate-bias resistor (rhigh, or rppd as
+before); a MOS whose gate takes RF through a cap_cmim from RFIN; a MOS whose gate is IDET1 or IDET2.
 D: the VDET step at -60 dBm from a transient of coil, pad, wur_bias and wur_det (the same wur_afe copy
 without the amplifier and the oscillator, VDET loaded by the amplifier's input capacitance, 20 kit
 cap_cmim units to AVSS), with the header's step control (trapezoidal, reltol 1e-3, trtol 1, as rx):
@@ -215,6 +215,10 @@ def step_deck(hdr, net, stdcell, parts, d):
                      front(hdr, net, stdcell, parts, body)) + "\n"
 
 
+# the kit's poly resistors that bias the detector's gates (rhigh since design review R21; rppd before)
+GATE_RES = ("rhigh", "rppd")
+
+
 def det_groups(text):
     """{instance name (lower case) of wur_det: group} by connection."""
     ports, body = subckt_lines(text, "wur_det")
@@ -231,7 +235,7 @@ def det_groups(text):
             rf_gates.update(n for n in nodes if n != "RFIN")
     groups = {}
     for name, nodes, model in inst:
-        if model == "rppd":
+        if model in GATE_RES:
             groups[name] = "gateres"
         elif model.startswith("sg13_lv_") and len(nodes) == 4:
             gate = nodes[1]

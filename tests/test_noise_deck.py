@@ -87,6 +87,15 @@ def test_the_detector_devices_are_grouped_by_connection():
         noise.group_of("xafe.xdet.x99", g)                         # a device the netlist does not hold
 
 
+def test_rhigh_gate_resistors_in_sections_are_the_gate_resistors():
+    det = DET.replace("X55 EN g1 AVSS rppd l=190u w=0.5u",
+                      "X55 EN j1 AVSS rhigh l=10u w=0.5u\nX56 j1 g1 AVSS rhigh l=20u w=0.5u")
+    det = det.replace("rppd", "rhigh")
+    g = noise.det_groups(det)
+    assert [n for n, v in sorted(g.items()) if v == "gateres"] == ["x13", "x55", "x56"]
+    assert g["x17"] == "followers" and g["x2"] == "sinks"
+
+
 def test_a_detector_without_followers_or_resistors_fails():
     with pytest.raises(MeasureError):
         noise.det_groups(DET.replace("RFIN cap_cmim", "AVSS cap_cmim"))    # no gate takes RF
