@@ -78,10 +78,17 @@ T {MS1: stage-1 sink
 noise at VDET ~ 1/sqrt(I);
 2 x 1 uA fits the 4 uA
 budget} 830 110 0 0 0.15 0.15 {}
-N 820 90 820 300 {lab=AVSS}
+N 820 90 820 190 {lab=NS1}
+C {lab_pin.sym} 820 150 0 0 {name=l20 lab=NS1}
+C {sg13g2_pr/rhigh.sym} 820 220 0 0 {name=RS1 w=0.5e-6 l=30e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+T {RS1: MS1's source degeneration,
+30 um of rhigh (~98 kOhm, ~0.1 V
+at 1 uA; gm R ~ 3): the mirror's
+own noise reaches VS1 divided by
+1 + gm R; drawn as 3 x 10 um} 640 200 0 0 0.15 0.15 {}
+N 820 250 820 300 {lab=AVSS}
 N 820 60 800 60 {lab=AVSS}
-N 800 60 800 90 {lab=AVSS}
-N 800 90 820 90 {lab=AVSS}
+N 800 60 800 300 {lab=AVSS}
 N 860 60 980 60 {lab=IDET1}
 N 920 60 920 0 {lab=IDET1}
 N 920 0 1480 0 {lab=IDET1}
@@ -94,10 +101,16 @@ the sink, so 16 um^2;
 L 4u also cuts the
 drain-induced error of
 the 1:4 copy} 1030 110 0 0 0.15 0.15 {}
-N 1020 90 1020 300 {lab=AVSS}
+N 1020 90 1020 190 {lab=ND1}
+C {lab_pin.sym} 1020 150 0 1 {name=l21 lab=ND1}
+C {sg13g2_pr/rhigh.sym} 1020 220 0 0 {name=RD1 w=0.5e-6 l=120e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+T {RD1: MD1's, 4 x RS1 (120 um,
+drawn as 12 x 10 um) for the
+same drop at a quarter of the
+current: the 1:4 copy holds} 1040 200 0 0 0.15 0.15 {}
+N 1020 250 1020 300 {lab=AVSS}
 N 1020 60 1040 60 {lab=AVSS}
-N 1040 60 1040 90 {lab=AVSS}
-N 1040 90 1020 90 {lab=AVSS}
+N 1040 60 1040 300 {lab=AVSS}
 N 820 -120 2990 -120 {lab=VS1}
 C {lab_pin.sym} 1620 -120 0 0 {name=l6 lab=VS1}
 N 1640 -120 1640 30 {lab=VS1}
@@ -151,10 +164,13 @@ N 3370 -230 3370 30 {lab=VDET}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3390 60 0 1 {name=MS2 w=4u l=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 T {MS2: stage-2 sink
 1 uA, as MS1} 3380 110 0 0 0.15 0.15 {}
-N 3370 90 3370 300 {lab=AVSS}
+N 3370 90 3370 190 {lab=NS2}
+C {lab_pin.sym} 3370 150 0 0 {name=l22 lab=NS2}
+C {sg13g2_pr/rhigh.sym} 3370 220 0 0 {name=RS2 w=0.5e-6 l=30e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+T {RS2: as RS1} 3250 200 0 0 0.15 0.15 {}
+N 3370 250 3370 300 {lab=AVSS}
 N 3370 60 3350 60 {lab=AVSS}
-N 3350 60 3350 90 {lab=AVSS}
-N 3350 90 3370 90 {lab=AVSS}
+N 3350 60 3350 300 {lab=AVSS}
 N 3410 60 3530 60 {lab=IDET2}
 N 3470 60 3470 0 {lab=IDET2}
 N 3470 0 4030 0 {lab=IDET2}
@@ -163,10 +179,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3550 60 0 0 {name=MD2 w=4u l=4u ng=1 m=1 model=sg
 T {MD2: diode for
 IDET2 (250 nA),
 as MD1} 3580 110 0 0 0.15 0.15 {}
-N 3570 90 3570 300 {lab=AVSS}
+N 3570 90 3570 190 {lab=ND2}
+C {lab_pin.sym} 3570 150 0 1 {name=l23 lab=ND2}
+C {sg13g2_pr/rhigh.sym} 3570 220 0 0 {name=RD2 w=0.5e-6 l=120e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
+T {RD2: as RD1} 3590 200 0 0 0.15 0.15 {}
+N 3570 250 3570 300 {lab=AVSS}
 N 3570 60 3590 60 {lab=AVSS}
-N 3590 60 3590 90 {lab=AVSS}
-N 3590 90 3570 90 {lab=AVSS}
+N 3590 60 3590 300 {lab=AVSS}
 N 3370 -120 4600 -120 {lab=VDET}
 N 4190 -120 4190 30 {lab=VDET}
 C {sg13g2_pr/cap_cmim.sym} 4190 60 0 0 {name=CS2 w=18e-6 l=18e-6 m=1 model=cap_cmim spiceprefix=X}
