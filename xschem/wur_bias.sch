@@ -142,20 +142,23 @@ N 700 -570 700 -530 {lab=PBIAS}
 N 700 -600 720 -600 {lab=AVDD}
 N 720 -600 720 -630 {lab=AVDD}
 N 720 -630 700 -630 {lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -600 0 0 {name=MD1 w=4u l=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
-T {MD1: IDET1 source, three 4u/8u
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -600 0 0 {name=MD1 w=4u l=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {MD1: IDET1 source, eight 4u/8u
 units (250 nA at tt into the
 detector's NMOS diode) over RD1,
 bulk on its source (own n-well, no
-body effect); the area (12x one MPB
-unit's) cuts its flicker power, RD1
-divides the rest} 950 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 940 -665 0 0 {name=RD1 w=0.5e-6 l=10e-6 b=6 m=1 body=AVSS model=rhigh spiceprefix=X}
-T {RD1: source degeneration, 7 x 10 um
-of rhigh (about 200 kOhm, 50 mV at
-250 nA, gm R about 1.5): the copy's
+body effect): with RD1's drop the
+same Vsg as one MPB unit gives 250 nA
+at tt; the area (32x one MPB unit's)
+cuts its flicker power, RD1 divides
+the rest} 950 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 940 -665 0 0 {name=RD1 w=0.5e-6 l=10e-6 b=11 m=1 body=AVSS model=rhigh spiceprefix=X}
+T {RD1: source degeneration, 12 x 10 um
+of rhigh (about 350 kOhm, 85 mV at
+250 nA, gm R about 2.5): the copy's
 own noise and PBIAS's (MPB, the core)
-reach IDET1 divided by 1 + gm R} 770 -780 0 0 0.15 0.15 {}
+reach IDET1 divided by 1 + gm R; its
+own thermal noise falls as 1/R} 770 -780 0 0 0.15 0.15 {}
 N 940 -700 940 -695 {lab=AVDD}
 N 940 -635 940 -630 {lab=SD1}
 N 940 -600 960 -600 {lab=SD1}
@@ -165,11 +168,11 @@ C {lab_pin.sym} 960 -630 0 1 {name=l40 lab=SD1}
 N 900 -600 900 -530 {lab=PBIAS}
 N 940 -570 940 -410 {lab=IDET1}
 N 940 -470 1020 -470 {lab=IDET1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -600 0 0 {name=MD2 w=4u l=8u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -600 0 0 {name=MD2 w=4u l=8u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 T {MD2: IDET2 source,
-as MD1: three 4u/8u
+as MD1: eight 4u/8u
 units over RD2} 1190 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1180 -665 0 0 {name=RD2 w=0.5e-6 l=10e-6 b=6 m=1 body=AVSS model=rhigh spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1180 -665 0 0 {name=RD2 w=0.5e-6 l=10e-6 b=11 m=1 body=AVSS model=rhigh spiceprefix=X}
 T {RD2: as RD1} 1200 -690 0 0 0.15 0.15 {}
 N 1180 -700 1180 -695 {lab=AVDD}
 N 1180 -635 1180 -630 {lab=SD2}
