@@ -140,9 +140,10 @@ proc wur_det {} {
 
     # -- each stage, drawn on the left and mirrored on the right --
     foreach ::mir {0 1} {
-        # mirror: four sink units (MS, m=4) and the diode (MD) in the middle, one orientation
-        set xu {1.0 6.18 11.36 16.54 21.72}
-        set names [expr {$::mir ? {MS2a MS2b MD2 MS2c MS2d} : {MS1a MS1b MD1 MS1c MS1d}}]
+        # mirror, 1:1: two sink units (MS, m=2) at the ends and the diode's two (MD, m=2) between them,
+        # one orientation
+        set xu {1.0 6.18 11.36 16.54}
+        set names [expr {$::mir ? {MS2a MD2a MD2b MS2b} : {MS1a MD1a MD1b MS1b}}]
         foreach x $xu n $names {
             dev sg13_lv_nmos $n $x 1.2 4.68 w 4 l 4 nf 1 m 1 botc 0 viagate 0
             if {[string match MD* $n]} {
@@ -151,36 +152,36 @@ proc wur_det {} {
                 r m2 [expr {$x + 0.05}] 5.35 [expr {$x + 0.25}] 6.3     ;# drain to the output bus
             }
         }
-        r m1 0 5.52 26.04 5.80                  ;# gate bus: IDET
+        r m1 0 5.52 21.22 5.80                  ;# gate bus: IDET
         r m2 1.05 6.0 27.96 6.3                 ;# drain bus: VS1 (VDET)
 
-        # source degeneration (xschem/wur_det.sch RS, RD): one array of 15 rhigh segments of 10 um
-        # (k = 0..14, segment k at x 1.7 + 0.98 k, heads at y 8.19 and 18.67) over the free area
-        # left of the gate resistor, wired on Metal1 at alternate ends as two chains:
-        #   RS, k = 0..2 (30 um): the sinks' common source NS (bottom of k = 0) to AVSS (top of k = 2);
-        #   RD, k = 14..3 (120 um): the diode's source ND (bottom of k = 14) to AVSS (bottom of k = 3).
-        dev rhigh [expr {$::mir ? "RSD2" : "RSD1"}] 1.7 8.0 14.22 w 0.5 l 10 nx 15 bar 0 guard 0 vias 0
-        foreach k {0 3 5 7 9 11 13} {           ;# top joins (k, k + 1)
+        # source degeneration (xschem/wur_det.sch RS, RD): one array of 14 rhigh segments of 10 um
+        # (k = 0..13, segment k at x 1.7 + 0.98 k, heads at y 8.19 and 18.67) over the free area
+        # left of the gate resistor, wired on Metal1 at alternate ends as two chains of 70 um:
+        #   RS, k = 0..6: the sinks' common source NS (bottom of k = 0) to AVSS (top of k = 6);
+        #   RD, k = 13..7: the diode's source ND (bottom of k = 13) to AVSS (top of k = 7);
+        # the top join of k = 6 and 7 is their common AVSS end.
+        dev rhigh [expr {$::mir ? "RSD2" : "RSD1"}] 1.7 8.0 13.24 w 0.5 l 10 nx 14 bar 0 guard 0 vias 0
+        foreach k {0 2 4 6 8 10 12} {           ;# top joins (k, k + 1)
             set a [expr {1.72 + 0.98 * $k}]; r m1 $a 18.525 [expr {$a + 1.44}] 18.815
         }
-        foreach k {1 4 6 8 10 12} {             ;# bottom joins (k, k + 1)
+        foreach k {1 3 5 7 9 11} {              ;# bottom joins (k, k + 1)
             set a [expr {1.72 + 0.98 * $k}]; r m1 $a 8.045 [expr {$a + 1.44}] 8.335
         }
-        # NS: the four sinks' sources (Metal2 columns) up to a Metal4 bus at y 2.2, and over to RS
-        foreach x {5.53 10.71 21.07 26.25} { stack 2 4 $x 2.2 }
-        r m4 1.74 2.0 26.46 2.4
+        # NS: the two sinks' sources (Metal2 columns) up to a Metal4 bus at y 2.2, and over to RS
+        foreach x {5.53 21.07} { stack 2 4 $x 2.2 }
+        r m4 1.74 2.0 21.28 2.4
         r m4 1.8 2.0 2.1 8.4
         stack 1 4 1.95 8.19
-        # ND: the diode's source up on Metal3 to RD's far end
-        stack 2 3 15.89 4.6
-        stack 1 3 15.67 8.19
-        r m3 15.46 4.39 16.1 8.40
-        # AVSS: from the rail on Metal2 under the first sink, then Metal3 up to both chains' ends
-        via 1 3.91 0.45; r m2 3.76 0.3 4.06 1.9; via 2 3.91 1.75
-        r m3 3.76 1.6 4.06 18.88
-        stack 1 3 3.91 18.67
-        stack 1 3 4.89 8.19
-        r m3 3.76 7.98 5.10 8.40
+        # ND: the diode units' sources joined on Metal3 at y 4.6, and up to RD's far end
+        foreach x {10.71 15.89} { stack 2 3 $x 4.6 }
+        r m3 10.5 4.39 16.1 4.81
+        r m3 14.48 4.39 14.9 8.4
+        stack 1 3 14.69 8.19
+        # AVSS: from the rail on Metal2 under the first diode unit, then Metal3 up to the chains' joint
+        via 1 8.32 0.45; r m2 8.17 0.3 8.47 1.9; via 2 8.32 1.75
+        r m3 8.17 1.6 8.47 18.88
+        stack 1 3 8.32 18.67
 
         # off switch MOFF: drain to the output bus, source to AVSS, gate to ENB
         dev sg13_lv_nmos [expr {$::mir ? "MOFF4" : "MOFF3"}] 27.2 1.6 0.81 w 0.3 l 0.13 nf 1 m 1 botc 0 viagate 0
