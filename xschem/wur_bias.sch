@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {wur_bias: weak-inversion beta multiplier on rppd, 1 uA core, 1 uA detector references} -800 -1000 0 0 0.6 0.6 {}
+T {wur_bias: weak-inversion beta multiplier on rppd, 1 uA core, 0.5 uA detector references} -800 -1000 0 0 0.6 0.6 {}
 T {I_REF = VR / RB = 1 uA at tt (VR = 72 mV across RB, about 70 kOhm at typ); the core runs at 4x an MPB unit's 250 nA so that its own noise, which every
 copy carries, is a quarter in power (design review R25: the core led the noise at VDET). M2 (8 x M1) has its bulk at AVSS and its source at VR, so ideally
 VR = U_T ln 8 = 54 mV; M2's higher drain voltage (DIBL) and M1's moderate inversion add 18 mV. MSB breaks the M2 branch in power-down.
 Start-up: CS couples the EN edge (or the supply ramp with EN high) onto X; MS then drives current from PBIAS into NG; MK discharges X as
-soon as NG rises, so the start-up carries no current once started. Outputs: IDET1 and IDET2 source 1 uA at tt (PMOS copies on PBIAS over
-rhigh source degeneration, which divides their noise and PBIAS's; 0.68 / 1.69 uA at slow_cold / fast_hot), IOSC the ring's floor current;
+soon as NG rises, so the start-up carries no current once started. Outputs: IDET1 and IDET2 source 0.5 uA at tt (PMOS copies on PBIAS over
+rhigh source degeneration, which divides their noise and PBIAS's; 0.34 / 0.84 uA at slow_cold / fast_hot), IOSC the ring's floor current;
 PBIAS, the core's PMOS gate line, goes out to the amplifier, whose tail and cascode bias are PMOS copies of MPB at its 4u length; VREF is
 the diode replica of the oscillator's VCTRL device MCTL fed 93.75 nA.
 EN low / ENB high: PBIAS at AVDD turns every PMOS copy off; NG, X and VREF then sit at AVSS through their diodes and MXR; every current
@@ -143,20 +143,24 @@ N 700 -570 700 -530 {lab=PBIAS}
 N 700 -600 720 -600 {lab=AVDD}
 N 720 -600 720 -630 {lab=AVDD}
 N 720 -630 700 -630 {lab=AVDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 -600 0 0 {name=MD1 w=8u l=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-T {MD1: IDET1 source, eight 8u/4u
-units (1 uA at tt into the detector's
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 -600 0 0 {name=MD1 w=8u l=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {MD1: IDET1 source, four 8u/4u
+units (0.5 uA at tt into the detector's
 NMOS diode, a 1:1 mirror there) over
 RD1, bulk on its source (own n-well,
 no body effect): with RD1's drop the
-same Vsg as one MPB unit gives 1 uA
-at tt (0.68 / 1.69 uA at slow_cold /
-fast_hot); 256 um^2 for low flicker;
-RD1 divides the rest} 950 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 940 -665 0 0 {name=RD1 w=0.5e-6 l=10e-6 b=2 m=1 body=AVSS model=rhigh spiceprefix=X}
-T {RD1: source degeneration, 3 x 10 um
-of rhigh (about 85 kOhm, 85 mV at
-1 uA, gm R about 2.5): the copy's
+same Vsg as one MPB unit gives 0.5 uA
+at tt (0.34 / 0.84 uA at slow_cold /
+fast_hot); 128 um^2 for low flicker;
+RD1 divides the rest. 0.5 uA, not 1:
+the followers' noise is their flicker,
+which their current does not cut,
+while their step grows as they go
+deeper into weak inversion} 950 -340 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 940 -665 0 0 {name=RD1 w=0.5e-6 l=10e-6 b=5 m=1 body=AVSS model=rhigh spiceprefix=X}
+T {RD1: source degeneration, 6 x 10 um
+of rhigh (about 170 kOhm, 85 mV at
+0.5 uA, gm R about 2.5): the copy's
 own noise and PBIAS's (MPB, the core)
 reach IDET1 divided by 1 + gm R} 770 -780 0 0 0.15 0.15 {}
 N 940 -700 940 -695 {lab=AVDD}
@@ -168,11 +172,11 @@ C {lab_pin.sym} 960 -630 0 1 {name=l40 lab=SD1}
 N 900 -600 900 -530 {lab=PBIAS}
 N 940 -570 940 -410 {lab=IDET1}
 N 940 -470 1020 -470 {lab=IDET1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -600 0 0 {name=MD2 w=8u l=4u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 -600 0 0 {name=MD2 w=8u l=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 T {MD2: IDET2 source,
-as MD1: eight 8u/4u
+as MD1: four 8u/4u
 units over RD2} 1190 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1180 -665 0 0 {name=RD2 w=0.5e-6 l=10e-6 b=2 m=1 body=AVSS model=rhigh spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1180 -665 0 0 {name=RD2 w=0.5e-6 l=10e-6 b=5 m=1 body=AVSS model=rhigh spiceprefix=X}
 T {RD2: as RD1} 1200 -690 0 0 0.15 0.15 {}
 N 1180 -700 1180 -695 {lab=AVDD}
 N 1180 -635 1180 -630 {lab=SD2}

@@ -7,7 +7,7 @@ E {}
 T {wur_det: two stacked self-mixing NMOS source followers (envelope detector)} -1500 -860 0 0 0.6 0.6 {}
 T {Each follower gate takes RF from RFIN through a cap_cmim and DC through three rhigh segments; stage 2 is biased from stage 1's source,
 so the rectified shifts add: dV = (1 + kappa) kappa^2 Vg^2 / (4 U_T). VDET = AVDD - Vgs(M1) - Vgs(M2), about 0.65 V at tt.
-Supply current ~2 x 1 uA + the two 1 uA mirror inputs (1:1 copies). EN low: header MPH off; gates, VS1 and VDET at AVSS; the mirror diodes, fed nothing, rest at AVSS.
+Supply current ~2 x 0.5 uA + the two 0.5 uA mirror inputs (1:1 copies). EN low: header MPH off; gates, VS1 and VDET at AVSS; the mirror diodes, fed nothing, rest at AVSS.
 EN and ENB (1 = off) both come from the level above (wur_afe); the cell has no inverter of its own.} -1500 -790 0 0 0.3 0.3 {}
 C {iopin.sym} -1500 -560 0 1 {name=p1 lab=AVDD}
 C {iopin.sym} -1500 300 0 1 {name=p2 lab=AVSS}
@@ -65,7 +65,7 @@ joined on Metal1, so the schematic
 carries the line's distributed C} 330 -200 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -260 0 0 {name=M1 w=8u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {M1: stage-1 self-mixing follower:
-W/L 16 keeps 1 uA in weak inversion
+W/L 16 keeps 0.5 uA deep in weak inversion
 (n ~ 1.25, kappa ~ 0.8); L 0.5u for
 less gate cap than longer L} 840 -215 0 0 0.15 0.15 {}
 N 820 -260 880 -260 {lab=AVSS}
@@ -73,7 +73,7 @@ C {lab_pin.sym} 880 -260 0 1 {name=l4 lab=AVSS}
 N 820 -290 820 -420 {lab=NDD}
 N 820 -230 820 30 {lab=VS1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 60 0 1 {name=MS1 w=4u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-T {MS1: stage-1 sink, 1 uA,
+T {MS1: stage-1 sink, 0.5 uA,
 a 1:1 copy of MD1 (two
 units each, S D D S in
 the row): shot noise at
@@ -82,9 +82,9 @@ N 820 90 820 190 {lab=NS1}
 C {lab_pin.sym} 820 150 0 0 {name=l20 lab=NS1}
 C {sg13g2_pr/rhigh.sym} 820 220 0 0 {name=RS1 w=0.5e-6 l=70e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
 T {RS1: MS1's source degeneration,
-70 um of rhigh (~230 kOhm, ~0.23 V
-at 1 uA, 0.16 V at slow_cold's
-0.7 uA; gm R ~ 6): the mirror's
+70 um of rhigh (~230 kOhm, ~0.12 V
+at 0.5 uA, 0.2 V at fast_hot's
+0.84 uA; gm R ~ 3.5): the mirror's
 own noise reaches VS1 divided by
 1 + gm R, the resistors' own about
 4kT/R each; drawn as 7 x 10 um} 640 200 0 0 0.15 0.15 {}
@@ -97,7 +97,7 @@ N 920 0 1480 0 {lab=IDET1}
 N 1020 0 1020 30 {lab=IDET1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 60 0 0 {name=MD1 w=4u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 T {MD1: diode for IDET1
-(1 uA), as MS1: a 1:1
+(0.5 uA), as MS1: a 1:1
 copy, so its noise and
 IDET1's reach the sink
 at unit gain (1:4 had
@@ -165,7 +165,7 @@ N 3370 -290 3370 -420 {lab=NDD}
 N 3370 -230 3370 30 {lab=VDET}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3390 60 0 1 {name=MS2 w=4u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 T {MS2: stage-2 sink
-1 uA, as MS1} 3380 110 0 0 0.15 0.15 {}
+0.5 uA, as MS1} 3380 110 0 0 0.15 0.15 {}
 N 3370 90 3370 190 {lab=NS2}
 C {lab_pin.sym} 3370 150 0 0 {name=l22 lab=NS2}
 C {sg13g2_pr/rhigh.sym} 3370 220 0 0 {name=RS2 w=0.5e-6 l=70e-6 b=0 m=1 body=AVSS model=rhigh spiceprefix=X}
@@ -179,7 +179,7 @@ N 3470 0 4030 0 {lab=IDET2}
 N 3570 0 3570 30 {lab=IDET2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3550 60 0 0 {name=MD2 w=4u l=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 T {MD2: diode for
-IDET2 (1 uA),
+IDET2 (0.5 uA),
 as MD1} 3580 110 0 0 0.15 0.15 {}
 N 3570 90 3570 190 {lab=ND2}
 C {lab_pin.sym} 3570 150 0 1 {name=l23 lab=ND2}
