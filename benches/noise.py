@@ -19,10 +19,10 @@ high-pass shape it as they shape the signal; then weighted (wur/noise.py):
   sigma_chip_uv  one 10-us chip window, sinc^2(f T), with a 100-Hz high-pass (the plan's band)
 and the shares (pair weighting): sigma_bias_uv (wur_bias), sigma_gateres_uv (the detector's gate bias
 resistors, rhigh), sigma_followers_uv (its two follower transistors), sigma_sinks_uv (its NMOS current
-mirrors, diodes and sinks), sigma_detother_uv (its other devices), sigma_amp_uv (wur_amp),
+mirrors, diodes and sinks, with their source-degeneration resistors), sigma_detother_uv (its other devices), sigma_amp_uv (wur_amp),
 sigma_osc_uv (wur_osc), sigma_other_uv (source, coil, pad, stdcells). The detector's devices are told
-apart by connection (the extracted netlist numbers them): a gate-bias resistor (rhigh, or rppd as
-before); a MOS whose gate takes RF through a cap_cmim from RFIN; a MOS whose gate is IDET1 or IDET2.
+apart by connection (the extracted netlist numbers them): a resistor chain (rhigh, or rppd as before)
+with an end on a gate that takes RF is a gate resistor, any other a mirror's degeneration; a MOS whose gate takes RF through a cap_cmim from RFIN; a MOS whose gate is IDET1 or IDET2.
 D: the VDET step at -60 dBm from a transient of coil, pad, wur_bias and wur_det (the same wur_afe copy
 without the amplifier and the oscillator, VDET loaded by the amplifier's input capacitance, 20 kit
 cap_cmim units to AVSS), with the header's step control (trapezoidal, reltol 1e-3, trtol 1, as rx):
@@ -233,10 +233,35 @@ def det_groups(text):
     for name, nodes, model in inst:
         if model == "cap_cmim" and "RFIN" in nodes:
             rf_gates.update(n for n in nodes if n != "RFIN")
+    # resistors by chain: nets that only resistors touch (their joints) join them into one chain;
+    # a chain with an end on an RF gate biases that gate (gateres), any other is a mirror's source
+    # degeneration and counts with the sinks
+    touched = {}
+    for name, nodes, model in inst:
+        for n in set(nodes):
+            touched.setdefault(n, set()).add(model in GATE_RES)
+    joint = {n for n, kinds in touched.items() if kinds == {True} and n not in {p.upper() for p in ports}}
+    chain = {name: name for name, nodes, model in inst if model in GATE_RES}
+
+    def root(x):
+        while chain[x] != x:
+            x = chain[x]
+        return x
+    by_joint = {}
+    for name, nodes, model in inst:
+        if model in GATE_RES:
+            for n in nodes[:2]:
+                if n in joint:
+                    by_joint.setdefault(n, []).append(name)
+    for names in by_joint.values():
+        for other in names[1:]:
+            chain[root(other)] = root(names[0])
+    gate_chains = {root(name) for name, nodes, model in inst
+                   if model in GATE_RES and any(n in rf_gates for n in nodes[:2])}
     groups = {}
     for name, nodes, model in inst:
         if model in GATE_RES:
-            groups[name] = "gateres"
+            groups[name] = "gateres" if root(name) in gate_chains else "sinks"
         elif model.startswith("sg13_lv_") and len(nodes) == 4:
             gate = nodes[1]
             if gate in rf_gates:

@@ -96,6 +96,18 @@ def test_rhigh_gate_resistors_in_sections_are_the_gate_resistors():
     assert g["x17"] == "followers" and g["x2"] == "sinks"
 
 
+def test_degeneration_chains_count_with_the_sinks_and_gate_chains_with_the_gate_resistors():
+    det = DET.replace("X2 AVSS IDET1 vs1 AVSS sg13_lv_nmos w=4u l=4u m=4",
+                      "X2 s2 IDET1 vs1 AVSS sg13_lv_nmos w=4u l=4u m=4\n"
+                      "X60 s2 k1 AVSS rhigh l=10u w=0.5u\nX61 k1 AVSS AVSS rhigh l=60u w=0.5u")
+    det = det.replace("X55 EN g1 AVSS rppd l=190u w=0.5u",
+                      "X55 EN j1 AVSS rhigh l=10u w=0.5u\nX56 j1 g1 AVSS rhigh l=20u w=0.5u")
+    det = det.replace("rppd", "rhigh")
+    g = noise.det_groups(det)
+    assert [n for n, v in sorted(g.items()) if v == "gateres"] == ["x13", "x55", "x56"]
+    assert g["x60"] == "sinks" and g["x61"] == "sinks" and g["x2"] == "sinks"
+
+
 def test_a_detector_without_followers_or_resistors_fails():
     with pytest.raises(MeasureError):
         noise.det_groups(DET.replace("RFIN cap_cmim", "AVSS cap_cmim"))    # no gate takes RF

@@ -56,8 +56,8 @@ def test_garbled_or_missing_input_fails():
         reduce_cell(".subckt t A\nC1 A B 1x\n.ends\n")
 
 
-SERIES = """* resistor segments
-.subckt r A B G AVSS
+SERIES = """* resistor segments: a chain from A to B, whose end B takes the carrier through a cap_cmim on RFIN
+.subckt r A B G RFIN AVSS
 X1 A j1 AVSS rppd l=10u w=0.5u
 X2 j2 j1 AVSS rppd l=30u w=0.5u
 X3 j2 j3 AVSS rppd l=10u w=0.5u
@@ -67,6 +67,7 @@ X6 j5 B AVSS rppd l=15u w=0.5u
 X7 B G AVSS rppd l=10u w=1u
 X8 G AVSS AVSS rppd l=10u w=0.5u
 X9 G A B AVSS sg13_lv_nmos w=1u l=1u
+X10 B RFIN cap_cmim l=10u w=10u
 C1 j1 AVSS 1f
 C2 j3 AVSS 2f
 C3 j5 AVSS 4f
@@ -75,7 +76,7 @@ C4 j1 j2 5f
 """
 
 
-def test_a_long_chain_becomes_three_pieces_and_inner_joint_caps_go_to_the_nearer_end():
+def test_a_long_chain_at_the_carrier_becomes_three_pieces_and_inner_joint_caps_go_to_the_nearer_end():
     out, n = reduce_cell(SERIES)
     res = [l for l in out if " rppd " in l]
     assert n["res_in"] == 8 and n["res_out"] == 5
@@ -91,9 +92,22 @@ def test_a_long_chain_becomes_three_pieces_and_inner_joint_caps_go_to_the_nearer
     assert caps == [["A", "AVSS", "1e-15"], ["A", "j2", "5e-15"], ["AVSS", "j4", "6e-15"]]
 
 
-def test_a_chain_of_three_segments_stays_as_drawn():
-    cell = (".subckt r A B AVSS\nX1 A j1 AVSS rppd l=10u w=0.5u\nX2 j2 j1 AVSS rppd l=30u w=0.5u\n"
-            "X3 j2 B AVSS rppd l=10u w=0.5u\nX9 B A B AVSS sg13_lv_nmos w=1u l=1u\nC1 j1 AVSS 1f\n.ends r\n")
+def test_a_chain_away_from_the_carrier_becomes_one_resistor():
+    # the same chain with the coupling cap on G instead: no end of the chain takes the carrier
+    out, n = reduce_cell(SERIES.replace("X10 B RFIN", "X10 G RFIN"))
+    res = [l for l in out if " rppd " in l]
+    assert n["res_in"] == 8 and n["res_out"] == 3
+    assert "X1 A B AVSS rppd l=80u w=0.5u" in res
+    caps = sorted(l.split()[1:] for l in out if l.startswith("C"))
+    # j1 (10 of 80 um) goes to A; j2 (40, the middle), j3 (50) and j5 (65) to B: the coupling j1-j2
+    # becomes A-B
+    assert caps == [["A", "AVSS", "1e-15"], ["A", "B", "5e-15"], ["AVSS", "B", "6e-15"]]
+
+
+def test_a_chain_of_three_segments_at_the_carrier_stays_as_drawn():
+    cell = (".subckt r A B RFIN AVSS\nX1 A j1 AVSS rppd l=10u w=0.5u\nX2 j2 j1 AVSS rppd l=30u w=0.5u\n"
+            "X3 j2 B AVSS rppd l=10u w=0.5u\nX9 B A B AVSS sg13_lv_nmos w=1u l=1u\nX10 B RFIN cap_cmim l=10u w=10u\n"
+            "C1 j1 AVSS 1f\n.ends r\n")
     out, n = reduce_cell(cell)
     res = [l for l in out if " rppd " in l]
     assert n["res_in"] == 3 and n["res_out"] == 3

@@ -12,9 +12,11 @@ and 10), so this rewrites the netlist with the same circuit in fewer instances:
 - cap_cmim units in parallel (the same two plates and size) become one instance with m = their
   number; a unit with both plates on one net (a dummy) goes;
 - resistor segments in series (rppd or rhigh of one width and body net, joined at a net that only
-  other segments' ends and capacitors touch) become PIECES (3) resistors in series, each of its
-  segments' summed length; a chain of PIECES segments or fewer stays as drawn. Each joint inside a
-  piece has its capacitors moved to the nearer end of that piece. A long poly resistor behind a
+  other segments' ends and capacitors touch) become one resistor of their summed length; a chain with
+  an end on a net that takes the carrier (the far plate of a cap_cmim on RFIN: the detector's gates)
+  becomes PIECES (3) resistors in series instead, and one of PIECES segments or fewer stays as drawn.
+  Each joint inside a piece has its capacitors moved to the nearer end of that piece. The detector's
+  source-degeneration resistors carry no carrier and become one resistor each. A long poly resistor behind a
   small coupling capacitor is a distributed RC line at the carrier (omega R C about 20 for the first
   cut's 190-um rppd gate resistors): merged into one resistor with its capacitance lumped at its
   ends, it read RFIN's conductance 62% low against Magic's full extraction (Amble-wake design review
@@ -68,7 +70,8 @@ def _num(v: str) -> float:
 
 
 RES = ("rppd", "rhigh", "rsil")
-PIECES = 3                     # a long series chain becomes this many resistors (see the module's note)
+PIECES = 3                     # a long series chain at the carrier becomes this many resistors (module's note)
+RF_PORT = "rfin"               # the cell's RF input, whose coupling caps' far plates take the carrier
 COUPLE_MIN = 0.5e-15
 GROUND = "avss"
 
@@ -121,10 +124,21 @@ def _merge_resistor_chains(body):
                 far = segs[nxt][2].lower() if segs[nxt][1].lower() == far else segs[nxt][1].lower()
                 cur = nxt
         chains.append(chain)
+    # nets that take the carrier: the far plates of the cap_cmim units whose other plate is RFIN
+    rf_nets = set()
+    for ln in body:
+        tok = ln.split()
+        if len(tok) >= 4 and tok[0][0] in "xX" and tok[3].lower() == "cap_cmim":
+            a, b = tok[1].lower(), tok[2].lower()
+            if RF_PORT in (a, b):
+                rf_nets.add(b if a == RF_PORT else a)
     drop, out_lines, moved = set(), {}, {}
     merged = 0
     for chain in chains:
-        if len(chain) <= PIECES:
+        ends = {segs[chain[0]][1].lower(), segs[chain[0]][2].lower(),
+                segs[chain[-1]][1].lower(), segs[chain[-1]][2].lower()}
+        pieces = PIECES if ends & rf_nets else 1
+        if len(chain) <= pieces:
             continue
         # order the chain's nets: ends and joints with their positions along it
         first = segs[chain[0]]
@@ -139,8 +153,8 @@ def _merge_resistor_chains(body):
             nets.append(nxt); pos.append(x)
             cur = nxt
         n = len(chain)
-        bounds = [int(round(k * n / PIECES)) for k in range(PIECES + 1)]   # segment index of each piece's start
-        for k in range(PIECES):
+        bounds = [int(round(k * n / pieces)) for k in range(pieces + 1)]   # segment index of each piece's start
+        for k in range(pieces):
             lo, hi = bounds[k], bounds[k + 1]
             for m in range(lo + 1, hi):                                    # joints inside the piece
                 mid = (pos[lo] + pos[hi]) / 2
