@@ -493,6 +493,37 @@ oscillator.
    passed, but wake at tt found no listening DC point (gmin and source stepping failed, then
    "timestep too small"): reverted.
 
+7. **Degenerated bias copies of PBIAS.** Seen (noise bench, tt, after the rhigh gate resistors):
+   sigma 29.0 uV, D / sigma 7.61 / 9.38 / 4.70 at tt / slow_cold / fast_hot; wur_bias's MPB and the
+   IDET copies still led (bias share 16.3 uV at tt). Fix: IDET1 and IDET2 from PMOS copies of PBIAS
+   over rhigh source degeneration, bulk on source, widened to keep their current: now four 8u/4u
+   units over 60 um of rhigh each, 485 / 336 / 840 nA at tt / slow_cold / fast_hot. The bias share
+   fell to 10.5, 8.3, then 7.0 uV at tt (attempts 1, 3, 6 of that round). Cost: the copy no longer
+   tracks the reference exactly (a plain copy gives about 378 and 668 nA at slow_cold and fast_hot).
+8. **The detector's mirrors: degenerated and 1:1.** Seen: the 1:4 mirror multiplied its diode's and
+   the reference's noise by 4, and the detector's diodes led its own noise. Fix: two 4u/4u sink units
+   and two diode units a stage (row S D D S), each over 70 um of rhigh source degeneration (RS1, RS2,
+   RD1, RD2), drawn (layout/core.tcl; DRC, LVS, extraction pass; wiring 164.8 fF). The sinks' share
+   fell from 10.5 to about 5 uV at tt, their resistors' thermal noise counted (the bench groups a
+   resistor chain with no end on an RF gate with the sinks). The reduction merges each degeneration
+   chain into one resistor (only chains at the carrier keep three sections), so rx simulates 10 of
+   the detector's 34 resistor segments.
+9. **Followers at 2 uA (attempt, not kept).** D fell 15% at tt and 22% at fast_hot while the followers'
+   share barely moved (8.30 to 7.93 uV): their noise is flicker (8u/0.5u), which their current does
+   not cut, and their step shrinks as they leave weak inversion. The opposite paid: the detector at
+   0.5 uA a stage raised D by 10% at fast_hot (D / sigma 6.05 to 6.54); 0.36 uA gained nothing.
+   Figures of the kept design (noise bench, signoff sim, extracted core): README, "Results".
+10. **Costs of the quieter detector (open).** (a) The amplifier's phase margin in preset mode fell
+   from about 109 to 79 deg at tt (87 at fast_hot; amp_loop): VDET's source impedance doubled with
+   the current, C_in is less grounded at MHz, and the unity-gain frequency rose from 2.2 to 4.5 MHz;
+   the row (>= 55 deg) holds. (b) Power-down current 39.4 to 42.6 nA at fast_hot from the larger off
+   copies. (c) Recovery from a strong carrier (design review R6, R30; not run): VDET falls after a
+   strong chip only as fast as its sink drains its capacitance; with the review's figures (about
+   0.4 V above rest after a -20 dBm chip, about 489 fF) the sink's 0.5 uA needs about 390 us at tt
+   and its 336 nA about 580 us at slow_cold, against the plan's 500-us recovery budget (twice as fast
+   at 1 uA). The rx_strong run that judges it is not built (pending); a discharge path for large
+   steps, or the sink's current raised only while VDET sits far above its rest, is the lever.
+
 ## Detection logic (rtl/wur_logic.sv)
 
 
