@@ -121,8 +121,9 @@ d_cosim), `make rtl_test` (the logic's Icarus benches), `make rtl_synth` (Yosys)
 (every bench at every corner), `make layout` (the drawn detector and amplifier, layout/core.tcl in
 Magic, to build/layout), `make extract` (their extracted netlists, reduced for the benches by
 wur/reduce.py), `make drc`, `make lvs`, `make pex` (signoff/core.toml, one check each),
-`make layout-png` (doc/layout_det.png, doc/layout_amp.png), `make crossings` and `make mc SEED=7`
-(outside CI: doc/crossings.md). `make model` and `make datasheet` are not built yet and fail saying so.
+`make layout-png` (doc/layout_det.png, doc/layout_amp.png), `make crossings` (`signoff sim` on
+crossings/wur_crossings.toml, which includes signoff/wur.toml and adds the specification's crossings
+as corners) and `make mc SEED=7` (outside CI: doc/crossings.md). `make model` and `make datasheet` are not built yet and fail saying so.
 
 The project needs the `signoff` command, the sign-off tool of this kind of machine, with ngspice 45
 (d_cosim with Icarus), Icarus Verilog, xschem, Yosys, Magic and KLayout, and the kit under
@@ -154,8 +155,10 @@ plus 5 fF of route: spice/wur_rfpad.spice. Its capacitance at 868.3 MHz is 91.7 
 slow_cold and 93.7 fF at fast_hot (block runs of the pad alone, schematic). The kit's analog pad cell
 (about 0.3 pF) was not used: it would cost about a third of the L-match gain. The kit's antenna diodes
 were not used either: their models carry 6.3 kOhm in series at this size, no discharge path, and
-load RFIN with a 6.5 kOhm parallel loss. The coil (spice/coil.spice) is 227 nH with 82.6 ohm in series
-(Q = 15 at 868.3 MHz), in series resonance with RFIN's 147 fF.
+load RFIN with a 6.5 kOhm parallel loss. The coil (spice/coil.spice) is 225.5 nH with 82.0 ohm in
+series (Q = 15 at 868.3 MHz), in series resonance with RFIN's about 146 fF (pad 92 fF, the drawn
+detector 45.9 fF at tt by the rfin bench, route 8 fF); the gates' RF peaks at 876 MHz at tt and 867 MHz
+at fast_hot (doc/gate_rf.png; spice/coil.spice says why L stays at 225.5 nH).
 
 ## Files
 
@@ -164,13 +167,16 @@ load RFIN with a 6.5 kOhm parallel loss. The coil (spice/coil.spice) is 227 nH w
     spice/        wur_afe (the front end), wur_xing (stdcell crossings), coil, wur_rfpad
     rtl/          wur_logic.sv, wur_logic_cosim.sv (one input and one output vector for d_cosim)
     benches/      rx.sp, start.sp, pd.sp (decks, figures by wur/post.py); wake.py (with wake.sp and its
-                  listen and DC decks), amp_loop.py, step.py (command benches); receiver.inc and logic.inc
-                  hold the whole receiver and the logic as every bench drives them
-    wur/          measurements (Python, numpy): raw files, edges, line-fit frequency, chips, loop gain;
-                  reduce.py (the extracted cells for the benches), step, crossings and mismatch sweeps
+                  listen and DC decks), amp_loop.py, step.py, noise.py, rfin.py (command benches);
+                  receiver.inc and logic.inc hold the whole receiver and the logic as every bench drives them
+    wur/          measurements (Python, numpy): raw files, edges, line-fit frequency, chips, loop gain,
+                  ngspice's own work (rusage.py), windowed noise (noise.py), RF admittance (rfin.py);
+                  reduce.py (the extracted cells for the benches), step and mismatch sweeps
+    crossings/    wur_crossings.toml: signoff/wur.toml at the specification's crossings (make crossings)
     tests/        pytest cases of the measurements; tests/rtl: the logic's Icarus benches
     signoff/      wur.toml (the whole receiver), core.toml (the drawn core), the locked wur.limits.toml
                   and core.limits.toml, pending
     tests/faults/ the planted faults' patches (signoff/core.toml)
     doc/          design_review.rst (the review table), design_notes.md (failures, causes, fixes),
-                  crossings.md (step bench, crossings, mismatch sweep), the layout pictures
+                  crossings.md (step bench, crossings, mismatch sweep), the layout pictures, gate_rf.png
+                  (the gates' RF against frequency, made by `python3 -m wur.rfin plot` from rfin runs)
