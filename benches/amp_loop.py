@@ -15,7 +15,8 @@ Per mode one ngspice run does three AC sweeps: voltage injection, current inject
 loop (probe at 0 V, a current injected at VDET) for the gain VCTRL/VDET.
 Prints: pm_deg (worse mode), pm_listen_deg, pm_preset_deg, ugf_hz (listen), loop_gain_db (listen,
 at 1 kHz), a0_db (OTA open-loop gain at 1 kHz, listen), gain_db (closed loop, at its peak),
-lp_hz, hp_hz, cpu_s, and the netlist it simulated. Exits non-zero on any failure.
+lp_hz, hp_hz, cpu_s, newton_iters (ngspice's own count, both runs: wur/rusage.py; accepted_points and
+rejected_points are 0, no transient), and the netlist it simulated. Exits non-zero on any failure.
 """
 import os
 import re
@@ -28,6 +29,7 @@ import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
 from wur.netlist import bench_env, logical_lines, op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.rusage import control_line, figure_lines, read_run, total  # noqa: E402
 from wur.loopgain import band_edges, gain_at, phase_margin, tian_loop_gain, worst  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
 
@@ -168,7 +170,7 @@ def deck(mode, hdr, amp_file, net_files, stdcell, d, nodeset=""):
               "ac %s" % SWEEP, "write %s/%s_i.raw i(vprobe)" % (d, mode),
               "alter @iprobe[acmag]=0", "alter @idet_ac[acmag]=1",
               "ac %s" % SWEEP, "write %s/%s_c.raw v(vctrl) v(vdet)" % (d, mode),
-              "quit", ".endc", ".end"]
+              control_line("amp_loop_%s" % mode), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -221,6 +223,7 @@ def main():
         die(str(e))
     ndev = sum(1 for l in amp_lines if l[:1].upper() in "XM" and "sg13_lv_" in l.lower())
     res = {}
+    counts = []
     nodeset = ""
     for mode in ("preset", "listen"):
         path = os.path.join(d, "amp_loop_%s.sp" % mode)
@@ -236,6 +239,7 @@ def main():
             die("%s mode: no DC operating point (gmin and source stepping failed; the pseudo-transient "
                 "fallback is not a solution), see %s" % (mode, log))
         try:
+            counts.append(read_run(d, "amp_loop_%s" % mode))
             rv = read_raw(os.path.join(d, "%s_v.raw" % mode))
             ri = read_raw(os.path.join(d, "%s_i.raw" % mode))
             rc_ = read_raw(os.path.join(d, "%s_c.raw" % mode))
@@ -295,6 +299,9 @@ def main():
     print("lp_hz = %.4g" % lp)
     print("hp_hz = %.4g" % hp)
     print("cpu_s = %.2f" % (cpu.ru_utime + cpu.ru_stime))
+    print("rusage: the sum of the %d ngspice runs (preset and listen modes; no transient)" % len(counts))
+    for line in figure_lines(total(counts)):
+        print(line)
 
 
 if __name__ == "__main__":

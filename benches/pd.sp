@@ -24,6 +24,8 @@ rpd pd_src pd_pin 50
 set num_threads=1
 tran 50n 95u
 shell sh $ROOT/benches/cpu_time.sh
+* the simulator's own work (wur/rusage.py): Newton iterations, accepted and rejected time points
+rusage totiter accept rejected > pd.rusage
 let i_avdd = -i(vavdd)
 write pd.raw v(avdd) i_avdd v(tap0)
 .endc

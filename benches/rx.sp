@@ -38,6 +38,8 @@ set num_threads=1
 * take steps that read its frequency a few percent off (doc/design_notes.md, whole receiver 11)
 tran 50n 202u 0 2n
 shell sh $ROOT/benches/cpu_time.sh
+* the simulator's own work (wur/rusage.py): Newton iterations, accepted and rejected time points
+rusage totiter accept rejected > rx.rusage
 write rx.raw v(tap0) v(chip) v(chip_stb) v(ready) v(preset) v(avdd) v(dvdd) v(xafe.vdet) v(xafe.vctrl)
 .endc
 .end

@@ -22,6 +22,8 @@ rpd pd_src pd_pin 50
 set num_threads=1
 tran 50n 25u
 shell sh $ROOT/benches/cpu_time.sh
+* the simulator's own work (wur/rusage.py): Newton iterations, accepted and rejected time points
+rusage totiter accept rejected > start.rusage
 write start.raw v(xafe.xbias.vr) v(avdd)
 .endc
 .end

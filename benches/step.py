@@ -24,7 +24,8 @@ Prints: step_shift_pct_per_mv (signed: + when the frequency rises for a rising V
 f_after_mhz, vctrl_step_mv, vdet_step_mv (the step reaching the amplifier's input), amp_gain (VCTRL step
 over it), osc_gain_pct_per_mv (shift per mV of VCTRL), drift_before_pct (the ring's drift inside the
 first window), vctrl_settle_mv (VCTRL's motion inside the second window), vctrl_before_mv, vref_mv,
-mos_count, cpu_s, and what it simulated. Exits non-zero when a simulation or a measurement fails, when
+mos_count, cpu_s, newton_iters, accepted_points and rejected_points (ngspice's own counts:
+wur/rusage.py), and what it simulated. Exits non-zero when a simulation or a measurement fails, when
 the step does not reach the amplifier or VCTRL has not settled.
 """
 import os
@@ -40,6 +41,7 @@ from wur import MeasureError  # noqa: E402
 from wur.netlist import bench_env, logical_lines, put_kit_spiceinit  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
+from wur.rusage import control_line, figure_lines, read_run  # noqa: E402
 from wur.step import half_drift, level_step, step_shift  # noqa: E402
 from wur.wave import crossings, drift_pct, mean_between  # noqa: E402
 
@@ -116,7 +118,8 @@ def deck(hdr, net, stdcell, parts):
               ".ic v(tap0)=0"]
     saves = "v(tap0) v(avdd) v(xafe.vctrl) v(xafe.vref) v(xafe.vdet) v(xafe.%s)" % TAP_NET.lower()
     lines += [".save " + saves, ".control", "set num_threads=1",
-              "tran %s %g 0 %s" % (TSTEP, STOP, TMAX), "write step.raw " + saves, "quit", ".endc", ".end"]
+              "tran %s %g 0 %s" % (TSTEP, STOP, TMAX), "write step.raw " + saves,
+              control_line("step"), "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -170,6 +173,7 @@ def main():
         vctrl_before = mean_between(t, vc, *BEFORE)
         vref = mean_between(t, vector(r, "v(xafe.vref)"), *BEFORE)
         n_mos = mos_count(text + "\n" + stdcells + "\n" + text_deck)
+        counts = read_run(d, "step")
     except MeasureError as e:
         die(str(e))
     if abs(vdet_step * 1e3 - STEP_MV) > VDET_TOL * abs(STEP_MV):
@@ -195,6 +199,8 @@ def main():
     print("vctrl_before_mv = %.3f" % (vctrl_before * 1e3))
     print("vref_mv = %.3f" % (vref * 1e3))
     print("cpu_s = %.2f" % (cpu.ru_utime + cpu.ru_stime))
+    for line in figure_lines(counts):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -29,7 +29,9 @@ Prints: bias_settle_us, preset_release_us, f100_mhz, f_settled_mhz, osc_error_pc
 listening point is reproducible to SPREAD_MAX_MV; else undecided_error_pct and the reason), listen_drift_pct
 (the listen run's frequency, second half of the fit window against the first: the solver's timing
 noise), vctrl_listen_drift_mv (the same for VCTRL: the listen run fails past 0.01 mV), vctrl_preset_mv, vctrl_release_mv, vctrl_100_mv, vctrl_settled_mv, vctrl_dc_mv, vctrl_dc_spread_mv,
-vref_mv, power_uw, cpu_dc_s, cpu_listen_s, cpu_wake_s, cpu_s (all ngspice runs), and what it simulated.
+vref_mv, power_uw, cpu_dc_s, cpu_listen_s, cpu_wake_s, cpu_s (all ngspice runs), newton_iters,
+accepted_points and rejected_points (ngspice's own counts, the sum of all runs: wur/rusage.py), and
+what it simulated.
 Exits non-zero when a simulation or a measurement fails.
 """
 import os
@@ -46,6 +48,7 @@ from wur.netlist import bench_env, op_fell_back, put_kit_spiceinit  # noqa: E402
 from wur.packet import PD_FALL_S  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
+from wur.rusage import figure_lines, read_run, total, with_control_line  # noqa: E402
 from wur.wave import (crossings, drift_pct, error_pct, levels_around, line_fit_frequency,  # noqa: E402
                       mean_between, settle_time, settled_error, single_crossing)
 
@@ -190,9 +193,17 @@ def receiver_deck(title, hdr, net, receiver, preset, extra, control):
     return "\n".join(lines) + "\n"
 
 
+COUNTS = []                                          # ngspice's own counts of every run (wur/rusage.py)
+
+
 def run(d, name, text):
-    """Write and run one deck in d; return its CPU seconds. Any ngspice error ends the bench."""
+    """Write and run one deck in d; return its CPU seconds and keep its ngspice counts in COUNTS. Any
+    ngspice error ends the bench."""
     path = os.path.join(d, name + ".sp")
+    try:
+        text = with_control_line(text, name)
+    except MeasureError as e:
+        die("%s: %s" % (name, e))
     with open(path, "w") as f:
         f.write(text)
     log = os.path.join(d, name + ".log")
@@ -206,6 +217,10 @@ def run(d, name, text):
     if name.startswith("wake_dc") and op_fell_back(logtext):
         die("%s: no DC operating point (gmin and source stepping failed; the pseudo-transient fallback "
             "is not a solution), see %s" % (name, log))
+    try:
+        COUNTS.append(read_run(d, name))
+    except MeasureError as e:
+        die("%s: %s" % (name, e))
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
@@ -385,6 +400,9 @@ def main():
     print("cpu_listen_s = %.2f" % cpu_listen)
     print("cpu_wake_s = %.2f" % cpu_wake)
     print("cpu_s = %.2f" % (cpu.ru_utime + cpu.ru_stime))
+    print("rusage: the sum of the %d ngspice runs (operating points, listen, wake)" % len(COUNTS))
+    for line in figure_lines(total(COUNTS)):
+        print(line)
 
 
 if __name__ == "__main__":

@@ -29,6 +29,8 @@ set num_threads=1
 tran 50n 112u 0 2n
 let p_avdd = -v(avdd) * i(vavdd)
 write wake.raw v(tap0) v(avdd) v(dvdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset) p_avdd
+* the simulator's own work (wur/rusage.py): Newton iterations, accepted and rejected time points
+rusage totiter accept rejected > wake.rusage
 quit
 .endc
 .end

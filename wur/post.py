@@ -1,6 +1,7 @@
 """Figures of the whole-receiver benches, computed from what a deck wrote in $SIGNOFF_DIR.
 
-The deck itself prints its CPU time (cpu_s).
+The deck itself prints its CPU time (cpu_s); its .control block writes ngspice's own counts to
+BENCH.rusage, printed here as newton_iters, accepted_points and rejected_points (wur/rusage.py).
 
 Run by signoff after each deck (`post = "python3 -m wur.post BENCH"`); prints "name = number" lines
 and a line saying what was simulated. Any figure that can't be measured ends the script with an
@@ -18,6 +19,7 @@ from . import MeasureError
 from .netlist import logical_lines
 from .packet import CHIP_S, CHIPS, PD_FALL_S, chip_starts
 from .raw import read_raw, vector
+from .rusage import figure_lines, read_run
 from .wave import (chip_frequencies, chips_ok, crossings, decode_chips, mean_between, settle_time,
                    shift_pct)
 
@@ -167,6 +169,8 @@ def main(argv: list[str]) -> int:
     try:
         _report_source(d)
         POSTS[argv[0]](d)
+        for line in figure_lines(read_run(d, argv[0])):
+            print(line)
     except (MeasureError, OSError) as e:
         print(f"{argv[0]}: measurement failed: {e}", file=sys.stderr)
         return 1
