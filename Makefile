@@ -57,8 +57,8 @@ corners: netlist rtl venv
 # A wider mismatch sweep than CI's, outside CI: the short benches at tt, MC_SAMPLES samples drawn from
 # SEED (signoff sim --seed), two runs at a time; min, max and mean of each figure by wur/mc.py into
 # build/mc/seed$(SEED)/summary.md (recorded in doc/crossings.md, "Mismatch sweep"). Fails on any failed run.
-# SCHEMATIC=1 (the default) simulates every cell from its schematic, as make crossings does; SCHEMATIC=0
-# takes the drawn cells' extracted netlists where signoff/wur.toml names them.
+# SCHEMATIC=1 (the default) simulates every cell from its schematic; SCHEMATIC=0 takes the drawn cells'
+# extracted netlists where signoff/wur.toml names them (as make crossings does).
 MC_SAMPLES ?= 20
 MC_BENCHES ?= amp_loop start step
 SCHEMATIC ?= 1
@@ -131,10 +131,14 @@ layout-png: layout
 	  -rd png=doc/layout_amp.png -rd px=900 -r layout/plot.py
 
 # ---- outside CI: each block's shortest bench at the specification's crossings ---------------------
-# (slow and cold with typical passives; fast and hot at 1.08 V; passives against transistors both ways):
-# wur/crossings.py makes each crossing's model header from the kit's corner libraries and runs amp_loop,
-# step, start and pd as signoff runs them, two at a time; figures and failures in
-# build/crossings/figures.csv (recorded in doc/crossings.md).
+# crossings/wur_crossings.toml is signoff/wur.toml with the crossings as corners of their own (slow and
+# cold with typical passives; fast and hot at 1.08 V; passives against transistors both ways): `signoff
+# sim` runs amp_loop, step, start and pd there on the extracted core, CROSSINGS_J runs at a time; each
+# run's log and the figures (spec/table.md, spec/values.csv) in build/crossings (doc/crossings.md).
+CROSSINGS := ss_cold_typ,ff_hot_low,ss_pass_bcs,ff_pass_wcs
+CROSSINGS_BENCHES ?= amp_loop step start pd
+CROSSINGS_J ?= 2
 .PHONY: crossings
-crossings: netlist rtl venv
-	PATH=$(CURDIR)/$(VENV)/bin:$$PATH python3 -m wur.crossings --out build/crossings -j 2
+crossings: netlist rtl venv layout extract
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim crossings/wur_crossings.toml $(CROSSINGS_BENCHES) \
+	  --corner $(CROSSINGS) --samples 0 -j $(CROSSINGS_J) --out build/crossings

@@ -54,3 +54,13 @@ def test_read_sweep_fails_without_samples(tmp_path):
     write(tmp_path / "spec" / "amp_loop" / "tt", "command.log", "pm_deg = 103.2\n")
     with pytest.raises(MeasureError):
         read_sweep(str(tmp_path / "spec"), "tt")
+
+
+def test_figures_read_and_garbled_ones_fail():
+    from wur.mc import figures
+    out = "simulated: schematic\npm_deg = 103.27\n cpu_s = 3.5 \ndc_aid: 1e11 ohm\nugf_hz = 8.552e+05\n"
+    assert figures(out) == {"pm_deg": 103.27, "cpu_s": 3.5, "ugf_hz": 8.552e5}
+    assert figures("a = 1\na = 1.0\n") == {"a": 1.0}
+    for bad in ("a = 1\na = 2\n", "a = nan\n", "a = inf\n", "a = fast\n", "no figures here\n", ""):
+        with pytest.raises(MeasureError):
+            figures(bad)

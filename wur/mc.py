@@ -20,7 +20,32 @@ import sys
 import numpy as np
 
 from . import MeasureError
-from .crossings import figures
+
+_FIG = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+def figures(text: str) -> dict[str, float]:
+    """The "name = number" lines of a bench's output. A name printed twice with different values, a
+    value that is not a finite number, or no figure at all raises."""
+    got: dict[str, float] = {}
+    for line in text.splitlines():
+        m = _FIG.match(line)
+        if not m:
+            continue
+        name, raw = m.group(1), m.group(2)
+        try:
+            v = float(raw)
+        except ValueError as e:
+            raise MeasureError(f"figure {name} = {raw!r} is not a number") from e
+        if v != v or v in (float("inf"), float("-inf")):
+            raise MeasureError(f"figure {name} = {raw} is not finite")
+        if name in got and got[name] != v:
+            raise MeasureError(f"figure {name} printed twice: {got[name]} and {v}")
+        got[name] = v
+    if not got:
+        raise MeasureError("the bench printed no figure")
+    return got
+
 
 SAMPLE = re.compile(r"^(?P<corner>[A-Za-z0-9]+(?:_[A-Za-z0-9]+)*?)_sample_(?P<seed>\d+)$")
 
