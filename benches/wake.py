@@ -21,8 +21,9 @@ wur_afe (the four leaf cells), wur_xing (kit stdcells at the crossings). Three k
    Icarus through d_cosim) holds PRESET for 40 reference cycles and raises READY at 100.
 
 Both transient decks run on the header's step control (trapezoidal, reltol 1e-3, trtol 1; ngspice
-forces trtol 1 in a deck with XSPICE devices, so the two decks match), the same print step (50 ns) and
-the same largest step (2 ns: the ring's frequency within 0.12% of a 0.5-ns run at slow_cold). The
+forces trtol 1 in a deck with XSPICE devices, so the two decks match) and the same largest step where
+the ring's frequency is read (2 ns: within 0.12% of a 0.5-ns run at slow_cold); the wake deck runs on
+the truncation test alone until 95 us, before its windows (check_tran). The
 ring's frequency is read the same way in both: TAP0's rising edges at AVDD/2, a line fit of edge time
 against edge index over 10 us.
 Prints: bias_settle_us, preset_release_us, f100_mhz, f_settled_mhz, osc_error_pct (only where the
@@ -64,6 +65,8 @@ TSTEP = "50n"                                        # print step of both transi
 TMAX = "2n"                                          # largest time step of both decks, as wake.sp: the
 # ring's slow edges let the truncation test take steps that read its frequency up to 8% off (slow_cold,
 # listen deck); at 2 ns it reads within 0.12% of a 0.5-ns run (doc/design_notes.md, whole receiver 11)
+LTE_UNTIL = 95e-6                                    # the wake deck may run on the truncation test alone
+# (no largest step) until here, 5 us before its first window read at the largest step (F100)
 LISTEN_STOP = 15.2e-6                                # past the fit window, whose end must lie inside the run
 FIT = (5e-6, 15e-6)                                  # listen: fit window, after the ring has started
 F100 = (95e-6, 105e-6)                               # wake: after the pin's fall
@@ -155,15 +158,45 @@ def aided_netlist(text):
     return "\n".join(lines[:end] + aid + lines[end:]) + "\n"
 
 
+def spice_number(word):
+    """A SPICE number with its scale suffix (95u, 2n, 1e-6); raises MeasureError if it is not one."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", word.lower())
+    if not m:
+        raise MeasureError("'%s' is not a number" % word)
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9,
+             "t": 1e12, None: 1.0}[m.group(2)]
+    return float(m.group(1)) * scale
+
+
 def check_tran(deck):
-    """The wake deck's transient must use the listen deck's print step and largest step (TSTEP, TMAX)."""
-    trans = [l.split() for l in deck.splitlines() if l.split()[:1] == ["tran"]]
+    """The wake deck must step as the listen deck (largest step TMAX) wherever it is read: either
+    'tran TSTEP <stop> 0 TMAX' throughout, or 'tran TMAX <stop>' (no largest step on the line, so ngspice
+    takes tstep, TMAX) with the variable nostepsizelimit set before it (the truncation test alone) and
+    unset at one 'stop when time = T' no later than LTE_UNTIL, before the first window read."""
+    lines = [l.split() for l in deck.splitlines() if l.split()]
+    trans = [i for i, tok in enumerate(lines) if tok[0] == "tran"]
     if len(trans) != 1:
         raise MeasureError("benches/wake.sp holds %d tran lines, not one" % len(trans))
-    tok = trans[0]
-    if len(tok) != 5 or tok[1] != TSTEP or tok[3] != "0" or tok[4] != TMAX:
-        raise MeasureError("benches/wake.sp runs '%s', not 'tran %s <stop> 0 %s' as the listen deck"
-                           % (" ".join(tok), TSTEP, TMAX))
+    tok = lines[trans[0]]
+    sets = [i for i, t in enumerate(lines) if t[:2] == ["set", "nostepsizelimit"]]
+    if not sets:
+        if len(tok) != 5 or tok[1] != TSTEP or tok[3] != "0" or tok[4] != TMAX:
+            raise MeasureError("benches/wake.sp runs '%s', not 'tran %s <stop> 0 %s' as the listen deck"
+                               % (" ".join(tok), TSTEP, TMAX))
+        return
+    if len(tok) != 3 or tok[1] != TMAX:
+        raise MeasureError("benches/wake.sp sets nostepsizelimit and runs '%s', not 'tran %s <stop>'"
+                           % (" ".join(tok), TMAX))
+    stops = [t for t in lines if t[:3] == ["stop", "when", "time"]]
+    after = [" ".join(t) for t in lines[trans[0] + 1:]]
+    if (len(sets) != 1 or sets[0] > trans[0] or len(stops) != 1 or len(stops[0]) != 5 or stops[0][3] != "="
+            or "unset nostepsizelimit" not in after or "resume" not in after
+            or after.index("unset nostepsizelimit") > after.index("resume")):
+        raise MeasureError("benches/wake.sp must set nostepsizelimit before its tran line, stop once "
+                           "('stop when time = T') and unset it before it resumes")
+    if spice_number(stops[0][4]) > LTE_UNTIL:
+        raise MeasureError("benches/wake.sp keeps the truncation test alone until %s, past %g us"
+                           % (stops[0][4], LTE_UNTIL * 1e6))
 
 
 def kick_node(text):

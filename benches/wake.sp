@@ -24,9 +24,16 @@ rpd pd_src pd_pin 50
 
 .control
 set num_threads=1
-* 50 ns print step, 2 ns largest step, as in the listen run of benches/wake.py (TSTEP, TMAX): the
-* ring's slow edges let the truncation test read its frequency up to 8% off without it
-tran 50n 112u 0 2n
+* Until 95 us (supplies, PD falls, bias, preset) the truncation test alone: the tran line gives no
+* largest step and the variable nostepsizelimit is set, so ngspice's largest step is (tstop)/50. At
+* 95 us, 5 us before the f100 window, the run stops, unsets it and resumes with tstep, 2 ns, as its
+* largest step, as in the listen run of benches/wake.py (TMAX; its check_tran holds this deck to it):
+* the ring's slow edges let the truncation test read its frequency a few percent off without it.
+set nostepsizelimit
+stop when time = 95u
+tran 2n 112u
+unset nostepsizelimit
+resume
 let p_avdd = -v(avdd) * i(vavdd)
 write wake.raw v(tap0) v(avdd) v(dvdd) v(xafe.xbias.vr) v(xafe.vctrl) v(xafe.vref) v(preset) p_avdd
 * the simulator's own work (wur/rusage.py): Newton iterations, accepted and rejected time points
