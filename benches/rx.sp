@@ -57,8 +57,9 @@ set num_threads=1
 * - each carrier chip, from its start to 100 ns after its end: a fixed step of tstep (trtol 7: the
 *   truncation test neither shortens nor rejects steps), the carrier at 16.5 steps a period. On the
 *   truncation test at trtol 1 (about 69 ps a step on average) a quarter of the steps were rejected,
-*   and a fixed step reads the detector's output closer to a fine one: the VDET step of a 6-us carrier
-*   burst (tt, extracted core) 0.774 mV there, 0.810 mV at 70 ps, 0.866 mV at 60 ps, 1.026 mV at 30 ps.
+*   and a fixed step reads the detector's output closer to a fine one: the VDET step after 6 us of
+*   carrier (this deck stopped at 26.37 us with the packet at 20.37 us, amplifier in preset; tt,
+*   extracted core) 0.774 mV there, 0.810 mV at 70 ps, 0.866 mV at 60 ps, 1.026 mV at 30 ps.
 * - the chips without carrier and the end: as from 90 us.
 set nostepsizelimit
 set xtrtol=1
