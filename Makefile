@@ -1,6 +1,6 @@
 # Amble-wake: build, simulate and sign off.  `make sim CORNER=tt` runs the whole receiver at one
 # corner; `make test` runs the project's pytest cases, then `signoff run` on every configuration in
-# signoff/, then prints signoff/pending.
+# signoff/, then the design figures that no row judges (make figures), then prints signoff/pending.
 SHELL := /bin/bash
 .ONESHELL:
 .SHELLFLAGS := -eu -o pipefail -c
@@ -18,7 +18,7 @@ PY := $(VENV)/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist rtl sim corners mc test pytest signoff pending venv clean \
+.PHONY: all netlist rtl sim corners mc test pytest signoff figures pending venv clean \
         model layout extract drc lvs pex datasheet
 
 all: netlist rtl
@@ -71,7 +71,7 @@ mc: netlist rtl venv
 	exit $$status
 
 # ---- tests and sign-off ---------------------------------------------------------------------------
-test: pytest signoff pending
+test: pytest signoff figures pending
 
 pytest: venv netlist rtl
 	$(PY) -m pytest -q tests
@@ -83,6 +83,15 @@ signoff: netlist rtl venv layout extract
 	  PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff run $$cfg || status=1
 	done
 	exit $$status
+
+# The design figures that no row judges, at the three corners of signoff/wur.toml on the extracted core:
+# the detector's RF input against Magic's full extraction (rfin) and the -60 dBm step over the chain's
+# noise (noise; design review R21, R26). `signoff run` runs only the benches that rows use, so CI runs
+# these by `signoff sim`; a bench that fails fails the target. Figures in build/signoff/figures.
+FIGURE_BENCHES := rfin noise
+figures: netlist rtl venv layout extract
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml $(FIGURE_BENCHES) \
+	  --corner tt,slow_cold,fast_hot --samples 0 -j 3 --out build/signoff/figures
 
 pending:
 	@echo "== signoff/pending: open rows (figures not yet met, parts not yet built)"

@@ -7,15 +7,17 @@
 .include $ROOT/benches/receiver.inc
 .include $ROOT/benches/logic.inc
 
-* supplies steady from t = 0
-.param vdd_start = {vdd}
-.param dvdd_start = {dvdd}
+* supplies ramp up from 0 with the power-down pin high, as in rx and start: with the supplies steady
+* from t = 0 the operating point failed at the ss, 1.08 V, 0 C crossing with typical passives ("timestep
+* too small" after gmin stepping; make crossings, doc/crossings.md)
+.param vdd_start = 0
+.param dvdd_start = 0
 
 * ---- RF input: no carrier; the antenna's 50 ohm stays at the coil ----
 rsrc 0 ant 50
 
-* ---- the MCU's power-down pin, 50 ohm, 2-ns edges ----
-vpd pd_src 0 pwl(0 {dvdd} 5u {dvdd} 5.002u 0 55u 0 55.002u {dvdd})
+* ---- the MCU's power-down pin, 50 ohm, 2-ns edges; it rises with DVDD ----
+vpd pd_src 0 pwl(0 0 2u {dvdd} 5u {dvdd} 5.002u 0 55u 0 55.002u {dvdd})
 rpd pd_src pd_pin 50
 
 .save v(avdd) i(vavdd) v(tap0)

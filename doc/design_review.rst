@@ -272,8 +272,8 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        three straight 10-um segments a gate in schematic and layout; wur/reduce.py keeps chains of
        three or fewer segments as drawn (a longer one as three sections); the coil retuned on the
        faithful netlist (225.5 nH, 82.0 Ohm, Q = 15). RFIN of the simulated netlist within 0.1% (C)
-       and 0.6% (G) of the full extraction at every corner; gates 6.86 / 7.16 / 6.21 V/V (4.34 / 4.53
-       / 3.93 mV at -60 dBm; budget 3.7 mV) at tt / slow_cold / fast_hot (rfin bench,
+       and 0.6% (G) of the full extraction at every corner; gates 6.90 / 7.16 / 6.36 V/V (4.37 / 4.53
+       / 4.02 mV at -60 dBm on the full extraction; budget 3.7 mV) at tt / slow_cold / fast_hot (rfin bench,
        doc/design_notes.md "Drawn detector" 5 to 8). Open: the schematic's gates read 16 to 30%
        under the extraction's at 868.3 MHz (its match peaks about 60 MHz high without the drawn
        wiring; 4 to 6% over at each one's own peak).
@@ -310,8 +310,11 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        in a chip.
      - serious
      - R21's RF first; then the noise bench measures the chain at every corner and the bias, which
-       led, was quietened: the beta multiplier's core at 1 uA and the detector's current sources at
-       four times their area (doc/design_notes.md, "The chain's noise" 1).
+       led, was quietened: the beta multiplier's core at 1 uA, the detector's references from
+       degenerated PMOS copies, and the detector's mirrors 1:1 over rhigh degeneration at 0.5 uA a
+       stage: sigma per chip (pair) 36.8 -> 23.6 uV at tt (doc/design_notes.md, "The chain's noise"
+       1 to 10). The plan's 15 uV is still missed (pending: budget-noise); the amplifier, 17 to 18 uV,
+       now leads.
      - The noise bench at every corner (sigma_uv and its shares).
    * - R26
      - The -60 dBm row needs a signal-to-noise target at every corner: a bit fails with
@@ -320,14 +323,17 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - The noise bench prints D (a -60 dBm carrier run of coil, pad, bias and detector), sigma per
        chip as a bit sees it (the chip-pair difference over the square root of 2) with the shares
        of the bias, the gate resistors, the followers, the sinks and the amplifier, and D / sigma.
-       Met at tt and slow_cold, short at fast_hot (README; pending: budget-noise, with its
-       attempts).
+       D / sigma 10.14 / 12.34 / 6.54 at tt / slow_cold / fast_hot (README), met at every corner
+       with 0.6% of margin at fast_hot.
      - The noise bench at every corner (dsigma); per at -60 dBm on the model (not built).
    * - R27
      - CI's budget in CPU seconds does not hold on a loaded machine once the model's benches arrive
        (about 3.1 effective cores there).
      - serious
-     - .ci/run prints its effective cores; rx's points are held at or under the drawn core's
-       review figure (667,837 at tt); the new benches are short (rfin about 3 CPU-s a corner,
-       noise about 35).
+     - .ci/run prints its effective cores; rx's step control by stretch (the truncation test alone
+       before 90 us, steps under 1.7 ns after, a fixed 70-ps step in the carrier chips: doc/design_notes.md,
+       whole receiver 12) keeps its points under the drawn core's review figure (648,648 against
+       667,837 at tt) with 23% fewer Newton iterations; wake pays its 2-ns step only from 95 us; the
+       new benches are short (rfin about 3 CPU-s a corner, noise 24 to 37). CI run of ed6caa0: rx
+       1,094 to 1,137 CPU-s, the whole run 1,260 s of wall and 7,233 s of CPU (5.74 cores).
      - CI's printed wall, CPU and effective cores; rx's accepted_points at every corner and sample.

@@ -35,80 +35,92 @@ the detection logic in SystemVerilog (preset and ready timing, edge counting, pr
 decisions; Manchester bits, the address match and WAKE are not built yet), and a bench for every
 transistor row of the specification. The detector and the amplifier are drawn (layout/core.tcl):
 `signoff run signoff/core.toml` passes DRC, LVS and extraction for both, the amplifier's stability
-row on the extracted core at every corner, and catches both planted faults (SIGNOFF PASS). Every
-bench of signoff/wur.toml simulates that extracted core with the schematic bias and oscillator. rx,
-the whole receiver deciding a packet, decides 8 of 8 chips at tt, slow_cold, fast_hot and three
-mismatch samples. It is not signed off: on the extracted core the frequency shift at -50 dBm falls to
-13.9% at fast_hot against the 20% row (the drawn detector detunes the coil's match; the coil is not
-retuned yet), the oscillator 100 us after enable is 7 to 10% off its settled frequency at tt and
-slow_cold (row osc_settle; the input pair's gate leakage moves the listening point), rx costs about
-2,800 s of CPU on the extracted core against the plan's 2,400 s, there is no model yet, and the
-logic's bits, address and WAKE, the flow and the datasheet are not built. Every row not met, and every part of the
+row on the extracted core at every corner, and catches both planted faults. Every bench of
+signoff/wur.toml simulates that extracted core with the schematic bias and oscillator.
+
+The drawn front end is closed at every corner except one row: the detector's gates are biased by
+rhigh (a fifth of rppd's capacitance for the same resistance), so the netlist the benches simulate
+states RFIN's admittance within 1% of Magic's full extraction and the gates get their RF back (rfin
+bench); rx decides 8 of 8 chips with at least 20% of frequency shift at every corner and sample.
+The chain's noise was measured (noise bench) and brought down (a quieter bias, degenerated 1:1
+detector mirrors at 0.5 uA) until the -60 dBm step stands at least 6.5 times the noise per chip at
+every corner, the margin that 500 packets at 1% need. Not signed off: the oscillator 100 us after
+enable is 7 to 10% off its settled frequency at tt and slow_cold (row osc_settle, pending with three
+attempts; the input pair's leakage imbalance sets the listening point, doc/design_notes.md wur_amp
+15), there is no model yet (rows packet_miss and model_agreement), and the logic's bits, address
+and WAKE, the flow and the datasheet are not built. Every row not met, and every part of the
 specification not built, stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-"extracted" figures: the CI run of commit a6dfcf9 (`bash .ci/run` on a clean clone with an empty
-HOME: `signoff run signoff/wur.toml` with the drawn detector and amplifier as extracted by Magic,
-capacitance only, reduced by wur/reduce.py; bias and oscillator schematic). "schematic" figures: a
-`signoff run signoff/wur.toml` of the same cells and benches with all four cells from their xschem
-netlists (before the layout keys were set; amp_loop then still held VX and VP by 0.1-TOhm resistors,
-which moved its tt figure by 0.6 deg). "core": `signoff run signoff/core.toml` in the same CI run.
+"CI" figures: the CI run of commit ed6caa0 (`bash .ci/run` on a clean clone with an empty HOME, the
+shared lock beside it, read-only): `signoff run signoff/wur.toml` with the drawn detector and
+amplifier as extracted by Magic (capacitance only, reduced by wur/reduce.py) and the bias and
+oscillator from their schematics; "core": `signoff run signoff/core.toml` in the same run (the
+amplifier's loop on the extracted core alone). "sim" figures: `signoff sim signoff/wur.toml BENCH`
+runs of the same cells on this machine (`make figures` for rfin and noise, which no row uses, so
+`signoff run` does not run them; CI runs `make figures` since the commit after ed6caa0). "schematic":
+`signoff sim --schematic`, all four cells from their xschem netlists. signoff's tables label every
+row "schematic" because the bias and the oscillator are schematics; the detector and the amplifier
+are extracted in every figure not marked schematic.
 
-| row (limit) | bench | corner | extracted | schematic |
-|---|---|---|---|---|
-| analog supply power (<= 24 uW) | wake | tt | 11.30 uW (budget 19.2); slow_cold 7.20, fast_hot 19.15 uW | 11.33 uW; 7.23, 19.19 |
-| power-down current (<= 100 nA; stretch 20 nA) | pd | fast_hot | 37.26 nA (budget 50 met, stretch missed) | 37.20 nA |
-| oscillator 100 us after enable (within 2% of settled) | wake | tt, slow_cold, fast_hot | 9.86%, 7.34% (missed), fast_hot undecided (1.76%, the settled point reproducible to 0.21 mV of VCTRL against the bench's 0.2 mV); f100 4.559, 3.526, 6.196 MHz against settled 5.057, 3.806, 6.307 MHz; VCTRL at 100 us 904.81, 724.42, 1110.76 mV against 898.74, 720.31, 1109.49 mV settled; the preset release moved it by 0.008, 0.012, 0.025 mV | 9.61%, 7.39%, 2.02% (missed) |
-| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 1.06, 1.47, 0.90 us | 1.07, 1.47, 0.90 us |
-| reference start-up, 5 mismatch samples (<= 20 us) | start | tt | 1.035 to 1.111 us | 1.042 to 1.118 us |
-| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 103.4, 106.4, 103.6 deg (core_amp_pm: 103.3, 106.4, 103.6 deg) | 103.1, 106.8, 105.0 deg |
-| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 49.8, 51.6, 43.8 dB (missed at fast_hot) | 49.2, 51.3, 39.6 dB |
-| amplifier closed-loop gain (budget 24.6 to 27.2 dB); high-pass (budget <= 100 Hz) | amp_loop | tt, slow_cold, fast_hot | 25.42, 25.53, 24.88 dB; 0.29, 0.012, 76.7 Hz | 25.40, 25.53, 24.27 dB (missed at fast_hot); 0.32, 0.016, 72.5 Hz |
-| chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | 8 of 8 at each (chips read 10101001) | 8 of 8 at each (chips read 10101001) |
-| chips correct, 3 mismatch samples (8 of 8) | rx | tt | 8 of 8 in each | 8 of 8 in each |
-| frequency shift, carrier on against off (>= 20%) | rx | tt, slow_cold, fast_hot | 29.2%, 41.5%, 13.9% (missed at fast_hot); carrier-on chips 5.90, 4.99, 7.06 MHz against 4.56, 3.53, 6.20 MHz off; samples 28.2, 29.0, 30.8% | 71.4%, 92.0%, 35.7%; carrier-on chips 7.84, 6.78, 8.62 MHz against 4.58, 3.53, 6.35 MHz off; samples 64.9, 68.8, 77.5% |
-| VDET +1 mV through amplifier and oscillator (no row; plan: chain gain) | step | tt, slow_cold, fast_hot | - | +35.4, +39.0, +24.5 %/mV (amplifier 18.7, 18.9, 16.5; ring 1.90, 2.06, 1.48 %/mV): doc/crossings.md |
-| drawn core: DRC, LVS, extraction | core | - | pass, pass, pass; wur_det 1,738 um^2 and 162 fF of wiring, wur_amp 14,939 um^2 and 405 fF | - |
-| planted faults (core) | core | - | both caught: C_in and C_fb swapped (phase margin under 55 deg), a pair finger on the other branch (LVS) | - |
-| packet miss rate at -60 dBm (<= 1%) | per | tt | no bench: the model is not built | - |
-| model agreement (<= 10%) | agree | tt | no bench: the model is not built | - |
-| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns (Icarus RTL) | - |
-| flow violations and slack | flow | - | no flow script yet | - |
+| row (limit) | bench | corner | figure (source, run) |
+|---|---|---|---|
+| analog supply power (<= 24 uW) | wake | tt | 11.53 uW, extracted (CI); 11.56 uW, schematic (sim); slow_cold 7.37, fast_hot 20.05 uW (CI) |
+| power-down current (<= 100 nA; stretch 20 nA) | pd | fast_hot | 42.58 nA (CI; budget 50 met, stretch missed) |
+| oscillator 100 us after enable (within 2% of settled) | wake | tt, slow_cold, fast_hot | 9.86%, 7.35% (missed); fast_hot undecided, 1.38% with the settled point reproducible to 0.26 mV of VCTRL against the bench's 0.2 mV (CI); f100 4.517, 3.495, 6.137 MHz against 5.011, 3.772, 6.223 MHz settled; schematic tt 9.64% (sim) |
+| reference start-up, 1% (<= 20 us) | wake | tt, slow_cold, fast_hot | 0.73, 1.22, 0.58 us (CI) |
+| reference start-up, 5 mismatch samples (<= 20 us) | start | tt | 0.698 to 0.751 us (CI) |
+| amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 78.7, 79.3, 87.0 deg, preset mode the worse (listen 122.5, 116.4, 126.8) (CI); core_amp_pm 78.7, 79.3, 86.9 deg (core) |
+| amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 49.8, 51.6, 43.8 dB (missed at fast_hot) (CI) |
+| amplifier closed-loop gain (budget 24.6 to 27.2 dB); high-pass (<= 100 Hz) | amp_loop | tt, slow_cold, fast_hot | 25.42, 25.53, 24.88 dB; 0.29, 0.012, 76.9 Hz (CI) |
+| chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | 8 of 8 at each, chips read 10101001 (CI) |
+| chips correct, 3 mismatch samples (8 of 8) | rx | tt | 8 of 8 in each (CI) |
+| frequency shift, carrier on against off (>= 20%; plan 40% at tt) | rx | tt, slow_cold, fast_hot | 83.8%, 106.4%, 42.1%; samples 79.4, 84.8, 86.7% (CI); carrier-on chips 8.32, 7.23, 8.71 MHz against 4.53, 3.50, 6.13 MHz off |
+| RFIN at 868.3 MHz, the simulated netlist against Magic's full extraction (within 5%; no row) | rfin | tt, slow_cold, fast_hot | C 45.94 / 45.64 / 46.83 fF against 45.90 / 45.60 / 46.78 fF (+0.09% each); G 18.16 / 14.81 / 25.37 uS against 18.09 / 14.73 / 25.33 uS (+0.37, +0.59, +0.17%) (sim) |
+| RF at each detector gate, per volt of source and at -60 dBm (budget >= 3.7 mV) | rfin | tt, slow_cold, fast_hot | 6.90, 7.16, 6.36 V/V; 4.37, 4.53, 4.02 mV on the full extraction (sim); the schematic's gates 4.87, 4.84, 4.98 V/V at 868.3 MHz (it peaks about 60 MHz higher without the drawn wiring: doc/design_notes.md, drawn detector 8) |
+| -60 dBm step over the chain's noise per chip (target D / sigma >= 6.5; no row) | noise | tt, slow_cold, fast_hot | D 239.0, 301.4, 154.1 uV; sigma 23.58, 24.42, 23.58 uV (chip-pair difference over the square root of 2; one chip window 33.9, 34.1, 36.5 uV); D / sigma 10.14, 12.34, 6.54 (sim). Shares at fast_hot: amplifier 17.8, followers 9.5, gate resistors 8.9, bias 6.9, sinks with their degeneration 4.6 uV. Noise from .noise (an estimate: the transistors are silent in transient); D reads 8 to 13% low against a finer step (doc/design_notes.md, "The chain's noise" 3) |
+| VDET +1 mV through amplifier and oscillator (no row; plan: chain gain) | step | fast_hot | +26.57 %/mV (sim, present cells); the crossings: doc/crossings.md |
+| drawn core: DRC, LVS, extraction | core | - | pass, pass, pass; wur_det 1,737.8 um^2 and 164.8 fF of wiring, wur_amp 14,939 um^2 and 405 fF (core) |
+| planted faults (core) | core | - | both caught: C_in and C_fb swapped (phase margin under 55 deg), a pair finger on the other branch (LVS) (core) |
+| packet miss rate at -60 dBm (<= 1%) | per | tt | no bench: the model is not built |
+| model agreement (<= 10%) | agree | tt | no bench: the model is not built |
+| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns (Icarus RTL) (CI) |
+| flow violations and slack | flow | - | no flow script yet |
 
-The crossings (ss 1.08 V 0 C, ff 1.08 V 85 C, ss with bcs passives, ff with wcs passives) and a
-20-sample mismatch sweep of the short benches, on the schematic: doc/crossings.md. Every locked row
-holds there; the amplifier's open-loop gain is 36.8 dB at the fast, hot, low-supply crossing.
+The crossings (ss 1.08 V 0 C, ff 1.08 V 85 C, ss with bcs passives, ff with wcs passives), on the
+extracted core by `make crossings`: doc/crossings.md.
 
-CI run: `bash .ci/run` on a clean clone of commit a6dfcf9 with an empty HOME (the shared lock beside
-it, read-only): 94 pytest cases passed; `signoff run signoff/core.toml` SIGNOFF PASS; `signoff run
-signoff/wur.toml` SIGNOFF FAIL, because osc_shift missed at fast_hot on the extracted core (13.9%)
-had no pending row in that commit (it has one now: with it every failed row of that run stands in
-`signoff/pending`, the verdict OPEN; not rerun); exit 2; 5,861 s of wall time on 8 cores, the host
-giving each ngspice 39 to 60% of a core (rx took about 95 minutes of wall time for about 47 minutes
-of CPU), against the plan's 60 minutes. Rows met there: power, pd_current, amp_pm, chips, chips_tt,
-chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset.
+CI run of ed6caa0: 151 pytest cases passed; `signoff run signoff/core.toml` SIGNOFF PASS (both faults
+caught); `signoff run signoff/wur.toml` SIGNOFF OPEN, 11 of 17 rows met (power, pd_current, osc_shift,
+amp_pm, chips, chips_tt, chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset),
+the rest in `signoff/pending` (osc_settle; packet_miss, model_agreement and the flow rows, whose
+benches are not built); exit 0. .ci/run printed: wall time 1,260 s, CPU time 7,233 s (every process it
+ran, children included), 5.74 effective cores, on this 8-core machine with nothing else running.
 
 ### CPU time
 
-One thread, this machine, each bench's cpu_s (ngspice's own CPU time; wall time is longer when the
-machine is shared); mos_count is the MOS instances in the whole simulated netlist (88 in every bench
-of the whole receiver, schematic or extracted). Figures of the CI run and of the schematic run above.
+One thread a run. cpu_s is ngspice's own CPU time; newton_iters and accepted_points are the
+simulator's own work (ngspice's rusage), which compare across machines where CPU seconds do not
+(design review R23: the same commit once took about twice the CPU seconds on a loaded machine).
+mos_count, the MOS instances in a whole-receiver netlist, is 88. Figures of the CI run of ed6caa0
+unless marked sim.
 
 | bench | what it simulates | tt | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|
-| rx | 202 us of the receiver, 40 us of it -50 dBm carrier, 2-ns largest step | 2824 s (CI); samples 2858, 2874, 2870 s (CI); schematic 2206 s, samples 2224 to 2271 s | 2787 s (CI); schematic 2129 s | 2859 s (CI); schematic 2282 s | 2,400 s |
-| wake | listening DC point, 15 us listen deck, 112 us wake deck | 246 s (CI); schematic 232 s | 235 s (CI); schematic 222 s | 261 s (CI); schematic 246 s | 540 s |
-| start | 25 us of the receiver powering up | 26 to 29 s in 5 mismatch samples (CI); schematic 19 to 28 s | - | - | 120 s |
-| pd | 95 us of the receiver, 50 us enabled | - | - | 84 s (CI); schematic 83 s | 180 s |
-| amp_loop | the amplifier's loop AC in two modes | 3.2 s (CI) | 2.8 s | 2.3 s | 60 s |
-| step | 21 us of bias, detector, amplifier and oscillator (outside CI: no row) | 37 s | 37 s | 41 s | - |
+| rx | 202 us of the receiver, 40 us of it -50 dBm carrier (benches/rx.sp: the truncation test alone to 90 us, steps under 1.7 ns after, a fixed 70-ps step in the carrier chips) | 1,126 s, 1,743,270 iterations, 648,648 points; samples 1,131 / 1,111 / 1,094 s, 1,754,554 / 1,744,438 / 1,735,128 iterations, 649,502 / 648,645 / 647,994 points | 1,100 s, 1,730,405 iterations, 646,145 points | 1,137 s, 1,791,906 iterations, 653,881 points | 2,400 s; points at or under 667,837 (tt, the drawn core's review) |
+| wake | listening DC point, 15-us listen deck, 112-us wake deck (sum of its runs) | 90 s, 142,724 iterations, 30,018 points | 80 s, 124,674, 27,288 | 108 s, 188,701, 35,514 | 540 s |
+| start | 25 us of the receiver powering up, 5 mismatch samples | 10 to 12 s, 19,432 to 26,875 iterations, 3,224 to 4,152 points | - | - | 120 s |
+| pd | 95 us of the receiver, 50 us enabled | - | - | 52 s, 78,992 iterations, 13,335 points | 180 s |
+| amp_loop | the amplifier's loop AC in two modes | 2.3 s, 1,308 iterations | 1.9 s, 792 | 1.6 s, 684 | 60 s |
+| noise | .noise of the listening front end, a 4-us -60 dBm carrier run (sim) | 24 s | 25 s | 37 s | 120 s |
+| rfin | AC of coil, pad, bias and detector on three netlists (sim) | about 3 s | about 3 s | about 3 s | 60 s |
 | logic | the Icarus benches of the RTL | 33 s (an earlier timed run; the bench prints no cpu_s) | - | - | 120 s |
 
-Six rx runs went side by side with the other benches on the eight cores; the host gave each ngspice
-56 to 100% of a core. The extracted core costs
-no more than the schematic once its fingers, units and resistor segments are merged and its couplings
-under 0.5 fF grounded (doc/design_notes.md, drawn amplifier 6).
+rx's iterations fell 23% against the 2-ns largest step of before (2,252,697 at tt in a design-aid run
+of the same cells, doc/design_notes.md, whole receiver 12 and 13); its CPU seconds, 1,094 to 1,137 s
+here, were 2,787 to 2,874 s in the CI run of a6dfcf9 on a loaded machine with the former step
+control. Not measured on a loaded machine since.
 
 ## Use
 

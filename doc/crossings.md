@@ -3,15 +3,12 @@
 Runs outside CI: the amplifier-plus-oscillator step of design review R1 (bench `step`), each block's
 shortest bench at the specification's crossings ("The check that CI runs on every landing": slow and
 cold; fast and hot at low supply; passives against transistors), and a wider mismatch sweep than CI's.
-Every figure below is from ngspice 45, one thread a run, on the **schematic** netlists of the four leaf
-cells (xschem, `make netlist`) with the hand-written levels of spice/; nothing here is extracted.
-
-The design was changing while these runs were made, so each run names the design it simulated: a
-12-digit SHA-1 over the four cells' netlists, spice/ and benches/ that `python3 -m wur.crossings`
-prints and writes beside each figure (build/crossings/figures.csv). All figures below are on design
-**491ad8737849** (88 MOS instances in a whole-receiver netlist, mos_count), except the step bench's
-three corner runs, which ran on design 2f98e8125c6a: the same four cell netlists and spice/ files,
-with only benches/amp_loop.py older (the step's tt figures repeat to the last digit on 491ad8737849).
+ngspice 45, one thread a run. The crossings below are on the present cells with the detector and the
+amplifier extracted. The step table and the mismatch sweep are older: they ran on the **schematic**
+netlists of an earlier design (491ad8737849, a hash the removed crossings runner printed over the
+cells, spice/ and benches/; before the rhigh gate resistors and the quieter bias and detector
+mirrors) and were not rerun since; the present step figures at the crossings are in the table of
+"Crossings".
 
 ## Amplifier and oscillator, VDET stepped by +1 mV (design review R1)
 
@@ -54,104 +51,54 @@ Command: `signoff sim signoff/wur.toml step --corner tt,slow_cold,fast_hot -j 2 
 
 ## Crossings
 
-signoff's corners are the locked three, and an included corner would run every row there in CI, so
-`make crossings` runs `python3 -m wur.crossings --out build/crossings -j 2`: for each crossing it writes
-the model header the way `signoff sim` writes a corner's (the kit's cornerMOSlv, cornerMOShv,
-cornerRES, cornerCAP, cornerHBT and cornerDIO sections, the bond-pad library, `.option seed=1` with
-signoff/wur.toml's [spice] options, the stdcell include, temperature, vdd and dvdd), and runs each bench
-of signoff/wur.toml as signoff does: a command bench with SIGNOFF_HEADER, SIGNOFF_NETLIST (the four
-schematic netlists), SIGNOFF_DIR and SIGNOFF_CORNER, _PROCESS, _VDD, _TEMP, _SEED, _DVDD; a deck as
-header + `.include cells.spice` (the leaf cells and the kit stdcells the deck uses) + the deck with its
-`$ROOT` includes inlined + vdd and dvdd, then its post script. Two runs at a time, one thread each.
+`make crossings` runs `signoff sim crossings/wur_crossings.toml amp_loop step start pd --corner
+ss_cold_typ,ff_hot_low,ss_pass_bcs,ff_pass_wcs --samples 0 -j 2 --out build/crossings`:
+crossings/wur_crossings.toml includes signoff/wur.toml (its cells, benches, options and the locked
+corners and rows) and adds the crossings as [[corner]] entries, so signoff writes each crossing's model
+header as it writes a locked corner's. It lies outside signoff/, so `make test` does not run it. The
+benches simulate the drawn detector and amplifier as extracted (reduced by wur/reduce.py) with the
+schematic bias and oscillator, as in CI.
 
-| crossing | MOS | supply | temperature | rppd, cap_cmim | HBT | diodes | why |
-|---|---|---|---|---|---|---|---|
-| ss_cold_typ | ss | 1.08 V | 0 C | typ | typ | ss | slow and cold with typical passives (slow_cold has worst-case ones) |
-| ff_hot_low | ff | 1.08 V | 85 C | bcs | bcs | ff | fast and hot at low supply (fast_hot at 1.08 V) |
-| ss_pass_bcs | ss | 1.2 V | 27 C | bcs | typ | ss | slow transistors, low resistors and capacitors |
-| ff_pass_wcs | ff | 1.2 V | 27 C | wcs | typ | ff | fast transistors, high resistors and capacitors |
+| crossing | MOS | supply | temperature | resistors, capacitors | HBT | why |
+|---|---|---|---|---|---|---|
+| ss_cold_typ | ss | 1.08 V | 0 C | typical | typical | slow and cold with typical passives (slow_cold has worst-case ones) |
+| ff_hot_low | ff | 1.08 V | 85 C | bcs | bcs | fast and hot at low supply (fast_hot at 1.08 V) |
+| ss_pass_bcs | ss | 1.2 V | 27 C | bcs | typical | slow transistors, low resistors and capacitors |
+| ff_pass_wcs | ff | 1.2 V | 27 C | wcs | typical | fast transistors, high resistors and capacitors |
 
-The runner was checked against `signoff sim` on the same netlists: at tt, amp_loop and step gave the
-same figures to the printed digit as `signoff sim signoff/wur.toml amp_loop step --corner tt
---schematic` (pm_deg 103.7, gain_db 25.4, step_shift_pct_per_mv 35.367); pd at fast_hot on the
-cells of an earlier state (before wur_amp and wur_bias got their power-down headers) gave
-idd_na = 1219.0, the figure of the sign-off run then in progress on those cells.
-signoff's three corners in the tables below are the runner's (`python3 -m wur.crossings --only
-tt,slow_cold,fast_hot --benches amp_loop,start,pd --out build/crossings/corners`).
+Figures of `make crossings CROSSINGS_J=3` on the cells of the commit that adds this table (the rhigh
+gate resistors, the degenerated 1:1 detector mirrors at 0.5 uA, the quieter bias), 16 of 16 runs, exit 0:
 
-Figures of `make crossings` on design 491ad8737849 (16 of 16 runs gave figures, exit 0):
+| figure | ss_cold_typ | ff_hot_low | ss_pass_bcs | ff_pass_wcs | limit or budget |
+|---|---|---|---|---|---|
+| amp_loop pm_deg (worse mode: preset) | 83.25 | 94.73 | 88.67 | **73.36** | row amp_pm >= 55 deg |
+| amp_loop pm_listen_deg | 125.66 | 125.57 | 124.77 | 109.05 | |
+| amp_loop a0_db | 51.42 | **43.33** | 50.58 | 48.63 | budget >= 45 dB |
+| amp_loop gain_db | 25.52 | 24.82 | 25.47 | 25.34 | budget 24.6 to 27.2 dB (20 +-3) |
+| amp_loop hp_hz | 0.0139 | 78.93 | 0.0410 | 4.41 | budget <= 100 Hz |
+| amp_loop lp_hz | 674,800 | 933,400 | 862,100 | 730,600 | budget >= 250 kHz |
+| step: shift (%/mV of VDET) | +38.90 | +27.13 | +34.60 | +36.03 | plan: chain about 37 %/mV |
+| step: amplifier gain; ring gain (%/mV of VCTRL) | -18.90; -2.06 | -17.57; **-1.54** | -18.79; -1.84 | -18.56; -1.94 | ring budget 2 to 3 %/mV |
+| step: f before / after (MHz) | 3.816 / 5.300 | 6.437 / 8.184 | 4.890 / 6.582 | 4.019 / 5.467 | f0 2.5 to 8 MHz |
+| start bias_settle_us | 1.075 | 0.599 | 0.758 | 0.715 | row bias_start <= 20 us |
+| pd idd_na | 4.87 | 36.88 | 5.04 | 12.18 | row pd_current <= 100 nA (stretch 20: missed at ff_hot_low) |
+| cpu_s: amp_loop / step / start / pd | 1.4 / 17.0 / 9.5 / 22.1 | 1.2 / 18.3 / 18.3 / 32.0 | 1.3 / 18.4 / 12.4 / 28.0 | 1.1 / 15.9 / 10.8 / 23.3 | |
 
-**amp_loop** (limit: amp_pm >= 55 deg; the plan's budgets: open-loop gain >= 45 dB, closed-loop gain
-20 +-3 = 24.6 to 27.2 dB, high-pass <= 100 Hz, low-pass >= 250 kHz)
+- Every locked row that these benches judge holds at every crossing. The amplifier's preset-mode
+  margin is lowest at ff_pass_wcs (73.4 deg): it fell from about 110 deg with the detector's sinks
+  at 0.5 uA (doc/design_notes.md, "The chain's noise" 10), still 18 deg over the row.
+- The plan's budgets missed there: the open-loop gain at ff_hot_low (43.3 dB, against 36.8 dB on the
+  earlier schematic cells) and the ring's gain at ff_hot_low and at the other crossings below
+  2 %/mV (pending: budget-amp-gain, budget-osc-gain).
+- A failure on the way, mended: pd at ss_cold_typ first stopped with "timestep too small" in its
+  operating point (supplies steady from t = 0); pd's supplies now ramp from 0 with PD high, as in rx
+  and start (doc/design_notes.md, whole receiver 15). After the mend pd at fast_hot reads 42.578 nA
+  as before.
+- Not run at the crossings: rx, wake, noise and rfin (the whole receiver and the design figures are
+  run at the three locked corners only).
 
-| figure | tt | slow_cold | fast_hot | ss_cold_typ | ff_hot_low | ss_pass_bcs | ff_pass_wcs |
-|---|---|---|---|---|---|---|---|
-| pm_deg (worse mode) | 103.70 | 107.07 | 104.97 | 104.83 | 101.76 | 101.50 | 105.71 |
-| pm_listen_deg | 103.70 | 107.07 | 107.48 | 104.83 | 112.45 | 101.50 | 105.71 |
-| pm_preset_deg | 111.01 | 113.32 | 104.97 | 110.67 | 101.76 | 108.03 | 112.29 |
-| a0_db | 49.24 | 51.32 | **39.61** | 51.11 | **36.80** | 50.27 | 47.24 |
-| gain_db | 25.40 | 25.53 | **24.27** | 25.52 | **23.68** | 25.47 | 25.25 |
-| loop_gain_db | 22.72 | 24.80 | 13.08 | 24.59 | 10.25 | 23.74 | 20.73 |
-| ugf_hz | 814,500 | 663,700 | 635,000 | 742,800 | 401,400 | 898,900 | 683,200 |
-| hp_hz | 0.32 | 0.016 | 72.5 | 0.019 | 70.3 | 0.048 | 4.50 |
-| lp_hz | 860,200 | 653,900 | 755,800 | 756,400 | 518,100 | 969,900 | 714,200 |
-| cpu_s | 3.09 | 2.57 | 2.29 | 2.76 | 2.54 | 2.83 | 2.24 |
-
-**start** (limit: bias_start and bias_start_mismatch <= 20 us)
-
-| figure | tt | slow_cold | fast_hot | ss_cold_typ | ff_hot_low | ss_pass_bcs | ff_pass_wcs |
-|---|---|---|---|---|---|---|---|
-| bias_settle_us | 1.067 | 1.465 | 0.901 | 1.351 | 0.913 | 1.034 | 1.120 |
-| cpu_s | 23.95 | 21.38 | 31.74 | 17.61 | 32.55 | 23.49 | 17.26 |
-
-**pd** (limit: pd_current <= 100 nA at fast_hot; stretch 20 nA)
-
-| figure | tt | slow_cold | fast_hot | ss_cold_typ | ff_hot_low | ss_pass_bcs | ff_pass_wcs |
-|---|---|---|---|---|---|---|---|
-| idd_na | 6.74 | 5.25 | 37.20 | 4.77 | 31.96 | 4.93 | 11.62 |
-| cpu_s | 59.4 | 52.3 | 82.7 | 49.2 | 75.6 | 56.3 | 45.1 |
-
-**step**: the table of the section above.
-
-Against the rows and the plan:
-
-- Every block works at every crossing: the reference starts in 0.91 to 1.35 us, the amplifier is
-  stable in both modes (101.5 to 112.5 deg), the ring runs at 3.85 to 6.69 MHz (the plan's 2.5 to
-  8 MHz), the power-down current is 4.8 to 32 nA.
-- Not met (plan budgets, no locked row): the amplifier's open-loop gain is 36.8 dB at ff_hot_low
-  and 39.6 dB at fast_hot against >= 45 dB, and its closed-loop gain 23.68 dB (15.3x) and 24.27 dB
-  (16.3x) against 24.6 to 27.2 dB: fast and hot is the amplifier's worst case, and low supply makes it
-  worse. The ring's gain is under 2 %/mV everywhere but slow_cold and ss_cold_typ (step table).
-  The power-down current at ff_hot_low (32.0 nA) is above the 20 nA stretch, which is judged at
-  fast_hot only (37.2 nA there).
-- Passives against transistors: ss_pass_bcs gives the lowest phase margin of all seven runs (101.5
-  deg, listen) with the highest unity-gain and low-pass frequencies (899 kHz, 970 kHz); every other
-  figure of ss_pass_bcs and ff_pass_wcs lies within the three corners' spread (pd at ss_pass_bcs,
-  4.9 nA, just under it).
-
-Failures, kept:
-
-- `make crossings` at 11:59 to 12:04 on design 2f98e8125c6a (amp_loop.py with a 0.1 TOhm resistor
-  as its DC aid): amp_loop at ff_pass_wcs failed, "listen mode: no DC operating point (gmin and source
-  stepping failed; the pseudo-transient fallback is not a solution)"; the fallback had landed at
-  VCTRL = 1.196 V, VX = 0.791 V, VP = 1.081 V. The same listen deck, operating point only, converged
-  with the aid at 10 GOhm (VCTRL 0.955 V) and at 1 TOhm (0.953 V): a solver failure at that aid, not a
-  latched amplifier. The present amp_loop (a 1e15 H inductor as its DC aid) gives figures there. That
-  sweep's step, start and pd figures equal those above; its amp_loop figures under the resistor aid
-  were these (the aid's 10 pS sets the high-pass floor at ss_cold_typ and ss_pass_bcs):
-
-  | amp_loop, 0.1 TOhm aid | pm_deg | pm_listen_deg | pm_preset_deg | a0_db | gain_db | loop_gain_db | ugf_hz | hp_hz | lp_hz |
-  |---|---|---|---|---|---|---|---|---|---|
-  | ss_cold_typ | 104.50 | 104.50 | 110.67 | 51.20 | 25.52 | 24.68 | 732,800 | 6.95 | 746,000 |
-  | ff_hot_low | 101.76 | 108.24 | 101.76 | 39.37 | 24.22 | 12.85 | 548,900 | 93.3 | 656,500 |
-  | ss_pass_bcs | 101.14 | 101.14 | 108.03 | 50.41 | 25.48 | 23.88 | 885,400 | 7.70 | 953,800 |
-  | ff_pass_wcs | failed | | | | | | | | |
-
-  The two aids differ most at ff_hot_low: 2.6 dB of open-loop gain and 0.5 dB of closed-loop gain.
-- The first `make crossings` (11:49 to 11:57) is not recorded: the cells' netlists and
-  spice/wur_afe.spice changed while it ran (wur_amp's enable port became ENB), so its runs simulated
-  two designs. Since then the runner reads the cells once and fails every run of a sweep during which
-  the design's hash changes.
+The figures of the earlier runner (wur/crossings.py, removed with design review R24) on the earlier
+schematic cells are in the project's history.
 
 ## Mismatch sweep
 

@@ -136,6 +136,45 @@ project's benches; the benches' own figures are in README.
    listen deck run with a 2-ns largest step (within 0.12% of 0.5 ns at slow_cold); wake.py refuses a wake deck that
    steps otherwise.
 
+12. **rx's cost sat in the carrier chips (fixed in part; design review R23, R27).** Seen (rx, tt,
+   extracted core, 2-ns largest step; signoff sim): 667,837 accepted and 202,279 rejected time points,
+   2,252,697 Newton iterations, 1,611 CPU-s; the four carrier chips held 87% of the points (about
+   14,480 a microsecond against 523 to 561 before READY), and stopped decks showed 48.7k iterations a
+   microsecond of carrier with a quarter of the steps rejected. Cause: on a sine the truncation test
+   lets the step grow into phases where it then rejects it. Tried, no use: a 60-ps largest step at
+   trtol 1 (the same iterations: the rejections stay); an `.option` changed between a stop and a
+   resume (ngspice does not read it again). Fix (benches/rx.sp): ngspice reads the variables
+   nostepsizelimit and xtrtol again at each resume, so rx runs the truncation test alone to 90 us, a
+   pacer from 90 us (two 1-nF capacitors on 40-MHz quadrature sines, joined to nothing of the
+   receiver) that holds every step under 1.7 ns, and a fixed 70-ps step at trtol 7 in each carrier
+   chip (16.5 steps a carrier period). Result at tt: 1,888,919 iterations, 648,886 accepted and 25,781
+   rejected points, 1,340 CPU-s (a host running four to five simulations); chips 8 of 8, off chips
+   within 0.04% of before, shift 30.51% against 29.22% (the carrier read closer to a fine step).
+   Without the pacer the ring read 3.1 to 3.3% low; with it within -0.05 to +0.08% of a 2-ns
+   largest step. pd and start without a largest step saved only 1 to 2% (pd takes 5.9 iterations a
+   point: Newton convergence, not step size) and stay as they were.
+13. **The carrier's detection depends on the step (open).** Seen (stopped rx deck, packet at 20.37 us
+   with the amplifier still in preset, 6 us of -50 dBm carrier, tt, extracted core): VDET rose 0.774 mV
+   on the truncation test at trtol 1, 0.821 mV at a 75-ps largest step, 0.874 mV at 60 ps, 0.751 /
+   0.810 / 0.866 mV at fixed 80 / 70 / 60-ps steps and 1.026 mV at 30 ps. Cause: trapezoidal
+   integration at a coarse step lowers the L-match's simulated resonance (Amble-wake tool notes, "The
+   carrier needs trtol 1"), and the read depends on where the match sits on its skirt. So every
+   bench reads the carrier's effect low (the noise bench's D 8 to 13% low against reltol 1e-4, "The
+   chain's noise" 3), which errs on the safe side for the rows; a 30-ps carrier step would about
+   double the carrier's cost. Open: choose the carrier step again with the retuned match.
+14. **wake paid the 2-ns largest step over its whole 112 us (fixed).** Fix (benches/wake.sp): the
+   truncation test alone until 95 us, the 2-ns largest step from there (the frequency windows are at
+   95 to 105 us). tt: 144,068 Newton iterations against 228,987, figures within 0.004% (f100 4.55868
+   against 4.55849 MHz, power 11.3037 against 11.3036 uW).
+
+15. **pd's operating point failed at a crossing (fixed).** Seen (make crossings on the present cells):
+   pd at ss, 1.08 V, 0 C with typical passives stopped with "timestep too small" after gmin stepping
+   failed, its supplies steady from t = 0 (the other three crossings and the three corners ran).
+   Cause: the same as note 8 for rx: an operating point at full supply with PD high is hard for the
+   solver; the detector's new rhigh resistors showed vmax warnings during the gmin steps. Fix: pd's
+   supplies ramp from 0 with PD rising with DVDD, as in rx and start: ss_cold_typ 4.87 nA, fast_hot
+   42.578 nA against 42.578 nA before (signoff sim of crossings/wur_crossings.toml).
+
 ## Bias and oscillator (wur_bias, wur_osc)
 
 Each entry is a design failure met while sizing the two cells, with its cause and its fix. Figures are
