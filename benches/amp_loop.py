@@ -28,7 +28,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env, logical_lines, op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env, logical_lines, op_fell_back, op_nodeset, put_kit_spiceinit  # noqa: E402
 from wur.rusage import control_line, figure_lines, read_run, total  # noqa: E402
 from wur.loopgain import band_edges, gain_at, phase_margin, tian_loop_gain, worst  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
@@ -259,15 +259,10 @@ def main():
                 op = read_raw(os.path.join(d, "preset_op.raw"))
             except MeasureError as e:
                 die("preset operating point: %s" % e)
-            vals = []
-            for k, v in op.items():
-                if k.startswith("i(") or "#" in k or k in ("frequency", "time", "v-sweep"):
-                    continue
-                node = k[2:-1] if k.startswith("v(") else k
-                vals.append("v(%s)=%.6g" % (node, float(np.real(v[0]))))
-            if not vals:
-                die("preset operating point holds no node voltages")
-            nodeset = ".nodeset " + " ".join(vals)
+            try:
+                nodeset = op_nodeset(op)
+            except MeasureError as e:
+                die("preset operating point: %s" % e)
     try:
         f, h = res["listen"]["h"]
         g_db, hp, lp = band_edges(f, h)

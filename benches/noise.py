@@ -44,7 +44,8 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env, logical_lines, op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.netlist import (bench_env, kit_stdcell_spice, logical_lines, op_fell_back, op_nodeset,  # noqa: E402
+                         put_kit_spiceinit)
 from wur.noise import (chip_weight, device_psd, group_sigmas, highpass_weight, instance_path,  # noqa: E402
                        pair_weight, read_noise_raw, settled_step)
 from wur.post import mos_count, netlist_kind  # noqa: E402
@@ -306,8 +307,7 @@ def main():
     except MeasureError as e:
         die(str(e))
     root = os.getcwd()
-    stdcell_path = os.path.join(os.environ.get("PDK_ROOT", ""),
-                                "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    stdcell_path = kit_stdcell_spice()
     try:
         text = open(net).read()
         header = open(hdr).read()
@@ -333,15 +333,7 @@ def main():
     try:
         run(d, "noise_preset", pre)
         op = read_raw(os.path.join(d, "preset_op.raw"))
-        vals = []
-        for k, v in op.items():
-            if k.startswith("i(") or "#" in k or k in ("frequency", "time", "v-sweep"):
-                continue
-            node = k[2:-1] if k.startswith("v(") else k
-            vals.append("v(%s)=%.6g" % (node, float(np.real(v[0]))))
-        if not vals:
-            raise MeasureError("preset operating point holds no node voltages")
-        log = run(d, "noise_listen", listen(".nodeset " + " ".join(vals)))
+        log = run(d, "noise_listen", listen(op_nodeset(op)))
         if "Using SPARSE 1.3" not in log or "Using KLU" in log:
             raise MeasureError("the noise run did not use Sparse 1.3 (KLU breaks .noise)")
         f, vectors = read_noise_raw(os.path.join(d, "noise.raw"))

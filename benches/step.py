@@ -38,7 +38,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env, logical_lines, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env, kit_stdcell_spice, logical_lines, put_kit_spiceinit  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
 from wur.rusage import control_line, figure_lines, read_run  # noqa: E402
@@ -129,8 +129,7 @@ def main():
     except MeasureError as e:
         die(str(e))
     root = os.getcwd()
-    stdcell_path = os.path.join(os.environ.get("PDK_ROOT", ""),
-                                "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    stdcell_path = kit_stdcell_spice()
     try:
         text = open(net).read()
         header = open(hdr).read()

@@ -51,3 +51,19 @@ def test_bench_env_gives_absolute_paths_and_a_missing_one_fails(tmp_path, monkey
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(MeasureError):
         bench_env()
+
+
+def test_op_nodeset_takes_node_voltages_only_and_fails_on_none():
+    import numpy as np
+    from wur.netlist import op_nodeset
+    op = {"v(vx)": np.array([0.5 + 0j]), "vctrl": np.array([0.9]), "i(vprobe)": np.array([1e-6]),
+          "v(xamp.#internal)": np.array([0.1]), "frequency": np.array([1.0])}
+    assert op_nodeset(op) == ".nodeset v(vx)=0.5 v(vctrl)=0.9"
+    with pytest.raises(MeasureError):
+        op_nodeset({"i(vprobe)": np.array([1e-6]), "time": np.array([0.0])})
+
+
+def test_kit_stdcell_spice_names_the_kit_under_pdk_root(monkeypatch):
+    from wur.netlist import kit_stdcell_spice
+    monkeypatch.setenv("PDK_ROOT", "/kits")
+    assert kit_stdcell_spice() == "/kits/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"

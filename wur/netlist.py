@@ -1,4 +1,5 @@
-"""Helpers the command benches share: SPICE logical lines and the kit's .spiceinit in a run folder."""
+"""Helpers the command benches share: SPICE logical lines, the kit's .spiceinit in a run folder, the kit's
+standard-cell netlist and a .nodeset from an operating point."""
 from __future__ import annotations
 
 import os
@@ -48,3 +49,23 @@ def bench_env() -> tuple[str, str, str]:
         paths.append(os.path.abspath(v))
     os.makedirs(paths[2], exist_ok=True)
     return paths[0], paths[1], paths[2]
+
+
+def kit_stdcell_spice() -> str:
+    """The kit's standard-cell SPICE netlist (the benches' crossing cells come from it)."""
+    return os.path.join(os.environ.get("PDK_ROOT", ""),
+                        "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def op_nodeset(op: dict) -> str:
+    """A .nodeset line of every node voltage of an operating point read by wur.raw.read_raw (currents,
+    device-internal nodes and the sweep vector left out); a point with no node voltage fails."""
+    vals = []
+    for k, v in op.items():
+        if k.startswith("i(") or "#" in k or k in ("frequency", "time", "v-sweep"):
+            continue
+        node = k[2:-1] if k.startswith("v(") else k
+        vals.append("v(%s)=%.6g" % (node, float(v[0].real)))
+    if not vals:
+        raise MeasureError("the operating point holds no node voltages")
+    return ".nodeset " + " ".join(vals)
