@@ -334,6 +334,7 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        before 90 us, steps under 1.7 ns after, a fixed 70-ps step in the carrier chips: doc/design_notes.md,
        whole receiver 12) keeps its points under the drawn core's review figure (648,648 against
        667,837 at tt) with 23% fewer Newton iterations; wake pays its 2-ns step only from 95 us; the
-       new benches are short (rfin about 3 CPU-s a corner, noise 24 to 37). CI run of ed6caa0: rx
-       1,094 to 1,137 CPU-s, the whole run 1,260 s of wall and 7,233 s of CPU (5.74 cores).
+       new benches are short (rfin about 3 CPU-s a corner, noise about 20). CI runs of ed6caa0 and
+       1704d3f: rx 1,094 to 1,137 and 705 to 728 CPU-s for the same iterations; the whole run 1,260 s
+       of wall and 7,233 s of CPU (5.74 cores), then 834 s and 4,739 s (5.68 cores).
      - CI's printed wall, CPU and effective cores; rx's accepted_points at every corner and sample.

@@ -53,14 +53,16 @@ specification not built, stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-"CI" figures: the CI run of commit ed6caa0 (`bash .ci/run` on a clean clone with an empty HOME, the
+"CI" figures: the CI run of commit 1704d3f (`bash .ci/run` on a clean clone with an empty HOME, the
 shared lock beside it, read-only): `signoff run signoff/wur.toml` with the drawn detector and
 amplifier as extracted by Magic (capacitance only, reduced by wur/reduce.py) and the bias and
-oscillator from their schematics; "core": `signoff run signoff/core.toml` in the same run (the
-amplifier's loop on the extracted core alone). "sim" figures: `signoff sim signoff/wur.toml BENCH`
-runs of the same cells on this machine (`make figures` for rfin and noise, which no row uses, so
-`signoff run` does not run them; CI runs `make figures` since the commit after ed6caa0). "schematic":
-`signoff sim --schematic`, all four cells from their xschem netlists. signoff's tables label every
+oscillator from their schematics, and `make figures` (`signoff sim` of rfin and noise at the three
+corners: no row uses them, so `signoff run` does not run them); "core": `signoff run
+signoff/core.toml` in the same run (the amplifier's loop on the extracted core alone). An earlier CI
+run of the same cells (commit ed6caa0, without `make figures` and before pd's supply ramp) gave the
+same figures to the printed digit, and the same iterations and points, at about 1.5 times the CPU
+seconds. "sim": `signoff sim signoff/wur.toml BENCH` runs of the same cells on this machine.
+"schematic": `signoff sim --schematic`, all four cells from their xschem netlists. signoff's tables label every
 row "schematic" because the bias and the oscillator are schematics; the detector and the amplifier
 are extracted in every figure not marked schematic.
 
@@ -77,9 +79,9 @@ are extracted in every figure not marked schematic.
 | chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | 8 of 8 at each, chips read 10101001 (CI) |
 | chips correct, 3 mismatch samples (8 of 8) | rx | tt | 8 of 8 in each (CI) |
 | frequency shift, carrier on against off (>= 20%; plan 40% at tt) | rx | tt, slow_cold, fast_hot | 83.8%, 106.4%, 42.1%; samples 79.4, 84.8, 86.7% (CI); carrier-on chips 8.32, 7.23, 8.71 MHz against 4.53, 3.50, 6.13 MHz off |
-| RFIN at 868.3 MHz, the simulated netlist against Magic's full extraction (within 5%; no row) | rfin | tt, slow_cold, fast_hot | C 45.94 / 45.64 / 46.83 fF against 45.90 / 45.60 / 46.78 fF (+0.09% each); G 18.16 / 14.81 / 25.37 uS against 18.09 / 14.73 / 25.33 uS (+0.37, +0.59, +0.17%) (sim) |
-| RF at each detector gate, per volt of source and at -60 dBm (budget >= 3.7 mV) | rfin | tt, slow_cold, fast_hot | 6.90, 7.16, 6.36 V/V; 4.37, 4.53, 4.02 mV on the full extraction (sim); the schematic's gates 4.87, 4.84, 4.98 V/V at 868.3 MHz (it peaks about 60 MHz higher without the drawn wiring: doc/design_notes.md, drawn detector 8) |
-| -60 dBm step over the chain's noise per chip (target D / sigma >= 6.5; no row) | noise | tt, slow_cold, fast_hot | D 239.0, 301.4, 154.1 uV; sigma 23.58, 24.42, 23.58 uV (chip-pair difference over the square root of 2; one chip window 33.9, 34.1, 36.5 uV); D / sigma 10.14, 12.34, 6.54 (sim). Shares at fast_hot: amplifier 17.8, followers 9.5, gate resistors 8.9, bias 6.9, sinks with their degeneration 4.6 uV. Noise from .noise (an estimate: the transistors are silent in transient); D reads 8 to 13% low against a finer step (doc/design_notes.md, "The chain's noise" 3) |
+| RFIN at 868.3 MHz, the simulated netlist against Magic's full extraction (within 5%; no row) | rfin | tt, slow_cold, fast_hot | C 45.94 / 45.64 / 46.83 fF against 45.90 / 45.60 / 46.78 fF (+0.09% each); G 18.16 / 14.81 / 25.37 uS against 18.09 / 14.73 / 25.33 uS (+0.37, +0.59, +0.17%) (CI) |
+| RF at each detector gate, per volt of source and at -60 dBm (budget >= 3.7 mV) | rfin | tt, slow_cold, fast_hot | 6.90, 7.16, 6.36 V/V; 4.37, 4.53, 4.02 mV on the full extraction (CI); the schematic's gates 4.87, 4.84, 4.98 V/V at 868.3 MHz (it peaks about 60 MHz higher without the drawn wiring: doc/design_notes.md, drawn detector 8) |
+| -60 dBm step over the chain's noise per chip (target D / sigma >= 6.5; no row) | noise | tt, slow_cold, fast_hot | D 239.0, 301.4, 154.1 uV; sigma 23.58, 24.42, 23.58 uV (chip-pair difference over the square root of 2; one chip window 33.9, 34.1, 36.5 uV); D / sigma 10.14, 12.34, 6.54 (CI). Shares at fast_hot: amplifier 17.8, followers 9.5, gate resistors 8.9, bias 6.9, sinks with their degeneration 4.6 uV. Noise from .noise (an estimate: the transistors are silent in transient); D reads 8 to 13% low against a finer step (doc/design_notes.md, "The chain's noise" 3) |
 | VDET +1 mV through amplifier and oscillator (no row; plan: chain gain) | step | fast_hot | +26.57 %/mV (sim, present cells); the crossings: doc/crossings.md |
 | drawn core: DRC, LVS, extraction | core | - | pass, pass, pass; wur_det 1,737.8 um^2 and 164.8 fF of wiring, wur_amp 14,939 um^2 and 405 fF (core) |
 | planted faults (core) | core | - | both caught: C_in and C_fb swapped (phase margin under 55 deg), a pair finger on the other branch (LVS) (core) |
@@ -91,36 +93,38 @@ are extracted in every figure not marked schematic.
 The crossings (ss 1.08 V 0 C, ff 1.08 V 85 C, ss with bcs passives, ff with wcs passives), on the
 extracted core by `make crossings`: doc/crossings.md.
 
-CI run of ed6caa0: 151 pytest cases passed; `signoff run signoff/core.toml` SIGNOFF PASS (both faults
+CI run of 1704d3f: 151 pytest cases passed; `signoff run signoff/core.toml` SIGNOFF PASS (both faults
 caught); `signoff run signoff/wur.toml` SIGNOFF OPEN, 11 of 17 rows met (power, pd_current, osc_shift,
 amp_pm, chips, chips_tt, chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset),
 the rest in `signoff/pending` (osc_settle; packet_miss, model_agreement and the flow rows, whose
-benches are not built); exit 0. .ci/run printed: wall time 1,260 s, CPU time 7,233 s (every process it
-ran, children included), 5.74 effective cores, on this 8-core machine with nothing else running.
+benches are not built); `make figures` ran rfin and noise at the three corners; exit 0. .ci/run
+printed: wall time 834 s, CPU time 4,739 s (every process it ran, children included), 5.68 effective
+cores, on this 8-core machine with nothing else running. The CI run of ed6caa0 on the same machine an
+hour earlier: 1,260 s of wall, 7,233 s of CPU, 5.74 cores, for the same simulator work.
 
 ### CPU time
 
 One thread a run. cpu_s is ngspice's own CPU time; newton_iters and accepted_points are the
 simulator's own work (ngspice's rusage), which compare across machines where CPU seconds do not
 (design review R23: the same commit once took about twice the CPU seconds on a loaded machine).
-mos_count, the MOS instances in a whole-receiver netlist, is 88. Figures of the CI run of ed6caa0
-unless marked sim.
+mos_count, the MOS instances in a whole-receiver netlist, is 88. Figures of the CI run of 1704d3f;
+rx's CPU seconds of the CI run of ed6caa0 (the same iterations and points) in brackets.
 
 | bench | what it simulates | tt | slow_cold | fast_hot | plan |
 |---|---|---|---|---|---|
-| rx | 202 us of the receiver, 40 us of it -50 dBm carrier (benches/rx.sp: the truncation test alone to 90 us, steps under 1.7 ns after, a fixed 70-ps step in the carrier chips) | 1,126 s, 1,743,270 iterations, 648,648 points; samples 1,131 / 1,111 / 1,094 s, 1,754,554 / 1,744,438 / 1,735,128 iterations, 649,502 / 648,645 / 647,994 points | 1,100 s, 1,730,405 iterations, 646,145 points | 1,137 s, 1,791,906 iterations, 653,881 points | 2,400 s; points at or under 667,837 (tt, the drawn core's review) |
-| wake | listening DC point, 15-us listen deck, 112-us wake deck (sum of its runs) | 90 s, 142,724 iterations, 30,018 points | 80 s, 124,674, 27,288 | 108 s, 188,701, 35,514 | 540 s |
-| start | 25 us of the receiver powering up, 5 mismatch samples | 10 to 12 s, 19,432 to 26,875 iterations, 3,224 to 4,152 points | - | - | 120 s |
-| pd | 95 us of the receiver, 50 us enabled | - | - | 52 s, 78,992 iterations, 13,335 points | 180 s |
-| amp_loop | the amplifier's loop AC in two modes | 2.3 s, 1,308 iterations | 1.9 s, 792 | 1.6 s, 684 | 60 s |
-| noise | .noise of the listening front end, a 4-us -60 dBm carrier run (sim) | 24 s | 25 s | 37 s | 120 s |
-| rfin | AC of coil, pad, bias and detector on three netlists (sim) | about 3 s | about 3 s | about 3 s | 60 s |
+| rx | 202 us of the receiver, 40 us of it -50 dBm carrier (benches/rx.sp: the truncation test alone to 90 us, steps under 1.7 ns after, a fixed 70-ps step in the carrier chips) | 715 s (1,126), 1,743,270 iterations, 648,648 points; samples 719 / 711 / 705 s (1,131 / 1,111 / 1,094), 1,754,554 / 1,744,438 / 1,735,128 iterations, 649,502 / 648,645 / 647,994 points | 707 s (1,100), 1,730,405 iterations, 646,145 points | 728 s (1,137), 1,791,906 iterations, 653,881 points | 2,400 s; points at or under 667,837 (tt, the drawn core's review) |
+| wake | listening DC point, 15-us listen deck, 112-us wake deck (sum of its runs) | 61 s, 142,724 iterations, 30,018 points | 52 s, 124,674, 27,288 | 81 s, 188,701, 35,514 | 540 s |
+| start | 25 us of the receiver powering up, 5 mismatch samples | 9 to 14 s, 19,432 to 26,875 iterations, 3,224 to 4,152 points | - | - | 120 s |
+| pd | 95 us of the receiver (supplies ramp from 0), 50 us enabled | - | - | 31 s, 78,572 iterations, 13,316 points | 180 s |
+| amp_loop | the amplifier's loop AC in two modes | 1.8 s, 1,308 iterations | 1.2 s, 792 | 1.1 s, 684 | 60 s |
+| noise | .noise of the listening front end, a 4-us -60 dBm carrier run | 21 s | 20 s | 20 s | 120 s |
+| rfin | AC of coil, pad, bias and detector on three netlists (ngspice's CPU; about 3 s with the bench's Python) | 0.70 s | 0.69 s | 0.57 s | 60 s |
 | logic | the Icarus benches of the RTL | 33 s (an earlier timed run; the bench prints no cpu_s) | - | - | 120 s |
 
 rx's iterations fell 23% against the 2-ns largest step of before (2,252,697 at tt in a design-aid run
-of the same cells, doc/design_notes.md, whole receiver 12 and 13); its CPU seconds, 1,094 to 1,137 s
-here, were 2,787 to 2,874 s in the CI run of a6dfcf9 on a loaded machine with the former step
-control. Not measured on a loaded machine since.
+of the same cells, doc/design_notes.md, whole receiver 12 and 13); its CPU seconds, 705 to 728 s and
+1,094 to 1,137 s in the two CI runs here, were 2,787 to 2,874 s in the CI run of a6dfcf9 on a loaded
+machine with the former step control. Not measured on a loaded machine since.
 
 ## Use
 

@@ -714,6 +714,10 @@ their joins changed); entries 5 to 8. Wiring of the present cell: 119.5 fF (sign
    (Amble-wake tool notes, signoff): the schematic's match peaks about 60 MHz high. The resistor's own
    capacitance is in the schematic (three segments as drawn). A side run needed at least 7 fF more at
    RFIN on the schematic to come within 10% at 868.3 MHz. Every bench simulates the extracted core.
+   With the degenerated mirrors (make figures, rfin): 29.5, 32.5 and 21.7% under at 868.3 MHz, 5.5,
+   6.2 and 4.4% over at each one's own peak. Wire-load capacitors in a drawn cell's schematic
+   would stand as extra devices against the layout in LVS (not tried), so the gap stays (pending:
+   rf-schematic-agreement).
 
 ## Drawn amplifier (layout/core.tcl, wur_amp)
 
