@@ -105,7 +105,7 @@ clean:
 	rm -rf build
 
 # ---- the drawn core: layout/core.tcl in Magic with the kit's generators; EXTBlock added after -------
-# (the kit's Magic rules write rppd without it); drc, lvs and pex of signoff/core.toml
+# (the kit's Magic rules write rppd and rhigh without it, and rhigh without nSD); drc, lvs, pex of signoff/core.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := wur_det wur_amp
 
