@@ -28,7 +28,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env, logical_lines, op_fell_back, op_nodeset, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env_or_exit, logical_lines, op_fell_back, op_nodeset, put_kit_spiceinit  # noqa: E402
 from wur.rusage import control_line, figure_lines, read_run, total  # noqa: E402
 from wur.loopgain import band_edges, gain_at, phase_margin, tian_loop_gain, worst  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
@@ -175,10 +175,7 @@ def deck(mode, hdr, amp_file, net_files, stdcell, d, nodeset=""):
 
 
 def main():
-    try:
-        hdr, net, d = bench_env()
-    except MeasureError as e:
-        die(str(e))
+    hdr, net, d = bench_env_or_exit("amp_loop")
     try:
         text = open(net).read()
     except OSError as e:

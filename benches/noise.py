@@ -44,7 +44,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import (bench_env, kit_stdcell_spice, logical_lines, op_fell_back, op_nodeset,  # noqa: E402
+from wur.netlist import (bench_env_or_exit, kit_stdcell_spice, logical_lines, op_fell_back, op_nodeset,  # noqa: E402
                          put_kit_spiceinit)
 from wur.noise import (chip_weight, device_psd, group_sigmas, highpass_weight, instance_path,  # noqa: E402
                        pair_weight, read_noise_raw, settled_step)
@@ -302,10 +302,7 @@ MUST_NOISE = ("bias", "gateres", "followers", "sinks", "amp")
 
 
 def main():
-    try:
-        hdr, net, d = bench_env()
-    except MeasureError as e:
-        die(str(e))
+    hdr, net, d = bench_env_or_exit("noise")
     root = os.getcwd()
     stdcell_path = kit_stdcell_spice()
     try:

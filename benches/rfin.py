@@ -33,7 +33,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env, op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env_or_exit, op_fell_back, put_kit_spiceinit  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
 from wur.rfin import (admittance, at_freq, err_pct, instance_count, peak, ports, renamed,  # noqa: E402
                       source_vpk, subckt_block, write_sweep)
@@ -102,10 +102,7 @@ def deck(hdr, files, stdcell, d):
 
 
 def main():
-    try:
-        hdr, net, d = bench_env()
-    except MeasureError as e:
-        die(str(e))
+    hdr, net, d = bench_env_or_exit("rfin")
     src = {"sim": net, "full": FULL, "sch": SCH}
     blocks, counts = {}, {}
     try:

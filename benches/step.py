@@ -38,7 +38,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env, kit_stdcell_spice, logical_lines, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env_or_exit, kit_stdcell_spice, logical_lines, put_kit_spiceinit  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
 from wur.rusage import control_line, figure_lines, read_run  # noqa: E402
@@ -124,10 +124,7 @@ def deck(hdr, net, stdcell, parts):
 
 
 def main():
-    try:
-        hdr, net, d = bench_env()
-    except MeasureError as e:
-        die(str(e))
+    hdr, net, d = bench_env_or_exit("step")
     root = os.getcwd()
     stdcell_path = kit_stdcell_spice()
     try:

@@ -45,7 +45,7 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env, op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env_or_exit, op_fell_back, put_kit_spiceinit  # noqa: E402
 from wur.packet import PD_FALL_S  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
@@ -311,10 +311,7 @@ def listening_point(d, hdr, net_aid, receiver):
 
 
 def main():
-    try:
-        hdr, net, d = bench_env()
-    except MeasureError as e:
-        die(str(e))
+    hdr, net, d = bench_env_or_exit("wake")
     root = os.getcwd()
     if not os.path.isfile(os.path.join(root, "build/rtl/wur_logic_cosim.vvp")):
         die("build/rtl/wur_logic_cosim.vvp is missing (make rtl)")

@@ -67,3 +67,16 @@ def test_kit_stdcell_spice_names_the_kit_under_pdk_root(monkeypatch):
     from wur.netlist import kit_stdcell_spice
     monkeypatch.setenv("PDK_ROOT", "/kits")
     assert kit_stdcell_spice() == "/kits/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def test_bench_env_or_exit_names_the_bench_and_exits_1_on_a_missing_variable(monkeypatch, capsys, tmp_path):
+    from wur.netlist import bench_env_or_exit
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "h.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "n.spice"))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as e:
+        bench_env_or_exit("rfin")
+    assert e.value.code == 1
+    assert capsys.readouterr().err.strip() == "rfin: error: SIGNOFF_DIR is not set"
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    assert bench_env_or_exit("rfin")[2] == str(tmp_path / "run")

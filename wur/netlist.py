@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import os
 import re
+import sys
 
 from . import MeasureError
 
@@ -49,6 +50,16 @@ def bench_env() -> tuple[str, str, str]:
         paths.append(os.path.abspath(v))
     os.makedirs(paths[2], exist_ok=True)
     return paths[0], paths[1], paths[2]
+
+
+def bench_env_or_exit(bench: str) -> tuple[str, str, str]:
+    """bench_env() for a command bench's main: where a variable is missing it prints
+    "BENCH: error: ..." and exits with status 1, as the benches' own errors do."""
+    try:
+        return bench_env()
+    except MeasureError as e:
+        print("%s: error: %s" % (bench, e), file=sys.stderr)
+        sys.exit(1)
 
 
 def kit_stdcell_spice() -> str:
