@@ -209,7 +209,7 @@ proc wur_det {} {
         # gate resistor R: 3 rhigh segments of 10 um in series (about 98 kOhm), joined by Metal1 at
         # alternate ends, the last one under the follower's gate contact.  rhigh, not rppd: five times
         # rppd's sheet resistance, so a fifth of the body and its capacitance for the same R (Amble-wake
-        # design review R25).  Its far end (the first segment's lower head) reaches EN (VS1) along the
+        # design review R21).  Its far end (the first segment's lower head) reaches EN (VS1) along the
         # Metal1 line at y 7.57 where rppd's 19 segments lay.
         dev rhigh [expr {$::mir ? "R2" : "R1"}] 16.88 7.38 2.46 w 0.5 l 10 nx 3 bar 0 guard 0 vias 0
         for {set i 0} {$i < 2} {incr i} {

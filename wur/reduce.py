@@ -20,7 +20,7 @@ and 10), so this rewrites the netlist with the same circuit in fewer instances:
   small coupling capacitor is a distributed RC line at the carrier (omega R C about 20 for the first
   cut's 190-um rppd gate resistors): merged into one resistor with its capacitance lumped at its
   ends, it read RFIN's conductance 62% low against Magic's full extraction (Amble-wake design review
-  R25). Three sections keep the line's loss; the detector's rhigh gate resistors are drawn as three
+  R21). Three sections keep the line's loss; the detector's rhigh gate resistors are drawn as three
   10-um segments and stay as they are (RFIN's C and G at 868.3 MHz within 0.1% and 0.4% of the full
   extraction, rfin bench, tt). The kit's model gives each segment its two contact heads, so a merged
   piece loses the inner heads' share of R, and each piece is an r3_cmc device as costly to simulate

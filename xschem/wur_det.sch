@@ -59,7 +59,7 @@ fifth of the body's capacitance for
 this R; at 868 MHz the resistor is an
 RC line (omega R C ~ 4, rppd's ~ 20)
 whose loss, seen through CC1, loads
-RFIN (design review R25). Drawn as in
+RFIN (design review R21). Drawn as in
 the layout: 3 straight 10-um segments
 joined on Metal1, so the schematic
 carries the line's distributed C} 330 -200 0 0 0.15 0.15 {}
