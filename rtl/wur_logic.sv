@@ -1,91 +1,27 @@
 `timescale 1ns/1ps
-// wur_logic: detection logic of the amble-wake wake-up receiver.
-//
-// The analog front end turns the carrier's amplitude into the frequency of a
-// five-stage ring oscillator; this block counts the ring's edges per chip and
-// decides the chips (Amble-wake architecture, sections "Wake-up sequence" and
-// "Detection logic").
-//
-// Present scope: wake-up sequence, edge counting, idle tracking, preamble
-// search and chip decisions (CHIP, CHIP_STB). Not yet built: Manchester bits,
-// the address compare and WAKE (tied to 0 below), and the 4-cycle re-preset
-// after a packet or at the oscillator's floor or ceiling.
-//
-// Reset. pd = 1 resets everything: rst is asserted at once when pd rises (or
-// on the first clk_ref edge when pd is high from the start, without an edge)
-// and released by two clk_ref flops after pd falls. rst clears the clk_ref
-// flops and, asynchronously too, the tap-domain counters. Their release 1 to
-// 2 us after pd falls cannot race a tap edge in practice (the taps are low
-// while pd is high and the ring waits for the bias, about 20 us), and if it
-// did, the counter would only start from another value: counts are taken as
-// differences, and none is used before ready.
-// Timing after pd falls, counting the rising edges of clk_ref from the first
-// one after the fall as edge 1: preset falls on edge PRESET_CYC (40) and ready
-// rises on edge READY_CYC (100). A pd fall inside the setup window of an edge
-// moves both by one edge.
-//
-// Clock domains, one per flop group:
-//   - tap[i] rising edges: g_tap[i].bin_p, gry_p   (5 groups)
-//   - tap[i] falling edges: g_tap[i].bin_n, gry_n  (5 groups)
-//   - clk_ref (1 MHz): everything else.
-// A timing flow sees each tap as a clock of up to 32 MHz on both edges; the
-// only paths between domains are gry_p/gry_n into the first synchroniser
-// flops sy1, which are asynchronous (false paths); rst is an asynchronous
-// reset of all of them.
-// Crossing: each counter keeps a binary count and a registered Gray copy of it,
-// so the Gray word that clk_ref sees changes by one bit per tap edge. Two
-// clk_ref flops sample each Gray word (the first may go metastable on the one
-// changing bit and then settles to the old or the new count, both valid). The
-// second flop's word is converted to binary and differenced against the
-// previous cycle's, modulo 2^W_G. W_G = 7 holds up to 127 edges a reference
-// cycle per counter, four times the 32 MHz that a tap reaches at the current
-// ceiling (8 MHz ring times 4).
-//
-// Counting: ten counters (five taps, both edges) give ten counts a ring
-// period. Their sum over one reference cycle is the sub-window count c(t);
-// S(t) = c(t-9) + ... + c(t) is the chip count of a chip whose window ends at
-// reference cycle t, so a new chip count is ready every cycle (ten phases a
-// chip).
-//
-// Idle: after ready, the chip count's mean is tracked by a first-order
-// exponential average with a time constant of 2^TRACK_SH cycles, held with
-// TRACK_SH fractional bits and rounded updates (bias < 0.5 count). A departure
-// of S from the mean by MARGIN or more, in either direction, starts the
-// preamble search and freezes the mean, so the average never sees a packet.
-// It follows a drift of up to MARGIN / 2^TRACK_SH counts a cycle without a
-// false start (0.19 counts a cycle with the defaults). On every return to idle
-// the mean restarts from the present chip count.
-//
-// Preamble (chips on, off, on, off): "on" is the direction of the first
-// departure (pos = 1: more edges on a carrier chip). For each alignment
-// p = k .. k+10 (k = the departure cycle) the four chip counts S(p), S(p+10),
-// S(p+20), S(p+30) are read from a delay line when the last of them arrives,
-// at cycle p+30, by one evaluator:
-//   D(p) = S(p) - S(p+10) + S(p+20) - S(p+30), signed by "on",
-//   T(p) = S(p) + S(p+10) + S(p+20) + S(p+30).
-// The threshold is the midpoint of the mean on and mean off counts, T(p)/4;
-// a chip is on when 4 S > T (pos = 1) or 4 S < T (pos = 0), ties off. An
-// alignment is rejected when its first chip is not on, or when D(p) <=
-// PRE_MIN. The largest D(p) wins, the earliest on a tie. No valid alignment:
-// back to idle.
-//
-// Chips: the four preamble chips are reported first, in order, on every
-// other cycle (each strobe is a separate one-cycle pulse, so an edge-counting
-// reader sees four), then each data chip q = p+40+10j (j = 0 .. N_DATA-1) is
-// decided L_DEC = 9 cycles after its window ends (the delay line holds it),
-// so every data strobe comes after the preamble's four, with a gap. A chip's
-// strobe comes 12 to 13 us after the chip ends. After N_DATA chips, or at
-// pd, the logic returns to idle.
-//
-// All flops are reset, so no output is X after reset.
+// wur_logic: detection logic of the amble-wake wake-up receiver. It counts the
+// ring oscillator's edges per 10-us chip at ten phases a chip, finds the
+// preamble 1010 and the sign of "on", strobes each chip (CHIP, CHIP_STB) and
+// decides each Manchester bit by comparing its two chip counts; WAKE rises,
+// held until PD, when the 16 bits after a preamble equal ADDR. After each
+// packet, and after four chips with the ring at its floor or ceiling, it
+// pulses PRESET for four reference cycles and relearns the idle count.
+// Operation, timing and the reason for each value: "Amble-wake detection
+// logic" (doc/logic.md).
 
 module wur_logic #(
-  parameter int MARGIN     = 6,   // counts: half the 12-count shift a chip at -60 dBm (about 500 counts a chip)
-  parameter int TRACK_SH   = 5,   // idle mean time constant 2^5 = 32 cycles: slow against a 10-cycle chip
-  parameter int PRE_MIN    = 12,  // counts: least on-off difference over four chips (2 x MARGIN), against noise starts
-  parameter int N_DATA     = 36,  // data chips decided after the preamble (32 address chips + 4)
-  parameter int PRESET_CYC = 40,  // preset falls on this clk_ref edge after pd falls
-  parameter int READY_CYC  = 100  // ready rises on this clk_ref edge after pd falls
+  parameter int MARGIN      = 6,   // counts: half the 12-count shift a chip at -60 dBm (about 500 counts a chip)
+  parameter int TRACK_SH    = 5,   // idle mean time constant 2^5 = 32 cycles: slow against a 10-cycle chip
+  parameter int PRE_MIN     = 12,  // counts: least on-off difference over four chips (2 x MARGIN), against noise starts
+  parameter int N_BITS      = 16,  // address bits after the preamble (32 data chips)
+  parameter int ERASE_DIV   = 4,   // erasure under 1/4 of the preamble's per-chip on-off difference (doc/logic.md, "Erasure")
+  parameter int RP_CYC      = 4,   // re-preset pulse, reference cycles (Amble-wake architecture, "Detection logic")
+  parameter int RELEARN_CYC = 13,  // cycles after the pulse before the idle count is relearned: 10 (chip window) + 2 (synchroniser) + 1 (register)
+  parameter int FC_CYC      = 40,  // consecutive cycles at floor or ceiling before a re-preset: four chips (Manchester holds a level two at most)
+  parameter int FC_LO_8     = 4,   // floor threshold, eighths of the count learned at READY: 0.5, between rest (1) and the floor (0.31 to 0.34)
+  parameter int FC_HI_8     = 16,  // ceiling threshold, eighths of that count: 2.0, between rest and the ceiling (2.97 to 3.33)
+  parameter int PRESET_CYC  = 40,  // preset falls on this clk_ref edge after pd falls
+  parameter int READY_CYC   = 100  // ready rises on this clk_ref edge after pd falls
 ) (
   input  logic        clk_ref,
   input  logic        pd,
@@ -103,16 +39,11 @@ module wur_logic #(
   localparam int W_S   = 14;             // chip count: 10 x 1270 = 12700
   localparam int W_A   = W_S + TRACK_SH; // idle mean with TRACK_SH fractional bits
   localparam int W_D   = W_S + 4;        // signed sums of four chip counts, four times a count
+  localparam int W_E   = W_D + 6;        // erasure compare: 2 x ERASE_DIV (<= 32) times a chip-pair difference
+  localparam int W_R   = W_S + 5;        // floor and ceiling compares: a count times 8 or times FC_HI_8 (< 32)
   localparam int NH    = 30;             // delay line S(t-1) .. S(t-30)
   localparam int L_DEC = 9;              // data chip decided 9 cycles after its window ends: after the preamble's four strobes
   localparam int SYNC  = 2;              // reset release lags pd by two clk_ref edges
-
-  // The address is used by the address compare, not built yet.
-  logic unused_addr;
-  assign unused_addr = ^addr;
-
-  // WAKE is not built yet: driven low.
-  assign wake = 1'b0;
 
   function automatic logic [W_G-1:0] gray2bin(input logic [W_G-1:0] g);
     logic [W_G-1:0] b;
@@ -207,7 +138,11 @@ module wur_logic #(
   end
 
   // ------------------------------------------------------ state machine
-  typedef enum logic [2:0] {WARM, IDLE, SEARCH, PRE, DATA} state_t;
+  // WARM: from reset to ready. IDLE: tracking the idle mean. SEARCH: the
+  // preamble's alignments. PRE: the preamble's four strobes. DATA: data chips
+  // and bits. RPRE: the re-preset pulse. RELRN: waiting for a chip window
+  // clear of the pulse, then relearning the idle mean.
+  typedef enum logic [2:0] {WARM, IDLE, SEARCH, PRE, DATA, RPRE, RELRN} state_t;
   state_t state;
 
   logic [6:0]           cyc;             // cycles since reset release, saturating
@@ -217,12 +152,17 @@ module wur_logic #(
   logic                 pos;             // 1: "on" chips have more edges
   logic [W_A-1:0]       acc;             // idle mean x 2^TRACK_SH
   logic                 found;
-  logic signed [W_D-1:0] best_d;
+  logic signed [W_D-1:0] best_d;         // the preamble's D: twice its per-chip on-off difference
   logic [3:0]           best_i;
   logic [W_S-1:0]       ps [4];          // the winning alignment's preamble chip counts
   logic [W_D-1:0]       best_t;          // its T = four times the threshold
   logic [1:0]           e_idx;           // preamble chip being reported
   logic                 e_gap;           // the cycle between two preamble strobes
+  logic [W_S-1:0]       c_first;         // the first chip count of the bit being decided
+  logic [N_BITS-2:0]    bits;            // the bits decided since the preamble, latest in bit 0
+  logic [W_S-1:0]       s_ref;           // chip count learned when ready rises: floor and ceiling reference
+  logic [5:0]           fc_n;            // consecutive cycles at floor or ceiling
+  logic [3:0]           w;               // cycles in RPRE or RELRN
 
   // chip decision against a threshold T/4
   function automatic logic decide(input logic [W_S-1:0] s, input logic [W_D-1:0] t,
@@ -266,8 +206,37 @@ module wur_logic #(
     best_i_n = upd ? i_now : best_i;
   end
 
+  // bits: the data chip decided now (sh[L_DEC]) is the second of its pair
+  // when nchip is odd; the bit is 1 when the first chip is the "on" one
+  logic signed [W_S:0]   pdiff;          // first minus second chip count
+  logic signed [W_S:0]   pon;            // the same, signed by "on"
+  logic [W_S-1:0]        pmag;           // its magnitude
+  logic                  bit_n, erase;
+  // (continuous assignments: Icarus 13 treats a bit select inside always_comb
+  // as a read of the whole vector and warns)
+  assign pdiff = $signed({1'b0, c_first}) - $signed({1'b0, sh[L_DEC]});
+  assign pon   = pos ? pdiff : -pdiff;
+  assign bit_n = pon > 0;
+  assign pmag  = pdiff[W_S] ? W_S'(-pdiff) : W_S'(pdiff);
+  assign erase = (W_E'(pmag) * W_E'(2 * ERASE_DIV)) < W_E'(best_d);
+
+  // floor and ceiling against the count learned at ready
+  logic at_fc;
+  always_comb begin
+    at_fc = ((W_R'(s_cnt) << 3) < W_R'(s_ref) * W_R'(FC_LO_8)) ||
+            ((W_R'(s_cnt) << 3) > W_R'(s_ref) * W_R'(FC_HI_8));
+  end
+
   logic [6:0] cyc_n;
   assign cyc_n = (cyc == 7'(READY_CYC)) ? cyc : cyc + 1'b1;
+
+  // the packet ends on this cycle's data strobe: an erasure or the last bit
+  logic data_now, pair_end, pkt_end, fc_trip;
+  assign data_now = (state == DATA) && (u == nxt);
+  assign pair_end = data_now && nchip[0];
+  assign pkt_end  = pair_end && (erase || nchip == 6'(2 * N_BITS - 1));
+  assign fc_trip  = (state == IDLE || state == SEARCH || state == PRE || state == DATA) &&
+                    at_fc && (fc_n == 6'(FC_CYC - 1));
 
   always_ff @(posedge clk_ref or posedge rst) begin
     if (rst) begin
@@ -277,6 +246,7 @@ module wur_logic #(
       ready    <= 1'b0;
       chip     <= 1'b0;
       chip_stb <= 1'b0;
+      wake     <= 1'b0;
       u        <= '0;
       nxt      <= '0;
       nchip    <= '0;
@@ -289,19 +259,33 @@ module wur_logic #(
       best_t   <= '0;
       e_idx    <= '0;
       e_gap    <= 1'b0;
+      c_first  <= '0;
+      bits     <= '0;
+      s_ref    <= '0;
+      fc_n     <= '0;
+      w        <= '0;
     end else begin
       // edge m after the pd fall (m > SYNC) leaves cyc = m - SYNC
       cyc      <= cyc_n;
-      preset   <= (cyc_n < 7'(PRESET_CYC - SYNC));
+      preset   <= (cyc_n < 7'(PRESET_CYC - SYNC)) || pkt_end || fc_trip ||
+                  (state == RPRE && w != 4'(RP_CYC - 1));
       ready    <= (cyc_n >= 7'(READY_CYC - SYNC));
       chip_stb <= 1'b0;
       u        <= u + 1'b1;
+
+      // floor and ceiling: consecutive cycles beyond a threshold, counted
+      // while listening or deciding
+      if (state == IDLE || state == SEARCH || state == PRE || state == DATA)
+        fc_n <= at_fc ? fc_n + 1'b1 : '0;
+      else
+        fc_n <= '0;
 
       case (state)
         WARM: begin
           if (cyc_n >= 7'(READY_CYC - SYNC)) begin
             state <= IDLE;
             acc   <= {s_cnt, {TRACK_SH{1'b0}}};
+            s_ref <= s_cnt;
           end
         end
 
@@ -334,6 +318,7 @@ module wur_logic #(
               e_gap <= 1'b0;
               nxt   <= 9'(best_i_n) + 9'(40 + L_DEC);
               nchip <= '0;
+              bits  <= '0;               // history cleared at each preamble
             end else begin
               state <= IDLE;
               acc   <= {s_cnt, {TRACK_SH{1'b0}}};
@@ -352,20 +337,44 @@ module wur_logic #(
         end
 
         DATA: begin
-          if (u == nxt) begin
+          if (data_now) begin
             chip_stb <= 1'b1;
             chip     <= decide(sh[L_DEC], best_t, pos);
             nxt      <= nxt + 9'd10;
             nchip    <= nchip + 1'b1;
-            if (nchip == 6'(N_DATA - 1)) begin
-              state <= IDLE;
-              acc   <= {s_cnt, {TRACK_SH{1'b0}}};
-            end
+            if (!nchip[0]) c_first <= sh[L_DEC];
+            else if (!erase) bits <= {bits[N_BITS-3:0], bit_n};
+            // the address, compared once: on the last bit of the packet
+            if (pair_end && !erase && nchip == 6'(2 * N_BITS - 1) && {bits, bit_n} == addr)
+              wake <= 1'b1;
+          end
+        end
+
+        RPRE: begin                      // preset high for RP_CYC cycles
+          w <= w + 1'b1;
+          if (w == 4'(RP_CYC - 1)) begin
+            state <= RELRN;
+            w     <= '0;
+          end
+        end
+
+        RELRN: begin                     // the chip window clears of the pulse, then the mean is relearned
+          w <= w + 1'b1;
+          if (w == 4'(RELEARN_CYC - 1)) begin
+            state <= IDLE;
+            acc   <= {s_cnt, {TRACK_SH{1'b0}}};
+            w     <= '0;
           end
         end
 
         default: state <= WARM;
       endcase
+
+      // a packet's end or four chips at floor or ceiling: re-preset
+      if (pkt_end || fc_trip) begin
+        state <= RPRE;
+        w     <= '0;
+      end
     end
   end
 

@@ -9,9 +9,20 @@
 //   f T F              ring frequency points in MHz; linear between points,
 //                      constant before the first and after the last
 //   fnoise SIG SEED    relative frequency noise, one normal draw a reference cycle
-//   packet T0 R BITS [N]  chips of 10 us from T0; a '1' chip runs the ring at R
+//   addr H             the node address input ADDR, hexadecimal (default 1234)
+//   packet T0 R BITS [N [W [P]]]
+//                      chips of 10 us from T0; a '1' chip runs the ring at R
 //                      times the idle frequency; BITS starts with the preamble
-//                      1010; N strobes expected (default 40 = 4 + 36)
+//                      1010; N strobes expected (default 36 = 4 + 32); W = 1:
+//                      WAKE rises with the packet's last strobe (default 0);
+//                      P re-preset pulses start with its last strobe (0 or 1,
+//                      default 1)
+//   chipcheck K        CHIP is checked on the first K strobes of the packet
+//                      above only (default all; the strobes' number and timing
+//                      are checked in any case)
+//   stuck T R          from T the ring runs at R times its frequency until a
+//                      PRESET pulse ends (an amplifier held at a rail)
+//   preset T1 T2       one re-preset pulse expected to start within [T1, T2]
 //   end T              length of the stream
 // The ring makes ten edges a period: edge n toggles tap n mod 5, so each tap
 // runs at the ring frequency with both its edges counted.
@@ -19,12 +30,17 @@
 // Known answers and checks, per stream:
 //   - each pd fall: preset falls on clk_ref edge 40 after it, ready rises on edge
 //     100 (edge 1 is the first rising edge after the fall); while pd is high
-//     preset = 1, ready = 0, chip_stb = 0
+//     preset = 1, ready = 0, chip_stb = 0, wake = 0
 //   - each packet: N strobes, CHIP equal to BITS padded with '0' (the chips
 //     after the packet carry no carrier), the four preamble strobes on every
 //     other cycle after the fourth chip has ended, each data strobe within
-//     16 us after its chip ends, data strobes 10 cycles apart
-//   - no strobe outside a packet's window; wake stays 0; no output X or Z
+//     16 us after its chip ends, data strobes 10 cycles apart; P re-preset
+//     pulses starting on the cycle of its last strobe
+//   - after edge 100 every PRESET pulse is 4 cycles long and is a packet's
+//     or a "preset" line's; each expected pulse comes
+//   - WAKE is 0 until the last strobe of a packet with W = 1, then 1 until pd
+//     rises, sampled every cycle
+//   - no strobe outside a packet's window; no output X or Z
 // Prints "failures = N" and "checked = N".
 
 module tb_wur_logic;
@@ -33,7 +49,9 @@ module tb_wur_logic;
   localparam int  MAXK   = 32;    // packets
   localparam int  MAXE   = 16;    // pd events
   localparam int  MAXS   = 64;    // strobes recorded per packet
-  localparam int  NEXP   = 40;    // 4 preamble + 36 data chips
+  localparam int  NEXP   = 36;    // 4 preamble + 32 data chips
+  localparam int  MAXR   = 64;    // re-preset pulses recorded per stream
+  localparam int  MAXW   = 4;     // "preset" windows per stream
   localparam real TCHIP  = 10.0;  // us
 
   // DUT
@@ -61,7 +79,7 @@ module tb_wur_logic;
   real    fp_t [MAXP], fp_f [MAXP];
   integer n_fp;
   real    pk_t [MAXK], pk_r [MAXK];
-  integer pk_n [MAXK], pk_len [MAXK];
+  integer pk_n [MAXK], pk_len [MAXK], pk_w [MAXK], pk_p [MAXK], pk_cc [MAXK];
   reg [NEXP-1:0] pk_bits [MAXK];      // bit k = chip k (k = 0 is the first preamble chip)
   integer n_pk;
   real    ev_t [MAXE];
@@ -70,6 +88,10 @@ module tb_wur_logic;
   real    t_end, t_start;
   real    fn_sig;
   integer fn_seed;
+  real    stk_t, stk_r;               // stuck ring: start (negative: none) and factor
+  logic   stk_on = 1'b0;
+  real    pw_t1 [MAXW], pw_t2 [MAXW]; // expected re-preset windows
+  integer n_pw;
   logic   running = 1'b0;
 
   integer failures = 0;
@@ -151,6 +173,11 @@ module tb_wur_logic;
         if (tu_now < g_lo || tu_now >= g_hi) chip_gain_update(tu_now);
         if (tu_now < b_lo || tu_now >= b_hi) base_update(tu_now);
         f_now = (b_f + b_k * (tu_now - b_t)) * g_val;
+        if (!stk_on && stk_t >= 0.0 && tu_now >= stk_t) begin
+          stk_on = 1'b1;
+          stk_t  = -1.0;
+        end
+        if (stk_on) f_now = f_now * stk_r;
         if (fn_sig > 0.0) begin
           noise_slot(tu_now);
           f_now = f_now * slot_gain;
@@ -169,16 +196,28 @@ module tb_wur_logic;
   // pd rising holds the ring's taps low at once
   always @(posedge pd) tap = '0;
 
+  // a stuck ring returns when a PRESET pulse ends (the amplifier recovers
+  // during the pulse, counted as the whole pulse)
+  always @(negedge preset) if (stk_on) stk_on = 1'b0;
+
   // ---------------------------------------------------------- monitors
   integer edge_idx;                   // clk_ref rising edges since the last pd fall
   integer seq_bad_pre, seq_bad_rdy, pdhigh_bad, unknowns, wake_bad, stray;
+  logic   wake_exp, pre_prev;
+  real    wake_t;                     // first WAKE rise seen in the stream
+  integer n_pr;
+  real    pr_t [MAXR];                // re-preset pulses: start
+  integer pr_w [MAXR];                // and length in cycles
   integer n_fall;
   integer st_n [MAXK];
   real    st_t [MAXK][MAXS];
   reg [MAXS-1:0] st_v [MAXK];
 
   always @(negedge pd) edge_idx = 0;
-  always @(posedge pd) edge_idx = 0;
+  always @(posedge pd) begin
+    edge_idx = 0;
+    wake_exp = 1'b0;
+  end
 
   always @(posedge clk_ref) if (running && pd === 1'b0) edge_idx = edge_idx + 1;
 
@@ -200,11 +239,22 @@ module tb_wur_logic;
     logic hit;
     tu = ($realtime - t_base) / 1000.0;
     if (unknown5({preset, ready, chip, chip_stb, wake})) unknowns = unknowns + 1;
-    if (wake !== 1'b0) wake_bad = wake_bad + 1;
     if (pd === 1'b1) begin
-      if (preset !== 1'b1 || ready !== 1'b0 || chip_stb !== 1'b0) pdhigh_bad = pdhigh_bad + 1;
+      if (preset !== 1'b1 || ready !== 1'b0 || chip_stb !== 1'b0 || wake !== 1'b0)
+        pdhigh_bad = pdhigh_bad + 1;
+      pre_prev = 1'b1;
     end else if (n_fall > 0) begin
-      if (preset !== (edge_idx < 40)) seq_bad_pre = seq_bad_pre + 1;
+      if (edge_idx < 100) begin
+        if (preset !== (edge_idx < 40)) seq_bad_pre = seq_bad_pre + 1;
+      end else if (preset === 1'b1) begin
+        // a re-preset pulse: its start and length
+        if (pre_prev !== 1'b1) begin
+          if (n_pr < MAXR) begin pr_t[n_pr] = tu; pr_w[n_pr] = 0; end
+          n_pr = n_pr + 1;
+        end
+        if (n_pr <= MAXR) pr_w[n_pr-1] = pr_w[n_pr-1] + 1;
+      end
+      pre_prev = preset;
       if (ready !== (edge_idx >= 100)) seq_bad_rdy = seq_bad_rdy + 1;
     end
     if (chip_stb === 1'b1) begin
@@ -222,20 +272,24 @@ module tb_wur_logic;
             st_v[j][k] = chip;
           end
           st_n[j] = k + 1;
+          if (st_n[j] == pk_n[j] && pk_w[j] != 0) wake_exp = 1'b1;
           end
         end
       if (!hit) stray = stray + 1;
     end
+    if (wake === 1'b1 && wake_t < 0.0) wake_t = tu;
+    if (pd !== 1'b1 && wake !== wake_exp) wake_bad = wake_bad + 1;
   endtask
 
   // ---------------------------------------------------------- stream reader
   task automatic read_stream(input [8*256-1:0] path);
-    integer fd, r, v, n, j, len;
+    integer fd, r, v, n, j, len, wv, pv;
     reg [8*256-1:0] line;
     reg [8*32-1:0]  kw;
     reg [8*64-1:0]  bs;
     real a, b;
     n_fp = 0; n_pk = 0; n_ev = 0; t_end = 0.0; t_start = 1.0; fn_sig = 0.0; fn_seed = 1;
+    stk_t = -1.0; stk_r = 1.0; n_pw = 0; addr = 16'h1234;
     fd = $fopen(path, "r");
     if (fd == 0) begin
       fail(path, "stream file missing");
@@ -260,11 +314,29 @@ module tb_wur_logic;
         else begin fp_t[n_fp] = a; fp_f[n_fp] = b; n_fp = n_fp + 1; end
       end else if (kw == "fnoise") begin
         r = $sscanf(line, "%s %f %d", kw, fn_sig, fn_seed);
+      end else if (kw == "addr") begin
+        r = $sscanf(line, "%s %h", kw, v);
+        if (r < 2) fail(path, "addr without a value");
+        addr = v[15:0];
+      end else if (kw == "stuck") begin
+        r = $sscanf(line, "%s %f %f", kw, stk_t, stk_r);
+        if (r < 3) fail(path, "stuck without time and factor");
+      end else if (kw == "preset") begin
+        r = $sscanf(line, "%s %f %f", kw, a, b);
+        if (r < 3 || n_pw >= MAXW) fail(path, "preset window garbled or too many");
+        else begin pw_t1[n_pw] = a; pw_t2[n_pw] = b; n_pw = n_pw + 1; end
+      end else if (kw == "chipcheck") begin
+        r = $sscanf(line, "%s %d", kw, v);
+        if (r < 2 || n_pk == 0) fail(path, "chipcheck garbled or before any packet");
+        else pk_cc[n_pk-1] = v;
       end else if (kw == "packet") begin
         bs = 0;
-        n = NEXP;
-        r = $sscanf(line, "%s %f %f %s %d", kw, a, b, bs, n);
+        n = NEXP; wv = 0; pv = 1;
+        r = $sscanf(line, "%s %f %f %s %d %d %d", kw, a, b, bs, n, wv, pv);
+        if (r < 4) fail(path, "packet garbled");
         if (r < 5) n = NEXP;
+        if (r < 6) wv = 0;
+        if (r < 7) pv = 1;
         len = 0;
         for (j = 63; j >= 0; j--) if (len == 0 && bs[8*j +: 8] != 0) len = j + 1;
         if (n_pk >= MAXK) begin
@@ -272,6 +344,7 @@ module tb_wur_logic;
           continue;
         end
         pk_t[n_pk] = a; pk_r[n_pk] = b; pk_n[n_pk] = n; pk_len[n_pk] = len;
+        pk_w[n_pk] = wv; pk_p[n_pk] = pv; pk_cc[n_pk] = MAXS;
         pk_bits[n_pk] = '0;
         for (j = 0; j < len && j < NEXP; j++) pk_bits[n_pk][j] = (bs[8*(len-1-j) +: 8] == "1");
         n_pk = n_pk + 1;
@@ -294,10 +367,25 @@ module tb_wur_logic;
     integer j, k, nd, bad_v, bad_t;
     real te;
     reg [8*96-1:0] msg;
+    logic hit;
+    reg [MAXR-1:0] pr_used;
+    pr_used = '0;
+    checked = checked + 1;
+    if (n_pr > MAXR) fail(name, "too many re-preset pulses to record");
+    for (k = 0; k < n_pr && k < MAXR; k++) begin
+      checked = checked + 1;
+      if (pr_w[k] != 4) begin
+        $sformat(msg, "re-preset pulse at %0.2f us lasts %0d cycles, not 4", pr_t[k], pr_w[k]);
+        fail(name, msg);
+      end
+    end
     checked = checked + 1;
     if (unknowns != 0) begin $sformat(msg, "%0d samples with X or Z outputs", unknowns); fail(name, msg); end
     checked = checked + 1;
-    if (wake_bad != 0) fail(name, "wake not 0");
+    if (wake_bad != 0) begin
+      $sformat(msg, "%0d samples with WAKE not as expected (first rise at %0.2f us)", wake_bad, wake_t);
+      fail(name, msg);
+    end
     checked = checked + 1;
     if (pdhigh_bad != 0) begin $sformat(msg, "%0d samples with pd high and preset/ready/strobe wrong", pdhigh_bad); fail(name, msg); end
     if (n_fall > 0) begin
@@ -316,7 +404,7 @@ module tb_wur_logic;
       bad_v = 0;
       for (k = 0; k < pk_n[j] && k < st_n[j] && k < MAXS; k++) begin
         checked = checked + 1;
-        if (st_v[j][k] !== pk_bits[j][k]) begin
+        if (k < pk_cc[j] && st_v[j][k] !== pk_bits[j][k]) begin
           bad_v = bad_v + 1;
           $sformat(msg, "packet %0d chip %0d: CHIP = %b, expected %b", j, k, st_v[j][k], pk_bits[j][k]);
           fail(name, msg);
@@ -342,10 +430,44 @@ module tb_wur_logic;
         if (st_t[j][4] <= st_t[j][3] + 1.5) bad_t = bad_t + 1;   // a gap after the preamble's strobes
         if (bad_t != 0) begin $sformat(msg, "packet %0d: data strobes mistimed (first at %0.2f us)", j, st_t[j][4]); fail(name, msg); end
       end
+      // its re-preset pulse, on the cycle of its last strobe
+      if (pk_p[j] != 0) begin
+        checked = checked + 1;
+        hit = 1'b0;
+        if (st_n[j] >= 1 && st_n[j] <= MAXS)
+          for (k = 0; k < n_pr && k < MAXR; k++)
+            if (!hit && !pr_used[k] && near(pr_t[k], st_t[j][st_n[j]-1])) begin
+              hit = 1'b1;
+              pr_used[k] = 1'b1;
+            end
+        if (!hit) begin $sformat(msg, "packet %0d: no re-preset pulse on its last strobe", j); fail(name, msg); end
+      end
       $display("  %0s packet %0d: %0d strobes, first preamble and data strobes %0.2f and %0.2f us after the first chip",
                name, j, st_n[j], st_n[j] >= 1 ? st_t[j][0] - pk_t[j] : -1.0,
                st_n[j] >= 5 ? st_t[j][4] - pk_t[j] : -1.0);
     end
+    // re-preset pulses expected in windows
+    for (j = 0; j < n_pw; j++) begin
+      checked = checked + 1;
+      hit = 1'b0;
+      for (k = 0; k < n_pr && k < MAXR; k++)
+        if (!hit && !pr_used[k] && pr_t[k] >= pw_t1[j] && pr_t[k] <= pw_t2[j]) begin
+          hit = 1'b1;
+          pr_used[k] = 1'b1;
+        end
+      if (!hit) begin $sformat(msg, "no re-preset pulse from %0.2f to %0.2f us", pw_t1[j], pw_t2[j]); fail(name, msg); end
+    end
+    // every pulse is expected
+    checked = checked + 1;
+    bad_t = 0;
+    for (k = 0; k < n_pr && k < MAXR; k++)
+      if (!pr_used[k]) begin
+        bad_t = bad_t + 1;
+        $sformat(msg, "re-preset pulse at %0.2f us not expected", pr_t[k]);
+        fail(name, msg);
+      end
+    for (k = 0; k < n_pr && k < MAXR; k++) $display("  %0s re-preset pulse at %0.2f us, %0d cycles", name, pr_t[k], pr_w[k]);
+    if (wake_t >= 0.0) $display("  %0s WAKE rose at %0.2f us", name, wake_t);
   endtask
 
   // ---------------------------------------------------------- main
@@ -380,6 +502,7 @@ module tb_wur_logic;
       if (t_end <= 0.0) continue;               // already counted as a failure
       fp_cur = 0; pk_cur = 0; slot_prev = -1;
       unknowns = 0; wake_bad = 0; pdhigh_bad = 0; seq_bad_pre = 0; seq_bad_rdy = 0; stray = 0;
+      wake_exp = 1'b0; pre_prev = 1'b1; wake_t = -1.0; n_pr = 0; stk_on = 1'b0;
       n_fall = 0;
       for (j = 0; j < MAXK; j++) begin st_n[j] = 0; st_v[j] = '0; end
       running = 1'b1;

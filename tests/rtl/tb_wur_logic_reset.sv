@@ -12,7 +12,7 @@
 // the outputs are sampled every 50 ns; a sample with any output X or Z counts
 // as one unknown. An X held inside the design can hide behind an `if` and
 // leave the outputs defined but the logic deaf, so each instance must also
-// decode the packet: 40 strobes, the first eight 1,0,1,0,1,0,0,1.
+// decode the packet: 10 strobes (4 + 4 + the off,off pair, an erasure that ends the packet), the first eight 1,0,1,0,1,0,0,1.
 // Prints "reset_unknowns = N", "reset_decode_errors = N" and "reset_samples = N".
 
 module tb_wur_logic_reset;
@@ -93,8 +93,8 @@ module tb_wur_logic_reset;
     end
     samp_a = 1'b0;
     samp_b = 1'b0;
-    if (n_a != 40 || 8'(chips_a >> (n_a - 8)) != BITS) decode_errors = decode_errors + 1;
-    if (n_b != 40 || 8'(chips_b >> (n_b - 8)) != BITS) decode_errors = decode_errors + 1;
+    if (n_a != 10 || 8'(chips_a >> (n_a - 8)) != BITS) decode_errors = decode_errors + 1;
+    if (n_b != 10 || 8'(chips_b >> (n_b - 8)) != BITS) decode_errors = decode_errors + 1;
     $display("a: strobes = %0d, first eight chips = %b", n_a, 8'(chips_a >> (n_a - 8)));
     $display("b: strobes = %0d, first eight chips = %b", n_b, 8'(chips_b >> (n_b - 8)));
     $display("reset_samples = %0d", samples);
