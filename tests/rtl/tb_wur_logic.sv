@@ -47,7 +47,7 @@ module tb_wur_logic;
 
   localparam int  MAXP   = 64;    // frequency points
   localparam int  MAXK   = 32;    // packets
-  localparam int  MAXE   = 16;    // pd events
+  localparam int  MAXE   = 32;    // pd events
   localparam int  MAXS   = 64;    // strobes recorded per packet
   localparam int  NEXP   = 36;    // 4 preamble + 32 data chips
   localparam int  MAXR   = 64;    // re-preset pulses recorded per stream
