@@ -333,7 +333,10 @@ module tb_wur_logic;
         bs = 0;
         n = NEXP; wv = 0; pv = 1;
         r = $sscanf(line, "%s %f %f %s %d %d %d", kw, a, b, bs, n, wv, pv);
-        if (r < 4) fail(path, "packet garbled");
+        if (r < 4) begin
+          fail(path, "packet garbled");
+          continue;
+        end
         if (r < 5) n = NEXP;
         if (r < 6) wv = 0;
         if (r < 7) pv = 1;
