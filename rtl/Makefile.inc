@@ -2,7 +2,7 @@
 # repository root).
 #   make rtl          build/rtl/wur_logic_cosim.vvp for d_cosim (ivlng)
 #   make rtl_test     Icarus benches: stream bench and reset test from all-X;
-#                     prints failures, checked and reset_unknowns
+#                     prints failures, checked and reset_unknowns; fails unless all are 0
 #   make rtl_synth    Yosys (read_slang) synthesis; fails on any latch
 #   make rtl_cosim    ngspice d_cosim smoke test (8 chips; needs `make rtl`)
 
@@ -18,7 +18,7 @@ $(RTL_BUILD)/wur_logic_cosim.vvp: $(RTL_SRC)
 	iverilog -g2012 -o $@ $(RTL_SRC)
 
 rtl_test:
-	tests/rtl/run.sh $(RTL_BUILD)
+	tests/rtl/run.sh --strict $(RTL_BUILD)
 
 rtl_synth:
 	mkdir -p $(RTL_BUILD)

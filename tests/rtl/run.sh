@@ -1,9 +1,14 @@
 #!/bin/sh
 # Runs the detection logic's Icarus benches: the self-checking stream bench
-# and the reset test from all-X. Prints "failures = N", "checked = N" and
-# "reset_unknowns = N"; exits non-zero when any is not zero or a step fails.
-# Usage: tests/rtl/run.sh [BUILD_DIR]   (from anywhere; default build/rtl)
+# and the reset test from all-X. Prints "failures = N", "checked = N",
+# "reset_unknowns = N" and "reset_decode_errors = N" (the rows judge them);
+# exits non-zero when a step fails or a figure is missing, so that a bench
+# which could not run never reads as a pass. With --strict it also exits
+# non-zero when a figure is not zero (make rtl_test).
+# Usage: tests/rtl/run.sh [--strict] [BUILD_DIR]   (from anywhere; default build/rtl)
 set -eu
+strict=0
+if [ "${1:-}" = "--strict" ]; then strict=1; shift; fi
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 out=${1:-$root/build/rtl}
@@ -28,4 +33,5 @@ echo "failures = ${f:-1}"
 echo "checked = ${c:-0}"
 echo "reset_unknowns = ${u:-1}"
 echo "reset_decode_errors = ${d:-1}"
-[ "${f:-1}" = 0 ] && [ "${u:-1}" = 0 ] && [ "${d:-1}" = 0 ] && [ "${c:-0}" -gt 0 ]
+[ -n "$f" ] && [ -n "$c" ] && [ -n "$u" ] && [ -n "$d" ] && [ "$c" -gt 0 ] || exit 1
+[ "$strict" = 0 ] || { [ "$f" = 0 ] && [ "$u" = 0 ] && [ "$d" = 0 ]; }

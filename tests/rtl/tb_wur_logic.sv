@@ -97,7 +97,7 @@ module tb_wur_logic;
   integer failures = 0;
   integer checked  = 0;
 
-  task automatic fail(input [8*64-1:0] name, input [8*96-1:0] what);
+  task automatic fail(input [8*256-1:0] name, input [8*96-1:0] what);
     failures = failures + 1;
     $display("FAIL %0s: %0s (t = %0.3f us)", name, what, ($realtime - t_base) / 1000.0);
   endtask
