@@ -9,7 +9,7 @@ cclk clk_pin 0 5f
 
 aadc [clk_pin pd tap4 tap3 tap2 tap1 tap0] [d_clk d_pd d_t4 d_t3 d_t2 d_t1 d_t0] adcb
 .model adcb adc_bridge in_low = {0.5 * dvdd} in_high = {0.5 * dvdd} rise_delay = 10p fall_delay = 10p
-* node address 0x1234 (bits and the address match are not built yet; it is not read)
+* node address 0x1234 (ADDR[15:0] = 0001 0010 0011 0100, the first sixteen nodes of the instance)
 ahi d_one pu
 .model pu d_pullup
 alo d_zero pdn

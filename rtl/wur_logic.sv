@@ -14,7 +14,7 @@ module wur_logic #(
   parameter int TRACK_SH    = 5,   // idle mean time constant 2^5 = 32 cycles: slow against a 10-cycle chip
   parameter int PRE_MIN     = 12,  // counts: least on-off difference over four chips (2 x MARGIN), against noise starts
   parameter int N_BITS      = 16,  // address bits after the preamble (32 data chips)
-  parameter int ERASE_DIV   = 4,   // erasure under 1/4 of the preamble's per-chip on-off difference (doc/logic.md, "Erasure")
+  parameter int ERASE_DIV   = 4,   // erasure under 1/4 of the preamble's per-chip on-off difference (Amble-wake detection logic, "Erasure")
   parameter int RP_CYC      = 4,   // re-preset pulse, reference cycles (Amble-wake architecture, "Detection logic")
   parameter int RELEARN_CYC = 13,  // cycles after the pulse before the idle count is relearned: 10 (chip window) + 2 (synchroniser) + 1 (register)
   parameter int FC_CYC      = 40,  // consecutive cycles at floor or ceiling before a re-preset: four chips (Manchester holds a level two at most)

@@ -13,8 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STREAMS = os.path.join(ROOT, "tests", "cases", "logic_streams")
 BENCH = os.path.join(ROOT, "tests", "rtl", "tb_wur_logic.sv")
 
-# patch -> the streams that must fail with it (Amble-wake detection logic, doc/logic.md, "Rules
-# and their tests")
+# patch -> the streams that must fail with it (Amble-wake detection logic, "Bench")
 RULES = {
     "tests/rtl/rules/bits_one_chip.patch": ["drift_pair"],
     "tests/rtl/rules/no_erasure.patch": ["flip_on", "flip_weak", "smoke8"],

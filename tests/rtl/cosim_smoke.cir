@@ -5,8 +5,11 @@
 * first at 125.37 us; pd falls at 5 us and the ring starts at 6 us.
 * Expected: preset falls on the 40th reference edge after the pd fall
 * (44.5 us), ready rises on the 100th (104.5 us), and 8 strobes before
-* 222 us with CHIP = 1,0,1,0,1,0,0,1. (The logic goes on deciding chips after
-* the eighth: they carry no carrier and read 0; the run stops before them.)
+* 222 us with CHIP = 1,0,1,0,1,0,0,1, and WAKE low. (The logic goes on to the
+* ninth and tenth chips, which carry no carrier: the off,off pair is an
+* erasure that ends the packet with the tenth strobe at 237.5 us and starts a
+* 4-cycle PRESET pulse there, as the stream bench's smoke8 shows; the run stops
+* before them.)
 * Prints the measurements and "smoke_errors = 0" when all of them hold.
 * Run from the repository root after `make rtl`:
 *   ngspice -b tests/rtl/cosim_smoke.cir
