@@ -140,9 +140,11 @@ module wur_logic #(
   // ------------------------------------------------------ state machine
   // WARM: from reset to ready. IDLE: tracking the idle mean. SEARCH: the
   // preamble's alignments. PRE: the preamble's four strobes. DATA: data chips
-  // and bits. RPRE: the re-preset pulse. RELRN: waiting for a chip window
-  // clear of the pulse, then relearning the idle mean.
-  typedef enum logic [2:0] {WARM, IDLE, SEARCH, PRE, DATA, RPRE, RELRN} state_t;
+  // and bits. RPRE: the re-preset pulse (or, after a TAIL, as many quiet
+  // cycles). TAIL: after an early erasure, the rest of the packet's chip
+  // slots pass unread. RELRN: waiting for a chip window clear of the pulse
+  // and of the packet, then relearning the idle mean.
+  typedef enum logic [2:0] {WARM, IDLE, SEARCH, PRE, DATA, RPRE, TAIL, RELRN} state_t;
   state_t state;
 
   logic [6:0]           cyc;             // cycles since reset release, saturating
@@ -163,6 +165,8 @@ module wur_logic #(
   logic [W_S-1:0]       s_ref;           // chip count learned when ready rises: floor and ceiling reference
   logic [5:0]           fc_n;            // consecutive cycles at floor or ceiling
   logic [3:0]           w;               // cycles in RPRE or RELRN
+  logic                 tail;            // RPRE goes on to TAIL: the packet was erased before its last bit
+  logic                 quiet;           // RPRE without the pulse: the end of a TAIL
 
   // chip decision against a threshold T/4
   function automatic logic decide(input logic [W_S-1:0] s, input logic [W_D-1:0] t,
@@ -235,7 +239,7 @@ module wur_logic #(
   assign data_now = (state == DATA) && (u == nxt);
   assign pair_end = data_now && nchip[0];
   assign pkt_end  = pair_end && (erase || nchip == 6'(2 * N_BITS - 1));
-  assign fc_trip  = (state == IDLE || state == SEARCH || state == PRE || state == DATA) &&
+  assign fc_trip  = (state == IDLE || state == SEARCH || state == PRE || state == DATA || state == TAIL) &&
                     at_fc && (fc_n == 6'(FC_CYC - 1));
 
   always_ff @(posedge clk_ref or posedge rst) begin
@@ -264,18 +268,20 @@ module wur_logic #(
       s_ref    <= '0;
       fc_n     <= '0;
       w        <= '0;
+      tail     <= 1'b0;
+      quiet    <= 1'b0;
     end else begin
       // edge m after the pd fall (m > SYNC) leaves cyc = m - SYNC
       cyc      <= cyc_n;
       preset   <= (cyc_n < 7'(PRESET_CYC - SYNC)) || pkt_end || fc_trip ||
-                  (state == RPRE && w != 4'(RP_CYC - 1));
+                  (state == RPRE && !quiet && w != 4'(RP_CYC - 1));
       ready    <= (cyc_n >= 7'(READY_CYC - SYNC));
       chip_stb <= 1'b0;
       u        <= u + 1'b1;
 
       // floor and ceiling: consecutive cycles beyond a threshold, counted
       // while listening or deciding
-      if (state == IDLE || state == SEARCH || state == PRE || state == DATA)
+      if (state == IDLE || state == SEARCH || state == PRE || state == DATA || state == TAIL)
         fc_n <= at_fc ? fc_n + 1'b1 : '0;
       else
         fc_n <= '0;
@@ -350,11 +356,26 @@ module wur_logic #(
           end
         end
 
-        RPRE: begin                      // preset high for RP_CYC cycles
+        RPRE: begin                      // preset high for RP_CYC cycles (low when quiet)
           w <= w + 1'b1;
           if (w == 4'(RP_CYC - 1)) begin
-            state <= RELRN;
+            if (tail) state <= TAIL;
+            else      state <= RELRN;
+            tail  <= 1'b0;
+            quiet <= 1'b0;
             w     <= '0;
+          end
+        end
+
+        TAIL: begin                      // the erased packet's remaining chip slots
+          if (u == nxt) begin
+            nxt   <= nxt + 9'd10;
+            nchip <= nchip + 1'b1;
+            if (nchip == 6'(2 * N_BITS - 1)) begin
+              state <= RPRE;             // then as after a whole packet, without a second pulse
+              quiet <= 1'b1;
+              w     <= '0;
+            end
           end
         end
 
@@ -374,6 +395,8 @@ module wur_logic #(
       if (pkt_end || fc_trip) begin
         state <= RPRE;
         w     <= '0;
+        tail  <= pkt_end && !fc_trip && nchip != 6'(2 * N_BITS - 1);
+        quiet <= 1'b0;
       end
     end
   end

@@ -22,6 +22,7 @@ RULES = {
     "tests/rtl/rules/no_represet_after_packet.patch": ["fall_tt", "flip_on"],
     "tests/rtl/rules/fc_one_chip.patch": ["floor_cold", "ceiling_hot"],
     "tests/rtl/rules/no_floor_ceiling.patch": ["stuck_floor", "stuck_ceiling"],
+    "tests/rtl/rules/no_tail.patch": ["early_erasure"],
 }
 
 
