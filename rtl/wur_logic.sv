@@ -17,6 +17,7 @@ module wur_logic #(
   parameter int ERASE_DIV   = 4,   // erasure under 1/4 of the preamble's per-chip on-off difference (Amble-wake detection logic, "Erasure")
   parameter int RP_CYC      = 4,   // re-preset pulse, reference cycles (Amble-wake architecture, "Detection logic")
   parameter int RELEARN_CYC = 13,  // cycles after the pulse before the idle count is relearned: 10 (chip window) + 2 (synchroniser) + 1 (register)
+  parameter int TAIL_MIN    = 24,  // counts of D(p): an erased packet's rest is waited out only after a preamble this strong (2 x PRE_MIN, unlikely from noise)
   parameter int FC_CYC      = 40,  // consecutive cycles at floor or ceiling before a re-preset: four chips (Manchester holds a level two at most)
   parameter int FC_LO_8     = 4,   // floor threshold, eighths of the count learned at READY: 0.5, between rest (1) and the floor (0.31 to 0.34)
   parameter int FC_HI_8     = 16,  // ceiling threshold, eighths of that count: 2.0, between rest and the ceiling (2.97 to 3.33)
@@ -141,8 +142,8 @@ module wur_logic #(
   // WARM: from reset to ready. IDLE: tracking the idle mean. SEARCH: the
   // preamble's alignments. PRE: the preamble's four strobes. DATA: data chips
   // and bits. RPRE: the re-preset pulse (or, after a TAIL, as many quiet
-  // cycles). TAIL: after an early erasure, the rest of the packet's chip
-  // slots pass unread. RELRN: waiting for a chip window clear of the pulse
+  // cycles). TAIL: after an early erasure of a packet whose preamble had
+  // D(p) >= TAIL_MIN, the rest of the packet's chip slots pass unread. RELRN: waiting for a chip window clear of the pulse
   // and of the packet, then relearning the idle mean.
   typedef enum logic [2:0] {WARM, IDLE, SEARCH, PRE, DATA, RPRE, TAIL, RELRN} state_t;
   state_t state;
@@ -165,7 +166,7 @@ module wur_logic #(
   logic [W_S-1:0]       s_ref;           // chip count learned when ready rises: floor and ceiling reference
   logic [5:0]           fc_n;            // consecutive cycles at floor or ceiling
   logic [3:0]           w;               // cycles in RPRE or RELRN
-  logic                 tail;            // RPRE goes on to TAIL: the packet was erased before its last bit
+  logic                 tail;            // RPRE goes on to TAIL: a strong packet was erased before its last bit
   logic                 quiet;           // RPRE without the pulse: the end of a TAIL
 
   // chip decision against a threshold T/4
@@ -395,7 +396,8 @@ module wur_logic #(
       if (pkt_end || fc_trip) begin
         state <= RPRE;
         w     <= '0;
-        tail  <= pkt_end && !fc_trip && nchip != 6'(2 * N_BITS - 1);
+        tail  <= pkt_end && !fc_trip && nchip != 6'(2 * N_BITS - 1) &&
+                 best_d >= $signed(W_D'(TAIL_MIN));
         quiet <= 1'b0;
       end
     end
