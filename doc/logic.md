@@ -81,7 +81,8 @@ q = p+40+10j is decided L_DEC = 9 cycles after its window ends (the delay line h
 data strobe comes after the preamble's four, with a gap. CHIP is the chip's count against the
 preamble's threshold; a data chip's strobe is registered 11.4 to 12.9 us after the chip ends (bench,
 every phase of its streams). Data chips are strobed until the packet ends: after its 32nd data chip, or on
-the second chip of an erased bit. A full packet gives 36 strobes.
+the second chip of an erased bit. A full packet gives 36 strobes. CHIP is only the chip against the
+threshold; the bits (below) compare chip counts instead.
 
 The transistor bench rx sends 4 + 4 chips (1010, then data 1001) and then no carrier: its first
 eight strobes are those chips in order; the logic then decides the ninth and tenth chips, both off,
@@ -147,9 +148,24 @@ window holds one sub-window from before the ring recovered, and the packet that 
 earliest clean window is lost (a copy with RELEARN_CYC = 12 failed stuck_floor and stuck_ceiling,
 42 failures; 13 passes).
 
+An erasure before the last bit leaves the rest of the packet on the air, and the rest holds the
+preamble's pattern 1010 wherever two 1 bits or three 0 bits follow each other: listening at once,
+the logic found a false preamble in it, decoded into the silence after it and missed a packet that
+followed at the least gap (section "Timing"; stream early_erasure, rule patch no_tail). So after
+such an erasure, when the preamble was strong (D(p) >= TAIL_MIN = 24 counts, twice PRE_MIN), the logic pulses PRESET at once,
+lets the packet's remaining chip slots pass unread (state TAIL; the floor and ceiling watch goes
+on), and at the slot of its last chip waits and relearns exactly as after a whole packet, without a
+second pulse. After a weak preamble (D(p) < 24 counts, the range of a false start from noise:
+section "Erasure") it relearns and listens at once, so a noise start costs no tail: in one 20-ms
+noise-only record (white noise, 2.4 counts rms on a chip count, seed 11; a copy of the RTL counting
+states) the idle mean departed 68 times and 11 false preambles were found and erased, none reached
+16 bits, no tail was run, and the logic was out of idle 18% of the time, the same as without the
+tail; with every erasure waited out it was 27%. This is one record of white noise, an estimate: the
+per bench counts it on the model's noise.
+
 ## Floor and ceiling
 
-While listening or deciding (idle, search, preamble, data), each cycle the chip count is compared
+While listening or deciding (idle, search, preamble, data, tail), each cycle the chip count is compared
 with the count learned when READY rises: under FC_LO_8/8 = 0.5 of it (floor) or over FC_HI_8/8 = 2.0
 of it (ceiling). After FC_CYC = 40 consecutive cycles beyond either (four chips), the logic abandons
 any packet and re-presets and relearns as above.
@@ -184,7 +200,9 @@ any packet and re-presets and relearns as above.
   that the relearned mean reads, clear of the pulse). The next packet may begin while the mean is
   still being loaded (its counts fall after that window). Run: streams b2b_ours_other and
   b2b_other_ours_phases (ten arrival phases, weak packets of either sign) at exactly 27 us; each
-  wakes.
+  wakes. The same gap holds after a packet erased before its last bit, counted from the end of its
+  36th chip slot (stream early_erasure, a strong and a weak packet). A preamble found in noise and
+  erased frees the logic 17 cycles after its erasure's strobe.
 
 ## Parameters
 
@@ -197,6 +215,7 @@ any packet and re-presets and relearns as above.
 | ERASE_DIV | 4 | section "Erasure" |
 | RP_CYC | 4 cycles | the architecture's re-preset pulse |
 | RELEARN_CYC | 13 cycles | section "Re-preset and relearning" |
+| TAIL_MIN | 24 counts of D(p) | 2 PRE_MIN: section "Re-preset and relearning" |
 | FC_CYC | 40 cycles | four chips: section "Floor and ceiling" |
 | FC_LO_8, FC_HI_8 | 4, 16 (0.5, 2.0) | section "Floor and ceiling" |
 | PRESET_CYC, READY_CYC | 40, 100 | the architecture's wake-up sequence |
@@ -231,7 +250,9 @@ not zero).
 | re-preset after a packet | tests/rtl/rules/no_represet_after_packet.patch | fall_tt, flip_on |
 | floor/ceiling re-preset after four chips, not one | tests/rtl/rules/fc_one_chip.patch | floor_cold, ceiling_hot |
 | floor/ceiling re-preset at all | tests/rtl/rules/no_floor_ceiling.patch | stuck_floor, stuck_ceiling |
+| an erased strong packet's rest waited out | tests/rtl/rules/no_tail.patch | early_erasure |
 
-Figures (this commit, Icarus 13): 0 failures of 4,669 checks, 0 reset unknowns, 0 decode errors;
-the stream bench takes 22.4 s of CPU and the reset bench 0.4 s. Yosys (`make rtl_synth`, generic
-gates of `synth`): 3,810 cells, of which 1,097 flops; no latch.
+Figures (Icarus 13, `tests/rtl/run.sh`): 0 failures of 4,801 checks, 0 reset unknowns, 0 decode
+errors; the stream bench takes 20.1 s of CPU and the reset bench 0.3 s (20.5 s for run.sh). Yosys
+(`make rtl_synth`, generic gates of `synth`): 3,843 cells, of which 1,100 flops, no latch (3,318
+cells and 1,041 flops before the bits, address and re-preset).
