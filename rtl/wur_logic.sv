@@ -143,8 +143,9 @@ module wur_logic #(
   // preamble's alignments. PRE: the preamble's four strobes. DATA: data chips
   // and bits. RPRE: the re-preset pulse (or, after a TAIL, as many quiet
   // cycles). TAIL: after an early erasure of a packet whose preamble had
-  // D(p) >= TAIL_MIN, the rest of the packet's chip slots pass unread. RELRN: waiting for a chip window clear of the pulse
-  // and of the packet, then relearning the idle mean.
+  // D(p) >= TAIL_MIN, the rest of the packet's chip slots pass unread.
+  // RELRN: waiting for a chip window clear of the pulse and of the packet,
+  // then relearning the idle mean.
   typedef enum logic [2:0] {WARM, IDLE, SEARCH, PRE, DATA, RPRE, TAIL, RELRN} state_t;
   state_t state;
 
