@@ -10,7 +10,8 @@
 // logic" (doc/logic.md).
 
 module wur_logic #(
-  parameter int MARGIN      = 6,   // counts: half the 12-count shift a chip at -60 dBm (about 500 counts a chip)
+  parameter int MARGIN      = 6,   // counts: half the plan's 12-count shift a chip at -60 dBm; the front end now gives about 25 (fast_hot)
+                                   // to 42 (tt) counts there, so the value is to be set against false starts on the model's noise
   parameter int TRACK_SH    = 5,   // idle mean time constant 2^5 = 32 cycles: slow against a 10-cycle chip
   parameter int PRE_MIN     = 12,  // counts: least on-off difference over four chips (2 x MARGIN), against noise starts
   parameter int N_BITS      = 16,  // address bits after the preamble (32 data chips)

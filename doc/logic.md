@@ -122,7 +122,12 @@ D(p)/8 is 1.6 to 2 counts and every pair with |difference| <= 1 count is erased.
 count's noise about 2.4 counts rms at tt (design review R28), the pair's difference spreads 3.4
 counts, and about a third of the bits are erased (0.34); 16 surviving bits are rare (0.66^16 =
 1.3e-3), on top of the 2^-16 chance of an address match: false wakes from noise fall about a
-thousandfold. A larger D(p) on a false start only raises the bound. This choice is to be confirmed
+thousandfold. A larger D(p) on a false start only raises the bound. Today's front end is noisier in
+counts than R28's figure: 23.6 uV per chip as a bit sees it at tt (noise bench, CI run of caeacc4)
+times the step bench's 35.5 %/mV and 501 counts at rest is about 4.2 counts, so the pair's difference
+spreads about 5.9 counts; with D(p) of 13 to 20 counts on a false start the bound erases |difference|
+<= 1 to 2 counts, a fifth to a third of the bits, and the fall in false wakes is between about 30 and
+600 times by the same arithmetic (0.8^16 and 0.67^16; estimates). This choice is to be confirmed
 by the per bench of the front-end model (later work), which counts the false wakes over its noise
 record.
 
@@ -208,7 +213,7 @@ any packet and re-presets and relearns as above.
 
 | parameter | value | why |
 |---|---|---|
-| MARGIN | 6 counts | half the 12-count shift a chip at -60 dBm (about 500 counts a chip) |
+| MARGIN | 6 counts | half the plan's 12-count shift a chip at -60 dBm; the front end now shifts a chip by about 42 counts at tt and 25 at fast_hot at -60 dBm (the noise bench's D, CI run of caeacc4, times the step bench's chain gain, 35.5 and 26.6 %/mV in design-aid runs, times 501 and 622 counts at rest; extracted core), so MARGIN is to be set against false starts on the model's noise (per) |
 | TRACK_SH | 5 | idle mean time constant 32 cycles, slow against a 10-cycle chip |
 | PRE_MIN | 12 counts | least D(p), 2 MARGIN, against noise starts |
 | N_BITS | 16 | the node address |
