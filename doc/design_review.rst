@@ -39,9 +39,12 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - serious
      - Corrected law dV = (1 + kappa) kappa^2 Vg^2 / (4 U_T); >= 3.7 mV at each gate with pad and
        detuning; bits by comparing a bit's two chip counts; counts at 1/10 period; high-pass <= 100 Hz.
-     - Not covered yet: the per bench (row packet_miss) needs the model and the bits (pending). The
-       counts at 1/10 period are in the RTL and its bench; the detector's step at -50 and -60 dBm was
-       run on the block (doc/design_notes.md).
+     - Bits by chip pair with an erasure under a quarter of the preamble's per-chip difference
+       (rtl/wur_logic.sv; "Amble-wake detection logic", sections "Bits" and "Erasure"): the logic
+       bench's streams drift_pair (a baseline drift that a one-chip decision gets wrong), flip_on and
+       flip_weak (an erased bit ends the packet), each failing on a copy without its rule
+       (tests/test_logic_rules.py). The counts at 1/10 period are in the RTL and its bench. Not covered
+       yet: the per bench (row packet_miss) needs the model (pending).
    * - R3
      - osc_settle in whole counts can't resolve 2%: 25 or 26 edges a window at 2.5 MHz.
      - serious
@@ -52,7 +55,11 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - A sliding 32-chip match aliased addresses (0x1234's frame wakes 0xC48D and 0x891A).
      - serious
      - History cleared at each preamble; the 16 bits after the preamble compared once.
-     - Not built yet: the address match is later work (pending: logic bits and address).
+     - The logic bench: 0x1234's frame with ADDR 0xC48D (alias_c48d) and 0x891A (alias_891a), and
+       0x0000's with ADDR 0xC000 (alias_c000), raise no WAKE; the right ADDR wakes (addr_right,
+       addr_c48d). The planted fault address_sliding_window (signoff/wur.toml; the address matched
+       on a sliding 32-chip window) makes those three streams wake and is caught by row logic_bench.
+       per's false_wakes comes with the model.
    * - R5
      - One rx run served two netlists: power needs the schematic, osc_shift the extracted core.
      - serious
@@ -66,8 +73,11 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - serious
      - The logic re-presets the amplifier after each packet and at a floor or ceiling; detector RF
        caps sized for <= 100 us recovery.
-     - Not built yet: rx_strong and the re-preset are later work (pending). See S1 for the rule
-       the re-preset must keep.
+     - The re-preset is built: PRESET for four reference cycles after each packet and after four
+       chips at the ring's floor or ceiling, then the idle count relearned (logic bench: fall_tt and
+       every packet stream check the pulse; stuck_floor and stuck_ceiling check the floor and ceiling
+       pulse; each fails on a copy without its rule). Not built yet: rx_strong (pending) and the
+       detector's recovery time (design review R30).
    * - R7
      - The CPU budget did not add up; two rx runs a corner would pass CI's 120 minutes on 2 cores.
      - serious
@@ -98,8 +108,13 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
      - Rule for the re-preset when it is built: only after at least four consecutive chips at floor
        or ceiling (Manchester never holds a level for more than two); a row that requires WAKE from
        a -20 dBm packet.
-     - Not built yet: the re-preset, WAKE and rx_strong are later work; the rule and the case stand
-       in ``signoff/pending``.
+     - The re-preset fires only after 40 consecutive reference cycles (four chips) of the chip count
+       beyond half or twice the count learned at READY. The logic bench's floor_cold (on chips at 0.31
+       of 3.8 MHz) and ceiling_hot (3.33 times 6.2 MHz) packets wake with no pulse inside the packet
+       (the longest run beyond a threshold inside a packet read 23 cycles in a copy of the RTL with a
+       counter added); a copy that re-presets after
+       one chip (tests/rtl/rules/fc_one_chip.patch) fails them. Not built: the row that requires WAKE
+       from a -20 dBm packet on the front end (rx_strong, pending).
    * - S2
      - osc_settle compared two unsettled frequencies: with a >= 1.6-ms high-pass, a 4-mV preset
        error is still 8% at 400 us, so a 9.6% error reads as 1.5%.
