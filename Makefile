@@ -43,6 +43,20 @@ build/xschem/%.spice: xschem/%.sch
 # ---- detection logic -----------------------------------------------------------------------------
 include rtl/Makefile.inc
 
+# The logic's stock OpenROAD flow (flow/run.sh): routed layout, slacks at slow and fast, power at
+# typical; results, logs and reports in build/flow, figures printed by python3 -m wur.flow
+.PHONY: flow
+flow:
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH sh flow/run.sh build/flow
+
+# The logic's layout picture for the datasheet (committed), from the last make flow's final GDS
+.PHONY: logic-png
+logic-png:
+	test -f build/flow/results/ihp-sg13g2/wur_logic/base/6_final.gds || { echo "make flow first"; exit 1; }
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
+	  -rd gds=build/flow/results/ihp-sg13g2/wur_logic/base/6_final.gds -rd png=doc/logic_layout.png \
+	  -rd px=800 -r layout/plot.py
+
 # ---- simulation ------------------------------------------------------------------------------------
 sim: netlist rtl venv
 	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/wur.toml rx --corner $(CORNER) --samples 0
