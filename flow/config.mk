@@ -20,7 +20,7 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan: a square core at half utilisation, sized by the synthesised area so that it follows the RTL
 # (register-heavy: about 1,000 flops today); room for the clock trees' and hold repair's buffers
-export CORE_UTILIZATION = 50
+export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.60
 

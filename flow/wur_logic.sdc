@@ -33,20 +33,29 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # ---- crossings -----------------------------------------------------------------------------------
+# The first synchroniser flops: the only internal name this file uses (rtl/wur_logic.sv, sy1; one cell
+# a bit after synthesis flattens the array: sy1[0] .. sy1[69])
+set sync1 [get_cells {sy1[*}]
+if { [llength $sync1] == 0 } {
+  error "wur_logic.sdc: no first synchroniser flops sy1 in the netlist"
+}
+
 # Gray words into sy1: asynchronous by design (a Gray word changes one bit per tap edge; sy1 may go
-# metastable on that bit and sy2 takes the settled word). Not a false path: the word's bits must reach
-# sy1 within one tap period of each other, or sy1 could take bits of two counts at once. So the
+# metastable on that bit and sy2 takes the settled word). Not a plain false path: the word's bits must
+# reach sy1 within one tap period of each other, or sy1 could take bits of two counts at once. So the
 # crossing keeps a bound of one constrained tap period on its data delay (clock latency left out), and
-# no hold check (no edge of clk_ref is related to a tap edge).
-set_max_delay $tap_period -ignore_clock_latency -from [get_clocks $tap_clocks] -to [get_clocks clk_ref]
-set_false_path -hold -from [get_clocks $tap_clocks] -to [get_clocks clk_ref]
+# no hold check (no edge of clk_ref is related to a tap edge). Any other path from a tap clock into
+# the clk_ref domain stays timed as a synchronous one and shows.
+set_max_delay $tap_period -ignore_clock_latency -from [get_clocks $tap_clocks] -to $sync1
+set_false_path -hold -from [get_clocks $tap_clocks] -to $sync1
 
 # rst into the tap counters' asynchronous resets (recovery and removal): asynchronous too. Its release
 # comes 1 to 2 us after pd falls, while the taps are still low (the ring waits for the bias, about
-# 20 us): bound its delay by one tap period so that all 70 counter flops leave reset together, without
-# a hold (removal) check against an unrelated tap edge.
-set_max_delay $tap_period -ignore_clock_latency -from [get_clocks clk_ref] -to [get_clocks $tap_clocks]
-set_false_path -hold -from [get_clocks clk_ref] -to [get_clocks $tap_clocks]
+# 20 us): its delay is bound by one tap period so that all the counter flops leave reset together,
+# without a removal check against an unrelated tap edge. Only the tap registers' asynchronous pins.
+set tap_async [all_registers -clock $tap_clocks -async_pins]
+set_max_delay $tap_period -ignore_clock_latency -from [get_clocks clk_ref] -to $tap_async
+set_false_path -hold -from [get_clocks clk_ref] -to $tap_async
 
 # ---- ports ---------------------------------------------------------------------------------------
 # Drivers and loads: a 1x stdcell buffer drives every input (the crossing buffers and the ring's tap
@@ -58,6 +67,8 @@ set_load 0.005 [all_outputs]
 # assertion); its release is taken through those two clk_ref flops (synchronous release), so only its
 # arrival at their reset pins is bound (10 ns, 1% of a reference period; clk_ref's latency left out),
 # without a removal check against clk_ref, to which pd is not related.
+# The input delay only gives the port an arrival for the timer (its requirement is the bound below).
+set_input_delay 0.0 -clock clk_ref [get_ports pd]
 set_max_delay 10.0 -ignore_clock_latency -from [get_ports pd]
 set_false_path -hold -from [get_ports pd]
 

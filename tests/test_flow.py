@@ -84,7 +84,7 @@ def test_a_missing_report_fails(tmp_path, missing):
 
 @pytest.mark.parametrize("edit", [
     ("corners_slow_worse.rpt", "hold_slack_ns fast = 0.1200\n", ""),             # a corner's line missing
-    ("corners_slow_worse.rpt", "unannotated_drivers all = 0\n", ""),            # a section missing
+    ("corners_slow_worse.rpt", "unannotated_drivers loaded = 0\n", ""),         # a section missing
     ("route.json", '"detailedroute__route__drc_errors": 2,', ""),               # a metric missing
     ("report.json", '"finish__timing__drv__max_fanout": 11,', ""),
     ("power_typ.rpt", "Total", "Sum"),                                          # no total line
@@ -99,7 +99,8 @@ def test_a_missing_section_fails(tmp_path, edit):
     ("corners_slow_worse.rpt", "hold_slack_ns slow = 0.0400", "hold_slack_ns slow = nan"),
     ("corners_slow_worse.rpt", "hold_slack_ns slow = 0.0400", "hold_slack_ns slow = 1e+30"),  # no path
     ("corners_slow_worse.rpt", "hold_slack_ns slow = 0.0400", "hold slack slow: 0.04"),
-    ("corners_slow_worse.rpt", "unannotated_drivers all = 0", "unannotated_drivers all = 157"),
+    ("corners_slow_worse.rpt", "unannotated_drivers loaded = 0", "unannotated_drivers loaded = 157"),
+    ("corners_slow_worse.rpt", "unannotated_drivers partial = 0", "unannotated_drivers partial = 0x"),
     ("route.json", '"detailedroute__route__drc_errors": 2', '"detailedroute__route__drc_errors": "2x"'),
     ("route.json", '"detailedroute__route__drc_errors": 2', '"detailedroute__route__drc_errors": 2.5'),
     ("report.json", '"finish__design__instance__count__stdcell": 5337', '"finish__design__instance__count__stdcell": -1'),

@@ -8,7 +8,8 @@ OUT_DIR is the flow's WORK_HOME as flow/run.sh sets it. Prints one "name = numbe
   antenna violations (nets) of its check_antennas, plus the final design's max slew, max capacitance and
   max fanout violations (6_report.json: the SDC's and the Liberty's limits at the slow and fast corners).
 - setup_slack_ns, hold_slack_ns: the worst over the slow and fast corners, each with the SDC's 5%
-  derate, on the final design with its extracted parasitics (6_corners.rpt, written by flow/corners.tcl);
+  derate, on the final design with its extracted parasitics (6_corners.rpt, written by flow/corners.tcl,
+  which also counts the drivers with a load that the extraction missed: any fails the reading);
   and each corner's own: setup_slack_slow_ns, setup_slack_fast_ns, hold_slack_slow_ns,
   hold_slack_fast_ns.
 - cells: stdcell instances of the final design, without fill cells (the kit has no tap cells);
@@ -87,7 +88,8 @@ _CORNER_LINE = re.compile(r"^(\w+)\s+(\w+)\s*=\s*(\S+)\s*$")
 
 def corner_figures(text: str, corners=CORNERS) -> dict[str, float]:
     """Reads flow/corners.tcl's report: setup_slack_ns_CORNER and hold_slack_ns_CORNER for each corner,
-    and unannotated_drivers. Raises on a missing corner or line, a garbled number or line, or a slack
+    and the drivers left without parasitics (unannotated_drivers_loaded: those with a load;
+    unannotated_drivers_partial: partly annotated). Raises on a missing corner or line, a garbled number or line, or a slack
     that is the timer's 'no path' value."""
     seen: dict[tuple[str, str], float] = {}
     for n, line in enumerate(text.splitlines(), 1):
@@ -111,9 +113,10 @@ def corner_figures(text: str, corners=CORNERS) -> dict[str, float]:
             if abs(seen[(kind, c)]) > NO_PATH_NS:
                 raise MeasureError(f"6_corners.rpt: {kind} at {c} is {seen[(kind, c)]:g}: no path timed")
             out[f"{kind}_{c}"] = seen[(kind, c)]
-    if ("unannotated_drivers", "all") not in seen:
-        raise MeasureError("6_corners.rpt has no unannotated_drivers")
-    out["unannotated_drivers"] = seen[("unannotated_drivers", "all")]
+    for kind in ("loaded", "partial"):
+        if ("unannotated_drivers", kind) not in seen:
+            raise MeasureError(f"6_corners.rpt has no unannotated_drivers {kind}")
+        out[f"unannotated_drivers_{kind}"] = seen[("unannotated_drivers", kind)]
     return out
 
 
@@ -160,9 +163,10 @@ def figures(out_dir: str) -> dict[str, float]:
     route = _metrics(os.path.join(logs, "5_2_route.json"))
     final = _metrics(os.path.join(logs, "6_report.json"))
     corners = corner_figures(_read(os.path.join(reports, "6_corners.rpt")))
-    if corners["unannotated_drivers"] != 0:
-        raise MeasureError(f"the final timing left {corners['unannotated_drivers']:g} drivers without "
-                           "parasitics (6_corners.rpt)")
+    for kind in ("loaded", "partial"):
+        if corners[f"unannotated_drivers_{kind}"] != 0:
+            raise MeasureError(f"the final timing left {corners[f'unannotated_drivers_{kind}']:g} drivers "
+                               f"({kind}) without parasitics (6_corners.rpt)")
     cpu, wall = flow_time(_read(os.path.join(out_dir, "flow_time.txt")))
     fig = {
         "violations": route_violations(route) + final_violations(final),
