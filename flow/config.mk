@@ -20,17 +20,27 @@ export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan: a square core at half utilisation, sized by the synthesised area so that it follows the RTL
 # (register-heavy: about 1,000 flops today); room for the clock trees' and hold repair's buffers
-export CORE_UTILIZATION = 40
+export CORE_UTILIZATION = 50
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.60
 
-# Hold repair with a margin: the flow's own estimate differs from a later timing run by tens of ps
-export HOLD_SLACK_MARGIN = 0.1
+# Hold repair with a margin: the flow's own estimate differs from a later timing run by tens of ps.
+# 0.05 ns: at 0.1 ns the flow added 548 hold buffers to the clk_ref shift registers (final hold slack
+# 0.088 ns at fast); at 0.05 ns it added 30 (final 0.046 ns at fast), 9% less area
+export HOLD_SLACK_MARGIN = 0.05
+
+# No second timing repair after global routing: in two runs it found nothing to repair (no setup or
+# hold violation, no buffer, no resize) and cost about 95 s of CPU; the final timing, on the
+# extracted layout, is read anyway
+export SKIP_INCREMENTAL_REPAIR = 1
 
 # Clock trees: the Liberty's fanout limit of 8 binds the tree's leaves too, and the root of a large
 # tree needs buffers along its wire (CTS_BUF_DISTANCE)
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+# Small clock buffers: the trees run at 1 MHz (clk_ref) and at most 25 MHz (taps) and drive leaves of
+# 8; the tree builder's own pick, sg13g2_buf_16 throughout, spent 72 of the 182 uW listening at rest
+export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # Routing: tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5; the platform's
 # own miss it) and a 0.3 layer adjustment for global routing: a third of the routing time
