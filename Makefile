@@ -55,7 +55,7 @@ logic-png:
 	test -f build/flow/results/ihp-sg13g2/wur_logic/base/6_final.gds || { echo "make flow first"; exit 1; }
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz \
 	  -rd gds=build/flow/results/ihp-sg13g2/wur_logic/base/6_final.gds -rd png=doc/logic_layout.png \
-	  -rd px=800 -r layout/plot.py
+	  -rd px=600 -r layout/plot.py
 
 # ---- simulation ------------------------------------------------------------------------------------
 sim: netlist rtl venv

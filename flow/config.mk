@@ -25,13 +25,14 @@ export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY = 0.60
 
 # Hold repair with a margin: the flow's own estimate differs from a later timing run by tens of ps.
-# 0.05 ns: at 0.1 ns the flow added 548 hold buffers to the clk_ref shift registers (final hold slack
-# 0.088 ns at fast); at 0.05 ns it added 30 (final 0.046 ns at fast), 9% less area
+# 0.05 ns: in two flow runs on the same RTL (21 Dec 2026, extracted parasitics), 0.1 ns added 548 hold
+# buffers to the clk_ref shift registers (final hold slack 0.088 ns at fast), 0.05 ns added 30 (final
+# 0.046 ns at fast) and left 9% less cell area
 export HOLD_SLACK_MARGIN = 0.05
 
-# No second timing repair after global routing: in two runs it found nothing to repair (no setup or
-# hold violation, no buffer, no resize) and cost about 95 s of CPU; the final timing, on the
-# extracted layout, is read anyway
+# No second timing repair after global routing: in two flow runs (21 Dec 2026) it found nothing to
+# repair (no setup or hold violation, no buffer, no resize) and cost about 95 s of CPU; the final
+# timing, on the extracted layout, is read anyway
 export SKIP_INCREMENTAL_REPAIR = 1
 
 # Clock trees: the Liberty's fanout limit of 8 binds the tree's leaves too, and the root of a large
@@ -39,7 +40,8 @@ export SKIP_INCREMENTAL_REPAIR = 1
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 # Small clock buffers: the trees run at 1 MHz (clk_ref) and at most 25 MHz (taps) and drive leaves of
-# 8; the tree builder's own pick, sg13g2_buf_16 throughout, spent 72 of the 182 uW listening at rest
+# 8. The tree builder's own pick, sg13g2_buf_16 (228 of them), spent 72 of the 182 uW listening at rest
+# (flow/power.tcl, flow run of 21 Dec 2026); with these two, 29 of 140 uW
 export CTS_BUF_LIST = sg13g2_buf_2 sg13g2_buf_4
 
 # Routing: tracks on the cells' grid (0.48 um in x, 0.42 um in y on Metal1 to Metal5; the platform's
@@ -48,8 +50,9 @@ export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Pins on the north and south edges only: on the west and east edges the power ring's via stacks
-# (Metal1 to TopMetal1 at every other row) sit beside the pins, and a Metal3 pin there left a spacing
-# violation that detailed routing never cleared (15 extra iterations)
+# (Metal1 to TopMetal1 at every other row) sit beside the pins: a route from the Metal3 pin tap[4] broke
+# Metal3 spacing to one of them, and detailed routing cleared it only at its 19th iteration, 15 after
+# the rest (flow run of 21 Dec 2026)
 export PLACE_PINS_ARGS = -exclude left:* -exclude right:*
 
 # The clock trees' names without bare brackets, so that the final timing finds their parasitics
