@@ -20,6 +20,16 @@ for {set i 0} {$i < 5} {incr i} {
 set_propagated_clock [all_clocks]
 
 read_vcd -scope activity_tb/dut $::env(ACTIVITY_VCD)
+# The VCD must reach most pins, or the estimate would silently become a vectorless one
+sta::redirect_string_begin
 report_activity_annotation
+set annotation [sta::redirect_string_end]
+puts $annotation
+if { ![regexp {vcd\s+(\d+)} $annotation -> n_vcd] || ![regexp {unannotated\s+(\d+)} $annotation -> n_un] } {
+  error "power.tcl: can't read report_activity_annotation: $annotation"
+}
+if { $n_vcd < 2 * $n_un } {
+  error "power.tcl: the VCD annotated $n_vcd pins and left $n_un: under two thirds"
+}
 report_power > $::env(POWER_RPT)
 report_power
