@@ -31,8 +31,10 @@ oscillator are schematic.
 
 The whole receiver exists at transistor level at every corner: the four leaf cells as xschem
 schematics drawn by hand on the kit's devices, the front end and crossing cells in hand-written SPICE,
-the detection logic in SystemVerilog (preset and ready timing, edge counting, preamble search, chip
-decisions; Manchester bits, the address match and WAKE are not built yet), and a bench for every
+the detection logic in SystemVerilog (preset and ready timing, edge counting at ten phases a chip,
+the preamble search, chip decisions, Manchester bits by chip pair with erasure, the address compared
+once after the preamble, WAKE held until PD, and the re-preset after a packet and at the ring's floor
+or ceiling: doc/logic.md) taken through the kit's stock OpenROAD flow, and a bench for every
 transistor row of the specification. The detector and the amplifier are drawn (layout/core.tcl):
 `signoff run signoff/core.toml` passes DRC, LVS and extraction for both, the amplifier's stability
 row on the extracted core at every corner, and catches both planted faults. Every bench of
@@ -47,8 +49,9 @@ detector mirrors at 0.5 uA) until the -60 dBm step stands at least 6.5 times the
 every corner, the margin that 500 packets at 1% need. Not signed off: the oscillator 100 us after
 enable is 7 to 10% off its settled frequency at tt and slow_cold (row osc_settle, pending with three
 attempts; the input pair's leakage imbalance sets the listening point, doc/design_notes.md wur_amp
-15), there is no model yet (rows packet_miss and model_agreement), and the logic's bits, address
-and WAKE, the flow and the datasheet are not built. Every row not met, and every part of the
+15), there is no model yet (rows packet_miss and model_agreement), the datasheet is not built, and the
+logic's DVDD power (about 144 uW at tt, an estimate from the flow) is twelve times the analog front
+end's. Every row not met, and every part of the
 specification not built, stands in `signoff/pending`, which CI prints.
 
 ## Results
@@ -87,8 +90,11 @@ are extracted in every figure not marked schematic.
 | planted faults (core) | core | - | both caught: C_in and C_fb swapped (phase margin under 55 deg), a pair finger on the other branch (LVS) (core) |
 | packet miss rate at -60 dBm (<= 1%) | per | tt | no bench: the model is not built |
 | model agreement (<= 10%) | agree | tt | no bench: the model is not built |
-| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 2957 checks; 0 unknowns (Icarus RTL) (CI) |
-| flow violations and slack | flow | - | no flow script yet |
+| logic bench failures (0) and reset unknowns (0) | logic | - | 0 failures of 4,801 checks; 0 unknowns (Icarus RTL) (CI) |
+| planted fault (logic) | logic | - | the address on a sliding 32-chip window: caught, 0x1234's frame wakes ADDR 0xC48D and 0x891A, 0x0000's wakes 0xC000 (CI) |
+| flow: routing and DRC violations (0); worst setup and hold slack, slow and fast corners, 5% derate (>= 0) | flow | slow, fast | 0 violations; setup 9.575 ns (slow) and 9.830 ns (fast), the worst path pd's 10-ns bound; hold 0.169 ns (slow) and 0.043 ns (fast) (CI) |
+| logic size (no row) | flow | - | 5,732 stdcell instances (fill not counted; the kit has no tap cells), 101,660 um^2 of cells on a 480-um square die at 50% utilisation (CI); doc/logic_layout.png |
+| logic DVDD power, listening at rest (no row) | flow | typical 1.2 V 25 C | about 144 uW: sequential 105, clock trees 30.4, combinational 8.3, leakage 1.2 uW; an estimate: OpenROAD's report_power on the final design, the taps at 5.011 MHz (the ring at rest at tt, wake) and CLK_REF at 1 MHz, activity from a 40-us zero-delay gate-level run (flow/activity_tb.v) (CI) |
 
 The crossings (ss 1.08 V 0 C, ff 1.08 V 85 C, ss with bcs passives, ff with wcs passives), on the
 extracted core by `make crossings`: doc/crossings.md.
@@ -119,7 +125,8 @@ rx's CPU seconds of the CI run of ed6caa0 (the same iterations and points) in br
 | amp_loop | the amplifier's loop AC in two modes | 1.8 s, 1,308 iterations | 1.2 s, 792 | 1.1 s, 684 | 60 s |
 | noise | .noise of the listening front end, a 4-us -60 dBm carrier run | 21 s | 20 s | 20 s | 120 s |
 | rfin | AC of coil, pad, bias and detector on three netlists (ngspice's CPU; about 3 s with the bench's Python) | 0.70 s | 0.69 s | 0.57 s | 60 s |
-| logic | the Icarus benches of the RTL | 33 s (an earlier timed run; the bench prints no cpu_s) | - | - | 120 s |
+| logic | the Icarus benches of the RTL | 21 s (/usr/bin/time of tests/rtl/run.sh; the bench prints no cpu_s) | - | - | 120 s |
+| flow | the kit's stock OpenROAD flow, RTL to routed layout, two threads, and the power estimate | 726 s of CPU, 411 s of wall (signoff sim of commit 6fcd017) | - | - | 600 s (missed: signoff/pending, budget-flow-cpu) |
 
 rx's iterations fell 23% against the 2-ns largest step of before (2,252,697 at tt in a design-aid run
 of the same cells, doc/design_notes.md, whole receiver 12 and 13); its CPU seconds, 705 to 728 s and
@@ -137,7 +144,9 @@ d_cosim), `make rtl_test` (the logic's Icarus benches), `make rtl_synth` (Yosys)
 (every bench at every corner), `make layout` (the drawn detector and amplifier, layout/core.tcl in
 Magic, to build/layout), `make extract` (their extracted netlists, reduced for the benches by
 wur/reduce.py), `make drc`, `make lvs`, `make pex` (signoff/core.toml, one check each),
-`make layout-png` (doc/layout_det.png, doc/layout_amp.png), `make crossings` (`signoff sim` on
+`make layout-png` (doc/layout_det.png, doc/layout_amp.png), `make flow` (the logic through the kit's
+stock OpenROAD flow into build/flow; its figures printed), `make logic-png` (doc/logic_layout.png
+from the last `make flow`), `make crossings` (`signoff sim` on
 crossings/wur_crossings.toml, which includes signoff/wur.toml and adds the specification's crossings
 as corners) and `make mc SEED=7` (outside CI: doc/crossings.md). `make model` and `make datasheet` are not built yet and fail saying so.
 
@@ -156,8 +165,17 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`; it i
   are valid from READY on.
 - CHIP (1 = carrier on) is valid while CHIP_STB is high for one CLK_REF cycle; the four preamble chips
   are strobed once the preamble's phase is known, on every other cycle, then each data chip about
-  12 us after it ends. WAKE is driven 0 (the address match is not built yet). A packet may start
-  right after READY: rx sends its first chip 1.9 us after READY.
+  12 us after it ends. A packet may start right after READY: rx sends its first chip 1.9 us after
+  READY.
+- ADDR[15:0] is the node address, a static strap (it must not change while PD is low). WAKE rises
+  on the cycle of the last chip's strobe (11.4 to 12.9 us after the packet's 36th chip ends) when
+  the 16 bits after a preamble equal ADDR, and holds until PD rises. A bit whose two chip counts
+  differ by less than a quarter of the preamble's on-off difference is an erasure and ends the
+  packet.
+- PRESET is also pulsed for 4 CLK_REF cycles at the end of each packet (its 16th bit or an
+  erasure), and after four chips (40 cycles) with the ring at its floor or ceiling; the logic then
+  relearns its idle count. Two packets need a gap of at least 27 us from the end of the first's
+  last chip (decision, pulse, relearning: doc/logic.md, "Timing").
 - TAP[4:0] are the ring's five nodes: they swing on AVDD, are low while PD is high, and each drives
   one stdcell input on DVDD. Their edges are slow (about one stage delay, tens of ns), and the tap
   route's capacitance is part of the ring's node load (4 fF of route and 2.3 fF of stdcell input
@@ -182,6 +200,9 @@ at fast_hot (doc/gate_rf.png; spice/coil.spice says why L stays at 225.5 nH).
     layout/       core.tcl (Magic: the drawn wur_det and wur_amp), extblock.py, plot.py
     spice/        wur_afe (the front end), wur_xing (stdcell crossings), coil, wur_rfpad
     rtl/          wur_logic.sv, wur_logic_cosim.sv (one input and one output vector for d_cosim)
+    flow/         the logic's OpenROAD flow: run.sh, config.mk, wur_logic.sdc, its hooks (cts_names.tcl,
+                  corners.tcl, make_tracks.tcl, fastroute.tcl) and the power estimate (power.tcl,
+                  activity_tb.v); figures by wur/flow.py
     benches/      rx.sp, start.sp, pd.sp (decks, figures by wur/post.py); wake.py (with wake.sp and its
                   listen and DC decks), amp_loop.py, step.py, noise.py, rfin.py (command benches);
                   receiver.inc and logic.inc hold the whole receiver and the logic as every bench drives them
@@ -189,10 +210,15 @@ at fast_hot (doc/gate_rf.png; spice/coil.spice says why L stays at 225.5 nH).
                   ngspice's own work (rusage.py), windowed noise (noise.py), RF admittance (rfin.py);
                   reduce.py (the extracted cells for the benches), step and mismatch sweeps
     crossings/    wur_crossings.toml: signoff/wur.toml at the specification's crossings (make crossings)
-    tests/        pytest cases of the measurements; tests/rtl: the logic's Icarus benches
+    tests/        pytest cases of the measurements; tests/rtl: the logic's Icarus benches, and in
+                  tests/rtl/rules the patches that remove one rule each from a copy of the logic
+                  (tests/test_logic_rules.py); tests/cases: the logic's edge streams, the flow's
+                  report excerpts
     signoff/      wur.toml (the whole receiver), core.toml (the drawn core), the locked wur.limits.toml
                   and core.limits.toml, pending
-    tests/faults/ the planted faults' patches (signoff/core.toml)
+    tests/faults/ the planted faults' patches (signoff/core.toml, signoff/wur.toml)
     doc/          design_review.rst (the review table), design_notes.md (failures, causes, fixes),
-                  crossings.md (step bench, crossings, mismatch sweep), the layout pictures, gate_rf.png
+                  logic.md (the detection logic's operation, timing and the reason for each value),
+                  crossings.md (step bench, crossings, mismatch sweep), the layout pictures
+                  (logic_layout.png from `make logic-png`), gate_rf.png
                   (the gates' RF against frequency, made by `python3 -m wur.rfin plot` from rfin runs)

@@ -593,6 +593,25 @@ oscillator.
 7. **Icarus warned about constant selects in an `always_comb` process** (the Gray-to-binary loop
    assigned single bits). Fix: binary = XOR of the Gray word shifted by 0 .. 6.
 
+8. **The planted fault was not counted as caught.** The logic's fault (the address on a sliding
+   chip window) made the bench print failures = 4, but tests/rtl/run.sh exited 1, which signoff
+   reads as a bench that gave no figure, not as a caught fault. Fix: run.sh exits non-zero only
+   when it cannot run or a figure is missing; `make rtl_test` passes `--strict` and fails on any
+   failure. signoff's faults check then passed (1 of 1).
+9. **Stream names cut off in FAIL lines.** The bench's name field held 64 characters, so in
+   signoff's copy of the project the FAIL lines named a truncated path. Fix: 256 characters.
+10. **An early erasure lost the next packet.** Cause: after an erasure at bit 2, 4 or 8, the rest
+   of the erased packet holds 1010 wherever its bits read 11 or 000; the logic locked on it,
+   decoded into the silence after it and lost or mistimed the next packet sent 27 us after the
+   first (the bit-8 trial never woke; temporary streams). Fix: state TAIL lets the erased packet's
+   remaining chip slots pass unread, then relearns as after a whole packet, but only after a
+   preamble with D(p) >= TAIL_MIN = 24 counts, so that a false start from noise costs no tail: in
+   a 20-ms noise-only stream (white noise, 2.4 counts rms a chip count, seed 11, a copy of the RTL)
+   a tail after every erasure kept the logic out of idle 27% of the time, against 18% with the
+   bound (68 departures, 11 false preambles, all erased, no tail run). Stream early_erasure.
+11. **Icarus 13 warned "sorry: constant selects in always_* processes"** on bit selects inside the
+   bit and address logic's always_comb. Fix: continuous assignments.
+
 The generic gate netlist from `yosys synth` (simulated with Yosys' simcells.v) passed the reset
 test (no unknown, both instances decode) and six of the streams (reset_timing, fall_tt, rise_tt,
 strong_fall_phases, frac_fall, pd_abort: 778 checks, no failure), in one run outside the make
@@ -633,17 +652,66 @@ noise is white from cycle to cycle, not the front end's spectrum: an estimate on
 
 ### Open problems
 
-- Bits, address, WAKE and the re-preset are not built.
+- The idle departure margin (MARGIN = 6 counts) is the plan's half of a 12-count -60 dBm shift. The
+  front end now shifts a chip by about 25 (fast_hot) to 42 (tt) counts at -60 dBm and its noise per
+  chip is about 4 counts at tt (doc/logic.md, "Erasure"); in the 20-ms noise-only stream above the
+  idle departed about 3.4 times a ms and the logic was out of idle about 18% of the time, and a
+  packet arriving during a search on noise may be lost. MARGIN, PRE_MIN and TAIL_MIN are to be set
+  against the model's noise record by per (signoff/pending: logic-noise-starts).
 - The idle mean follows a drift of up to 0.19 counts a cycle (MARGIN / 32). The oscillator still
   settling after READY faster than that would start a false search of about 41 cycles, and a
   packet arriving during it is lost. Its drift rate between 100 and 125 us has to be read from the
   wake bench once the oscillator exists.
-- Chip decisions against a fixed threshold fail once the baseline drifts by half the on-off shift
-  within a packet; the planned bit decision by chip pairs removes that.
-- The timing flow needs the taps declared as clocks (32 MHz, both edges) and the crossings into
-  `sy1` as asynchronous; none of this has been run through the stock flow yet.
-- The design holds about 1040 flops (a 30-deep delay line of chip counts is half of them); they
-  are all reset. Their power on DVDD has not been estimated.
+- CHIP, decided against the preamble's threshold, goes wrong once the baseline drifts by half the
+  on-off shift within a packet; the bits, decided by chip pairs, do not (stream drift_pair).
+- The logic's DVDD power: section "Logic flow" below.
+
+## Logic flow (flow/)
+
+The detection logic through the kit's stock OpenROAD flow (flow/run.sh, flow/config.mk,
+flow/wur_logic.sdc): on the finished RTL, `signoff sim signoff/wur.toml flow` (commit 6fcd017):
+0 violations, setup slack 9.575 / 9.830 ns and hold slack 0.169 / 0.043 ns at the slow / fast
+corner with a 5% derate, 5,732 cells (no fill) on a 480-um square die, 726 s of CPU and 411 s of
+wall on two threads. Failures met on the way, all in flow runs of the RTL before its bits and
+address (same settings otherwise):
+
+1. **The tap clock trees had no parasitics in the final timing.** The final SPEF, read back, gave
+   157 STA-1650 and 50 STA-1648 warnings, all on `clkbuf_*_tap[i]` nets. Cause: the tree builder
+   names its buffers and nets after the port `tap[i]` with bare brackets; the SPEF escapes them and
+   OpenSTA no longer matches them. Fix: flow/cts_names.tcl (POST_CTS_TCL) renames them;
+   flow/corners.tcl counts loaded drivers left without parasitics, and wur.flow fails on any. After
+   the fix no warning; the drivers without parasitics have no load (unused addr ports, the tree's
+   dummy loads).
+2. **A pin beside the power ring held detailed routing for 15 more iterations.** One Metal3 spacing
+   violation between tap[4] and a VDD via stack at the west edge lasted from iteration 4 to 18.
+   Cause: the ring's Metal1-to-TopMetal1 via stacks sit at the west and east edges beside the
+   Metal3 pins. Fix: pins on the north and south edges only (PLACE_PINS_ARGS); 0 violations by
+   iteration 4 in the next run.
+3. **Clock trees of sg13g2_buf_16 spent half the estimated power.** 228 buf_16 in the trees: 71.6
+   of 182 uW. Cause: the tree builder's own buffer pick. Fix: CTS_BUF_LIST = sg13g2_buf_2
+   sg13g2_buf_4: 29.4 of 140 uW.
+4. **CPU over the plan's 10 minutes.** 722 s in the first run. Causes: detailed routing starts with
+   about 1,300 Metal2 spacing and short violations at 40% or 50% utilisation (its first three
+   iterations about 110 s of CPU each); a 0.1-ns hold margin added 548 hold buffers to the clk_ref
+   shift registers; the timing repair after global routing found nothing and cost about 95 s.
+   Fix: HOLD_SLACK_MARGIN = 0.05 (30 hold buffers, 9% less cell area) and
+   SKIP_INCREMENTAL_REPAIR = 1: 575 to 590 s. Open: the finished RTL (5,732 cells against 4,821)
+   takes 726 s (signoff/pending: budget-flow-cpu); the first iterations' Metal2 violations were not
+   traced.
+5. **The logic's DVDD power is six to twelve times the analog front end's** (open). flow/power.tcl
+   on the finished RTL's final design, listening at rest at tt (the taps at 5.011 MHz, clk_ref at
+   1 MHz, activity from a zero-delay gate-level run of 40 us, flow/activity_tb.v): 144 uW, of it
+   sequential 105, clock 30.4, combinational 8.3, leakage 1.2 uW, against 11.53 uW of analog
+   power (wake, tt). In the RTL before its bits and address (140 uW) the ten tap counters took 44.7
+   uW, the clock trees 25.3, the 30-deep chip-count delay line `sh` 22.6, the sub-window line `cw`
+   6.3 and the synchronisers with the last counts 16.4 uW. Not fixed: the search reads the delay line only from about
+   the departure on, so most of it could stand still while idle (not tried); the tap counters and
+   their trees are the price of ten counts a ring period (design review R2). signoff/pending:
+   logic-power.
+
+Synthesis merges the top bit of each binary and Gray counter pair, so the tap domains hold 130
+flops, not 140. ABC_CLOCK_PERIOD_IN_PS is set to the taps' 40 ns because ORFS's guess cannot read
+a period given by a Tcl variable; no run without it was made.
 
 ## Drawn detector (layout/core.tcl, wur_det)
 
