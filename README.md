@@ -151,8 +151,8 @@ crossings/wur_crossings.toml, which includes signoff/wur.toml and adds the speci
 as corners) and `make mc SEED=7` (outside CI: doc/crossings.md). `make model` and `make datasheet` are not built yet and fail saying so.
 
 The project needs the `signoff` command, the sign-off tool of this kind of machine, with ngspice 45
-(d_cosim with Icarus), Icarus Verilog, xschem, Yosys, Magic and KLayout, and the kit under
-`$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off.
+(d_cosim with Icarus), Icarus Verilog, xschem, Yosys, Magic, KLayout, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, and the kit under `$PDK_ROOT/ihp-sg13g2`. The last line of `signoff run` decides: only **SIGNOFF PASS** is signed off.
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`; it is not a sign-off.
 
 ## Port contract
