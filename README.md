@@ -56,8 +56,9 @@ specification not built, stands in `signoff/pending`, which CI prints.
 
 ## Results
 
-"CI" figures: the CI run of commit 1704d3f (`bash .ci/run` on a clean clone with an empty HOME, the
-shared lock beside it, read-only): `signoff run signoff/wur.toml` with the drawn detector and
+"CI" figures: the CI run of commit 26ec803 (`bash .ci/run` on a clean clone with an empty HOME, the
+shared lock beside it, read-only), whose transistor figures equal those of the CI run of 1704d3f (the
+same cells) to the printed digit (rx, wake, noise and rfin compared): `signoff run signoff/wur.toml` with the drawn detector and
 amplifier as extracted by Magic (capacitance only, reduced by wur/reduce.py) and the bias and
 oscillator from their schematics, and `make figures` (`signoff sim` of rfin and noise at the three
 corners: no row uses them, so `signoff run` does not run them); "core": `signoff run
@@ -99,21 +100,24 @@ are extracted in every figure not marked schematic.
 The crossings (ss 1.08 V 0 C, ff 1.08 V 85 C, ss with bcs passives, ff with wcs passives), on the
 extracted core by `make crossings`: doc/crossings.md.
 
-CI run of 1704d3f: 151 pytest cases passed; `signoff run signoff/core.toml` SIGNOFF PASS (both faults
-caught); `signoff run signoff/wur.toml` SIGNOFF OPEN, 11 of 17 rows met (power, pd_current, osc_shift,
-amp_pm, chips, chips_tt, chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset),
-the rest in `signoff/pending` (osc_settle; packet_miss, model_agreement and the flow rows, whose
-benches are not built); `make figures` ran rfin and noise at the three corners; exit 0. .ci/run
-printed: wall time 834 s, CPU time 4,739 s (every process it ran, children included), 5.68 effective
-cores, on this 8-core machine with nothing else running. The CI run of ed6caa0 on the same machine an
-hour earlier: 1,260 s of wall, 7,233 s of CPU, 5.74 cores, for the same simulator work.
+CI run of 26ec803: 195 pytest cases passed; `signoff run signoff/core.toml` SIGNOFF PASS (both faults
+caught); `signoff run signoff/wur.toml` SIGNOFF OPEN, 14 of 17 rows met (power, pd_current, osc_shift,
+amp_pm, chips, chips_tt, chips_mismatch, bias_start, bias_start_mismatch, logic_bench, logic_reset,
+flow_routed, flow_setup, flow_hold), the logic's planted fault caught, the rest in `signoff/pending`
+(osc_settle; packet_miss and model_agreement, whose benches need the model); `make figures` ran rfin
+and noise at the three corners; exit 0. .ci/run printed: wall time 876 s, CPU time 5,560 s (every
+process it ran, children included), 6.35 effective cores, on this 8-core machine with nothing else
+running. The CI run of 1704d3f, before the logic's bits and the flow: 834 s of wall, 4,739 s of CPU,
+5.68 cores; the CI run of ed6caa0 on the same machine: 1,260 s of wall, 7,233 s of CPU, 5.74 cores,
+for the same simulator work.
 
 ### CPU time
 
 One thread a run. cpu_s is ngspice's own CPU time; newton_iters and accepted_points are the
 simulator's own work (ngspice's rusage), which compare across machines where CPU seconds do not
 (design review R23: the same commit once took about twice the CPU seconds on a loaded machine).
-mos_count, the MOS instances in a whole-receiver netlist, is 88. Figures of the CI run of 1704d3f;
+mos_count, the MOS instances in a whole-receiver netlist, is 88. Figures of the CI run of 1704d3f
+(logic and flow: of 26ec803, where rx took 718 / 714 / 738 s for 648,702 / 646,142 / 653,885 points);
 rx's CPU seconds of the CI run of ed6caa0 (the same iterations and points) in brackets.
 
 | bench | what it simulates | tt | slow_cold | fast_hot | plan |
@@ -126,7 +130,7 @@ rx's CPU seconds of the CI run of ed6caa0 (the same iterations and points) in br
 | noise | .noise of the listening front end, a 4-us -60 dBm carrier run | 21 s | 20 s | 20 s | 120 s |
 | rfin | AC of coil, pad, bias and detector on three netlists (ngspice's CPU; about 3 s with the bench's Python) | 0.70 s | 0.69 s | 0.57 s | 60 s |
 | logic | the Icarus benches of the RTL | 21 s (/usr/bin/time of tests/rtl/run.sh; the bench prints no cpu_s) | - | - | 120 s |
-| flow | the kit's stock OpenROAD flow, RTL to routed layout, two threads, and the power estimate | 726 s of CPU, 411 s of wall (signoff sim of commit 6fcd017) | - | - | 600 s (missed: signoff/pending, budget-flow-cpu) |
+| flow | the kit's stock OpenROAD flow, RTL to routed layout, two threads, and the power estimate | 745 s of CPU, 427 s of wall (CI); 726 s, 411 s (signoff sim of commit 6fcd017) | - | - | 600 s (missed: signoff/pending, budget-flow-cpu) |
 
 rx's iterations fell 23% against the 2-ns largest step of before (2,252,697 at tt in a design-aid run
 of the same cells, doc/design_notes.md, whole receiver 12 and 13); its CPU seconds, 705 to 728 s and

@@ -672,7 +672,7 @@ The detection logic through the kit's stock OpenROAD flow (flow/run.sh, flow/con
 flow/wur_logic.sdc): on the finished RTL, `signoff sim signoff/wur.toml flow` (commit 6fcd017):
 0 violations, setup slack 9.575 / 9.830 ns and hold slack 0.169 / 0.043 ns at the slow / fast
 corner with a 5% derate, 5,732 cells (no fill) on a 480-um square die, 726 s of CPU and 411 s of
-wall on two threads. Failures met on the way, all in flow runs of the RTL before its bits and
+wall on two threads; the CI run of 26ec803 gave the same figures in 745 s of CPU. Failures met on the way, all in flow runs of the RTL before its bits and
 address (same settings otherwise):
 
 1. **The tap clock trees had no parasitics in the final timing.** The final SPEF, read back, gave
