@@ -19,16 +19,15 @@ lp_hz, hp_hz, cpu_s, newton_iters (ngspice's own count, both runs: wur/rusage.py
 rejected_points are 0, no transient), and the netlist it simulated. Exits non-zero on any failure.
 """
 import os
-import re
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env_or_exit, logical_lines, op_fell_back, op_nodeset, put_kit_spiceinit  # noqa: E402
+from wur.netlist import (bench_env_or_exit, logical_lines, op_fell_back,  # noqa: E402
+                         op_nodeset, put_kit_spiceinit, run_ngspice)
 from wur.rusage import control_line, figure_lines, read_run, total  # noqa: E402
 from wur.loopgain import band_edges, gain_at, phase_margin, tian_loop_gain, worst  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
@@ -227,11 +226,10 @@ def main():
         with open(path, "w") as f:
             f.write(deck(mode, hdr, amp_file, includes, stdcell, d, nodeset))
         log = os.path.join(d, "amp_loop_%s.log" % mode)
-        with open(log, "w") as lf:
-            rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT, cwd=d)
-        logtext = open(log).read()
-        if rc != 0 or re.search(r"^\s*error", logtext, re.I | re.M):
-            die("ngspice failed in %s mode (exit %d), see %s" % (mode, rc, log))
+        try:
+            logtext = run_ngspice(path)
+        except MeasureError as e:
+            die("%s mode: %s" % (mode, e))
         if op_fell_back(logtext):
             die("%s mode: no DC operating point (gmin and source stepping failed; the pseudo-transient "
                 "fallback is not a solution), see %s" % (mode, log))

@@ -37,15 +37,14 @@ no noise (the kit's rppd does make thermal noise: 40 nV/rtHz for the detector's 
 import os
 import re
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import (bench_env_or_exit, kit_stdcell_spice, logical_lines, op_fell_back, op_nodeset,  # noqa: E402
-                         put_kit_spiceinit)
+from wur.netlist import (bench_env_or_exit, kit_stdcell_spice, logical_lines, op_fell_back,  # noqa: E402
+                          op_nodeset, put_kit_spiceinit, run_ngspice)
 from wur.noise import (chip_weight, device_psd, group_sigmas, highpass_weight, instance_path,  # noqa: E402
                        pair_weight, read_noise_raw, settled_step)
 from wur.post import mos_count, netlist_kind  # noqa: E402
@@ -154,11 +153,10 @@ def run(d, name, text):
     with open(path, "w") as f:
         f.write(text)
     log = os.path.join(d, name + ".log")
-    with open(log, "w") as lf:
-        rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT, cwd=d)
-    logtext = open(log).read()
-    if rc != 0 or re.search(r"^\s*error", logtext, re.I | re.M):
-        raise MeasureError("ngspice failed in %s (exit %d), see %s" % (name, rc, log))
+    try:
+        logtext = run_ngspice(path)
+    except MeasureError as e:
+        raise MeasureError("%s: %s" % (name, e)) from None
     if op_fell_back(logtext):
         raise MeasureError("%s: no DC operating point (the pseudo-transient fallback is not one), see %s"
                            % (name, log))

@@ -24,16 +24,14 @@ Writes rfin_sweep.csv (gate RF against frequency, every copy) for `python3 -m wu
 Exits non-zero when a simulation or a measurement fails.
 """
 import os
-import re
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env_or_exit, op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env_or_exit, op_fell_back, put_kit_spiceinit, run_ngspice  # noqa: E402
 from wur.raw import read_raw  # noqa: E402
 from wur.rfin import (admittance, at_freq, err_pct, instance_count, peak, ports, renamed,  # noqa: E402
                       source_vpk, subckt_block, write_sweep)
@@ -143,11 +141,10 @@ def main():
     with open(path, "w") as f:
         f.write(deck(hdr, files, stdcell, d))
     log = os.path.join(d, "rfin.log")
-    with open(log, "w") as lf:
-        rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT, cwd=d)
-    logtext = open(log).read()
-    if rc != 0 or re.search(r"^\s*error", logtext, re.I | re.M):
-        die("ngspice failed (exit %d), see %s" % (rc, log))
+    try:
+        logtext = run_ngspice(path)
+    except MeasureError as e:
+        die(str(e))
     if op_fell_back(logtext):
         die("no DC operating point (the pseudo-transient fallback is not a solution), see %s" % log)
     res = {}

@@ -31,14 +31,14 @@ the step does not reach the amplifier or VCTRL has not settled.
 import os
 import re
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env_or_exit, kit_stdcell_spice, logical_lines, put_kit_spiceinit  # noqa: E402
+from wur.netlist import (bench_env_or_exit, kit_stdcell_spice, logical_lines,  # noqa: E402
+                         put_kit_spiceinit, run_ngspice)
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
 from wur.rusage import control_line, figure_lines, read_run  # noqa: E402
@@ -149,12 +149,10 @@ def main():
     path = os.path.join(d, "step.sp")
     with open(path, "w") as f:
         f.write(text_deck)
-    log = os.path.join(d, "step.log")
-    with open(log, "w") as lf:
-        rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT, cwd=d)
-    logtext = open(log).read()
-    if rc != 0 or re.search(r"^\s*error", logtext, re.I | re.M):
-        die("ngspice failed (exit %d), see %s" % (rc, log))
+    try:
+        run_ngspice(path)
+    except MeasureError as e:
+        die(str(e))
     try:
         r = read_raw(os.path.join(d, "step.raw"))
         t = vector(r, "time")

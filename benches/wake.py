@@ -38,14 +38,13 @@ Exits non-zero when a simulation or a measurement fails.
 import os
 import re
 import resource
-import subprocess
 import sys
 
 sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from wur import MeasureError  # noqa: E402
-from wur.netlist import bench_env_or_exit, op_fell_back, put_kit_spiceinit  # noqa: E402
+from wur.netlist import bench_env_or_exit, op_fell_back, put_kit_spiceinit, run_ngspice  # noqa: E402
 from wur.packet import PD_FALL_S  # noqa: E402
 from wur.post import mos_count, netlist_kind  # noqa: E402
 from wur.raw import read_raw, vector  # noqa: E402
@@ -241,12 +240,11 @@ def run(d, name, text):
         f.write(text)
     log = os.path.join(d, name + ".log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as lf:
-        rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT, cwd=d)
+    try:
+        logtext = run_ngspice(path)
+    except MeasureError as e:
+        die("%s: %s" % (name, e))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    logtext = open(log).read()
-    if rc != 0 or re.search(r"^\s*error", logtext, re.I | re.M):
-        die("ngspice failed on %s (exit %d), see %s" % (name, rc, log))
     if name.startswith("wake_dc") and op_fell_back(logtext):
         die("%s: no DC operating point (gmin and source stepping failed; the pseudo-transient fallback "
             "is not a solution), see %s" % (name, log))

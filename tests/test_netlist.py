@@ -80,3 +80,16 @@ def test_bench_env_or_exit_names_the_bench_and_exits_1_on_a_missing_variable(mon
     assert capsys.readouterr().err.strip() == "rfin: error: SIGNOFF_DIR is not set"
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     assert bench_env_or_exit("rfin")[2] == str(tmp_path / "run")
+
+
+def test_run_ngspice_returns_the_log_and_fails_on_an_error(tmp_path):
+    from wur.netlist import run_ngspice
+    good = tmp_path / "good.sp"
+    good.write_text("* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nprint v(b)\n.endc\n.end\n")
+    log = run_ngspice(str(good))
+    assert (tmp_path / "good.log").read_text() == log
+    assert "v(b) = 1.5" in log.replace("e+00", "")
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* a transistor with no model\nV1 a 0 1\nM1 a a 0 0 nomodel\n.op\n.end\n")
+    with pytest.raises(MeasureError, match="bad.log"):
+        run_ngspice(str(bad))

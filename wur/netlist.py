@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import os
 import re
+import subprocess
 import sys
 
 from . import MeasureError
@@ -37,6 +38,21 @@ def op_fell_back(log: str) -> bool:
     source stepping and came from ngspice's last resort, the pseudo-transient ("Transient op"). That
     point is where a ramp stopped, not a solution: nodes held by picoamperes are still moving there."""
     return bool(re.search(r"source stepping failed", log)) and "Transient op" in log
+
+
+def run_ngspice(path: str) -> str:
+    """Run ngspice in batch mode on the deck at path, in the deck's folder, its output in the log beside
+    it (NAME.sp -> NAME.log); return the log's text. Raises MeasureError when ngspice exits non-zero or
+    its log has a line starting with 'error'."""
+    log = os.path.splitext(path)[0] + ".log"
+    with open(log, "w") as lf:
+        rc = subprocess.call(["ngspice", "-b", path], stdout=lf, stderr=subprocess.STDOUT,
+                             cwd=os.path.dirname(os.path.abspath(path)))
+    with open(log) as f:
+        text = f.read()
+    if rc != 0 or re.search(r"^\s*error", text, re.I | re.M):
+        raise MeasureError("ngspice failed (exit %d), see %s" % (rc, log))
+    return text
 
 
 def bench_env() -> tuple[str, str, str]:
