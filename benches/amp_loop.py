@@ -43,9 +43,10 @@ MUST_MOVE = {"cap_cmim": 1, "mos": 3}
 # a DC solution there is undefined or unreachable for the solver (doc/design_notes.md, wur_amp 12 and
 # 14). A 1e15 H inductor from VX to the feedback side and from VP to VREF (part of the feedback and
 # bias networks, so the loop stays broken at one point) ties them at DC: the operating point is the
-# one the preset leaves (VX = VCTRL, VP = VREF), where the chip listens. In the AC runs the inductors
-# are open: 6e13 Ohm at 0.01 Hz, above the pseudo-resistors, and they resonate with C_fb at 0.01 Hz,
-# far under the band; the high-pass is the pseudo-resistors' and switches' own.
+# one the preset leaves (VX = VCTRL, VP = VREF), where the chip listens just after PRESET (after about
+# a second VX and VP sit lower and the high-pass is higher). In the AC runs the inductors are open:
+# 6e13 Ohm at 0.01 Hz, above the pseudo-resistors, and they resonate with C_fb at 0.01 Hz, far under
+# the band; the high-pass is the pseudo-resistors' and switches' own.
 DC_AID = [("LDCAID1", "VX", "TIAN_FB"), ("LDCAID2", "VP", "VREF")]
 R_AID = "1e15"
 PORTS = {"wur_amp": 8, "wur_bias": 10, "wur_det": 8, "wur_osc": 12}

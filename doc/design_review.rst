@@ -233,7 +233,8 @@ exists in this project; rows whose cover is not built yet stand in ``signoff/pen
        wells on AVDD (reverse body bias), PMOS preset switches 0.3u/0.5u with wells on AVDD. Noise:
        not rerun on the new amplifier (pending: budget-noise).
      - amp_loop hp_hz: 0.29 / 0.012 / 76.7 Hz on the extracted core (tt, slow_cold, fast_hot;
-       0.32 / 0.016 / 72.5 Hz schematic); block .noise runs not rerun; per on the model (not built).
+       0.32 / 0.016 / 72.5 Hz schematic) just after PRESET (after long listening it fails: pending
+       budget-amp-highpass); block .noise runs not rerun; per on the model (not built).
    * - R15
      - The four .sch files were written by a Python schematic writer as grids of labelled pins.
      - moderate

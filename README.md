@@ -79,7 +79,7 @@ are extracted in every figure not marked schematic.
 | reference start-up, 5 mismatch samples (<= 20 us) | start | tt | 0.698 to 0.751 us (CI) |
 | amplifier phase margin, worse mode (>= 55 deg) | amp_loop | tt, slow_cold, fast_hot | 78.7, 79.3, 87.0 deg, preset mode the worse (listen 122.5, 116.4, 126.8) (CI); core_amp_pm 78.7, 79.3, 86.9 deg (core) |
 | amplifier open-loop gain (budget >= 45 dB) | amp_loop | tt, slow_cold, fast_hot | 49.8, 51.6, 43.8 dB (missed at fast_hot) (CI) |
-| amplifier closed-loop gain (budget 24.6 to 27.2 dB); high-pass (<= 100 Hz) | amp_loop | tt, slow_cold, fast_hot | 25.42, 25.53, 24.88 dB; 0.29, 0.012, 76.9 Hz (CI) |
+| amplifier closed-loop gain (budget 24.6 to 27.2 dB); high-pass (<= 100 Hz) | amp_loop | tt, slow_cold, fast_hot | 25.42, 25.53, 24.88 dB; 0.29, 0.012, 76.9 Hz (CI) just after PRESET. After about a second of listening the input pair's gate current holds VX and VP below VREF, and the high-pass fails the budget at every corner (pending budget-amp-highpass) |
 | chips correct at -50 dBm (8 of 8) | rx | tt, slow_cold, fast_hot | 8 of 8 at each, chips read 10101001 (CI) |
 | chips correct, 3 mismatch samples (8 of 8) | rx | tt | 8 of 8 in each (CI) |
 | frequency shift, carrier on against off (>= 20%; plan 40% at tt) | rx | tt, slow_cold, fast_hot | 83.8%, 106.4%, 42.1%; samples 79.4, 84.8, 86.7% (CI); carrier-on chips 8.32, 7.23, 8.71 MHz against 4.53, 3.50, 6.13 MHz off |

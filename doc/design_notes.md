@@ -473,8 +473,9 @@ are built. The analysis for the attempt that follows:
   and g may rise to 2 pi f_HP C_fb before the high-pass passes 100 Hz: with today's C_fb (218 fF)
   g <= 0.137 nS (7.3 GOhm). The offset is then dI / (2 pi f_HP C_fb) at best: 0.58 mV for today's
   0.08 pA of imbalance at f_HP = 100 Hz, 1.9 mV at 30 Hz; under 1 mV needs dI <= 0.14 pA at 100 Hz.
-  Today's high-pass is 0.29 Hz at tt (amp_loop, extracted core), 345 times under that bound, which is
-  why the offset follows the exponential law above.
+  Today's high-pass is 0.29 Hz at tt just after PRESET (amp_loop, extracted core), 345 times under
+  that bound, which is why the offset follows the exponential law above. After about a second of
+  listening the gate current itself biases the pseudo-resistors and the high-pass passes 100 Hz.
 - So the attempt needs both: dI small (MP3 and MP4 at equal Vds, so that the pair's gates leak
   alike, e.g. a replica of VCTRL's level on MP3's drain) and g large within the high-pass at every
   corner (pseudo-resistors whose conductance a bias sets, near 2 pi x 30 to 100 Hz x C_fb, rather
@@ -619,7 +620,7 @@ targets.
 
 The first-chip rule compares the first chip with its own alignment's threshold, T(p)/4. A
 preamble whose first chip carries less than a third of the third chip's shift therefore fails it
-at the true alignment and is lost; the front end's high-pass (<= 100 Hz) makes that unlikely.
+at the true alignment and is lost; the front end's high-pass makes that unlikely.
 
 Speed: an automatic function call in the tap-domain flops cost 9 us of Icarus time per tap edge;
 inlined, 4.6 us. The stream bench (about 41 ms of simulated time, 2 million edges) runs in about
